@@ -1,0 +1,50 @@
+# ============================================================================
+# Makefile  build, tests and sign-off of the EDEFA converter
+# ============================================================================
+PYTHON  ?= python3
+CONFIG  := signoff/edefa.toml
+CORNER  ?= tt
+RTL     := rtl/edefa_cosim.sv rtl/edefa_logic.sv rtl/edefa_encoder.sv \
+           rtl/edefa_search.sv rtl/edefa_wake.sv
+COSIM   := build/logic/edefa_cosim.so
+
+.PHONY: all logic netlist test sine powerdown wakeup trim check clean
+
+all: logic netlist
+
+# ----------------------------------------------------------------------------
+# Logic behind d_cosim
+# ----------------------------------------------------------------------------
+# vlnggen names its output after the first .v argument, so an all-.sv build
+# comes out as .so and is renamed here.
+logic: $(COSIM)
+
+$(COSIM): $(RTL) scripts/cosim_ports.py
+	rm -rf build/logic && mkdir -p build/logic
+	cd build/logic && ngspice vlnggen -- --top-module edefa_cosim $(addprefix ../../,$(RTL)) \
+	  > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f build/logic/.so || (cat build/logic/vlnggen.log; exit 1)
+	mv build/logic/.so $@
+	$(PYTHON) scripts/cosim_ports.py build/logic/_obj_dir/outputs.h build/logic/_obj_dir/inputs.h
+
+# ----------------------------------------------------------------------------
+# Generated top level
+# ----------------------------------------------------------------------------
+netlist:
+	$(PYTHON) scripts/edefa_top.py | diff -u spice/edefa.sp - \
+	  || (echo "spice/edefa.sp differs from scripts/edefa_top.py"; exit 1)
+
+# ----------------------------------------------------------------------------
+# Tests and benches
+# ----------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+sine powerdown wakeup trim: all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+check: all test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trim.py  folding zero crossings before and after the search
+# ============================================================================
+"""One transient of the whole converter: with CLK stopped low, a slow ramp
+up and down with every trim code at zero, then the search with CLK running,
+then the same ramps again. Prints error_before_lsb and error_after_lsb.
+"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+from edefa import measure  # noqa: E402
+
+PERIOD = 10e-9
+RAMP = 300e-9              # each direction
+SWING = 0.39               # differential, either side of zero
+SEARCH_CLOCKS = 320        # wake count, request and the longest search
+PREAMPS = 16
+TAPS = [1 + 2 * k for k in range(16)]
+
+# timeline (s)
+RAMP1 = 10e-9
+CLOCK_ON = RAMP1 + 2 * RAMP + 10e-9
+RAMP2 = CLOCK_ON + SEARCH_CLOCKS * PERIOD + 20e-9
+STOP = RAMP2 + 2 * RAMP + 5e-9
+
+RING = [f"r{n}" for n in (0, 16, 4, 20, 8, 24, 12, 28)]
+NAMES = ["vtp", "vtn"] + RING + [f"t{t}" for t in TAPS] + ["busy"]
+
+
+def ramp_points(start):
+    """Differential input: -SWING, up to +SWING, back down."""
+    return [(start, -SWING), (start + RAMP, SWING), (start + 2 * RAMP, -SWING)]
+
+
+def deck(root, header, netlist, vdd):
+    with open(os.path.join(root, "spice", "edefa.sp")) as handle:
+        top = handle.read().replace("$ROOT", root)
+
+    points = [(0.0, -SWING)] + ramp_points(RAMP1) + ramp_points(RAMP2)
+    half = " ".join(f"{t:.4e} {0.3 + v / 2:.5f}" for t, v in points)
+    other = " ".join(f"{t:.4e} {0.3 - v / 2:.5f}" for t, v in points)
+    settle = CLOCK_ON + 40 * PERIOD
+    last = CLOCK_ON + SEARCH_CLOCKS * PERIOD
+    cal = CLOCK_ON + 3 * PERIOD
+    saves = " ".join(f"v(xdut.{name})" for name in NAMES[:-1]) + " v(busy)"
+
+    return f"""EDEFA trim bench
+.include {header}
+.include {netlist}
+{top}
+vdda    vdda   0 {vdd}
+vddd    vddd   0 {vdd}
+vrefh   vrefh  0 1.2
+vrefl   vrefl  0 0.8
+vbias   vbias  0 {vdd}
+ibias   vbias  ibias 20u
+
+vinp    srcp   0 pwl({half})
+vinn    srcn   0 pwl({other})
+rsrcp   srcp   vinp 50
+rsrcn   srcn   vinn 50
+
+* clock runs from CLOCK_ON until BUSY falls, held low otherwise
+vclk    clkrun 0 pulse(0 {vdd} {CLOCK_ON + PERIOD / 2:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
+bclk    clkraw 0 v = (time > {CLOCK_ON:.4e} && time < {last:.4e} &&
++ (time < {settle:.4e} || v(busy) > {vdd / 2})) ? v(clkrun) : 0
+xclkdrv clkraw 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+cclk    clk    0 20f
+
+vrst    rst_n  0 pwl(0 0 5n 0 5.1n {vdd})
+vpd     pd     0 0
+vcal    cal    0 pwl(0 0 {cal:.4e} 0 {cal + 1e-10:.4e} {vdd} {cal + 5 * PERIOD:.4e} {vdd} {cal + 5 * PERIOD + 1e-10:.4e} 0)
+
+xdut vinp vinn vrefh vrefl ibias clk rst_n pd cal code5 code4 code3 code2 code1 code0
++ valid busy vdda vddd 0 edefa
+cbusy   busy   0 10f
+
+.options method=gear
+.save {saves}
+.control
+tran 100p {STOP:.4e} 0 1n
+wrdata trim_waves.txt {saves}
+.endc
+.end
+"""
+
+
+def crossings_of_ramp(record, start):
+    """Bus-referred crossing of each preamplifier on one ramp, up and down."""
+    time = record["time"]
+    bus = record["vtp"] - record["vtn"]
+    result = {}
+    for direction, (begin, end) in ((1, (start, start + RAMP)),
+                                    (-1, (start + RAMP, start + 2 * RAMP))):
+        inside = (time >= begin) & (time <= end)
+        t = time[inside]
+        for folder in range(4):
+            ring = record[f"r{4 * folder}"][inside] - record[f"r{4 * folder + 16}"][inside]
+            found = np.sort(np.concatenate((measure.zero_crossings(t, ring, 1),
+                                            measure.zero_crossings(t, ring, -1))))
+            if len(found) != 4:
+                raise measure.MeasureError(
+                    f"folder {folder} crosses zero {len(found)} times on a ramp, 4 expected")
+            levels = np.interp(found, time, bus)
+            order = np.argsort(levels)
+            for rank, index in enumerate(order):
+                preamp = folder + 4 * rank
+                tap = (np.interp(found[index], time, record[f"t{1 + 2 * preamp}"])
+                       - np.interp(found[index], time, record[f"t{31 - 2 * preamp}"]))
+                result.setdefault(preamp, []).append(levels[index] - tap)
+    return result
+
+
+def crossing_error(record, start):
+    """Largest crossing error of the sixteen preamplifiers in LSB."""
+    found = crossings_of_ramp(record, start)
+    if sorted(found) != list(range(PREAMPS)):
+        raise measure.MeasureError("not every preamplifier has a crossing")
+    return max(abs(np.mean(levels)) for levels in found.values()) / measure.LSB_V
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    text = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    path = os.path.join(folder, "trim.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, "trim.log"), "w") as log:
+        status = subprocess.call(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT)
+    if status != 0:
+        raise measure.MeasureError(f"ngspice exited with {status}, see trim.log")
+    record = measure.read_wrdata(os.path.join(folder, "trim_waves.txt"), NAMES)
+    print(f"error_before_lsb = {crossing_error(record, RAMP1):.4g}")
+    print(f"error_after_lsb = {crossing_error(record, RAMP2):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError) as error:
+        sys.exit(f"trim: {error}")

@@ -1,0 +1,149 @@
+.. ===========================================================================
+.. design_review.rst  findings on the converter plan and their coverage
+.. ===========================================================================
+
+=========================
+EDEFA plan review results
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed by reading, with hand calculations and no circuit
+simulation, before any block was designed. Every finding below was fixed in
+the plan, and no limit of the specification was eased. The last column names
+the bench or row of ``signoff/edefa.toml`` that covers the finding, and says
+where that row is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - critical
+     - Each preamplifier pair compared like with like, so preamplifiers 0 and
+       15 sat 375 mV off balance and a gain of 2.5 needed almost 1 V of load
+       drop, starving the folder tails at ss_cold.
+     - Differential-difference wiring, so every pair sits at the level shift
+       at its crossing. Degeneration, and bleed sources that cap the load
+       drop at 0.35 V.
+     - ``preamp_gain`` bench, rows ``preamp_gain_j0``, ``_j7``, ``_j15``
+       (3 to 4 at every corner).
+   * - R2
+     - critical
+     - The pair at tap 1 left its cascoded tail no compliance at ss_cold, so
+       a 5% tail deficit moved the crossing by 1.5 LSB.
+     - nfet_01v8_lvt pairs in isolated p-wells tied to their sources, tails
+       with at most 0.3 V compliance.
+     - ``preamp_headroom`` bench, row ``preamp_headroom`` (50 mV margin at
+       ss_cold and ff_hot).
+   * - R3
+     - critical
+     - Trimming at the ladder's 1.0 V and converting at the follower level
+       moved the trimmed crossings of preamplifiers 0 and 15 by up to
+       0.55 LSB.
+     - Source-tied p-wells, followers for a 1.0 V bus within 0.25 V,
+       cascoded tails, and a trim bench that measures through the T/H.
+     - ``trim`` bench, locked row ``zero_crossing_after_trim``.
+   * - R4
+     - critical
+     - Coarse comparators on the bus against ladder taps moved with the
+       common-mode ratio, so at ff_hot code 57 read as 25.
+     - Coarse comparators on the summed outputs of preamplifiers 3+4, 7+8 and
+       11+12, with equal loads on every preamplifier output.
+     - ``sine`` at every corner (locked ``function``), ``coarse`` bench.
+   * - R5
+     - critical
+     - The DAC step was six times too large and varied 1.6 times across
+       preamplifiers.
+     - Unit current mirrored from a replica of the preamplifier pair,
+       0.75 mV levels, a full step booked in the budget.
+     - ``dac_step`` bench, rows ``dac_step`` (within 20% of 1.5 mV) and
+       ``dac_monotonic``.
+   * - R6
+     - critical
+     - One 20 uA diode recharging about 13 pF of gate took up to 520 ns to
+       wake.
+     - The NMOS gate line stays biased through power-down, and tails switch
+       through their cascode gates.
+     - ``wakeup`` bench, locked row ``wakeup``.
+   * - R7
+     - major
+     - The SNDR budget closed only at full scale.
+     - SNDR budgeted at -0.56 dBFS.
+     - Model bench, locked ``sndr`` row (not built yet, pending).
+   * - R8
+     - major
+     - The search and the trim bench took 20 to 29 CPU minutes a sample.
+     - Two agreeing decisions end a step, and ramps with CLK stopped.
+     - CPU time of each bench is recorded in the README.
+   * - R9
+     - major
+     - The T/H kept tracking while its followers were forced off, and the
+       first decisions came before the bus settled.
+     - BUSY opens both halves of each T/H switch and turns the followers off.
+       Waits of 3 and 2 clocks.
+     - ``trim`` bench and ``search_bus`` bench, row ``search_bus_settled``.
+   * - R10
+     - major
+     - The search was not interlocked with power-down.
+     - CAL latched and started only when awake. A trial register written to
+       TRIM only after its last step.
+     - Logic bench, locked ``logic_bench`` row (not built yet, pending).
+   * - R11
+     - major
+     - The T/H started tracking 0.2 ns after the strobe, so near Nyquist the
+       next sample leaked into the decisions.
+     - Tracking starts at least 0.8 ns after the strobe.
+     - ``sine`` at every corner (locked ``function``), ``clockgen`` bench.
+   * - R12
+     - major
+     - The comparator share of INL was booked at three sigma when it was one.
+     - Fine comparator offset sigma at most 4 mV, preamplifier times folder
+       gain at least 6.
+     - ``comparator_offset`` bench, row ``comparator_offset_sigma`` over 8
+       seeds.
+
+2. Cases from the second reading
+================================
+
+A second reading of the plan raised four cases. Each is kept as a row of the
+project's configuration where it held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - The sine figure compares codes with a sine fitted to the same codes,
+       so a wrong gain, an offset or a frozen converter pass.
+     - The sine bench also compares the fitted sine with the applied one.
+     - Rows ``sine_fit_gain`` (5%), ``sine_fit_offset`` (1 LSB) and
+       ``sine_fit_phase`` (30 degrees) at every corner.
+   * - 2
+     - The wake-up figure takes the later of VALID and settled codes, so
+       wrong codes marked valid pass.
+     - The wake-up bench counts every code presented with VALID high that is
+       more than 1 LSB from settled.
+     - Row ``wakeup_valid_codes`` (none allowed).
+   * - 3
+     - Trimming at zero level shift misses the pair-to-pair transconductance
+       mismatch that acts at the level shift in use.
+     - Open. See the pending list.
+     - ``trim`` bench over 8 seeds at every corner.
+   * - 4
+     - A clock stopped before PD rises leaves power-down and the wake timer
+       undefined.
+     - PD powers the analog blocks down directly and clears VALID and the
+       wake count asynchronously. Release is taken at a clock edge.
+     - Row ``powerdown_stopped_clock`` and the stopped-clock run of the
+       wake-up bench (``wakeup_valid_codes``).
