@@ -1,0 +1,40 @@
+* ============================================================================
+* th.sp  track-and-hold with source-tied PMOS followers
+* ============================================================================
+.subckt th vinp vinn vtp vtn trk trkb busy busyb vbp_th vdda vss
+
+* input switches, NMOS dominant
+xsnp vinp trk holdp  vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.7 kohm at 0.5 V in
+xspp vinp trkb holdp vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ helps only near the top
+xsnn vinn trk holdn  vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspn vinn trkb holdn vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dummy half switches
+xdnp holdp trkb holdp vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of the switch
+xdpp holdp trk  holdp vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xdnn holdn trkb holdn vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpn holdn trk  holdn vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* hold capacitors
+xchp holdp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 250 fF
+xchn holdn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+cw_holdp holdp vss 3f  $ wire from switch to follower
+cw_holdn holdn vss 3f
+
+* followers, each in its own n-well tied to its source
+xfp vss holdp vtp vtp sky130_fd_pr__pfet_01v8_lvt w=550 l=1.5 ad=80 as=80 pd=570 ps=570  $ L for gain, area kept small for settling
+xfn vss holdn vtn vtn sky130_fd_pr__pfet_01v8_lvt w=550 l=1.5 ad=80 as=80 pd=570 ps=570
+
+* follower current sources
+xcp vtp source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=216 l=1 ad=31 as=31 pd=216 ps=216  $ 0.45 mA at 0.8 V Vds
+xcn vtn source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=216 l=1 ad=31 as=31 pd=216 ps=216
+cw_source_gate source_gate vss 10f  $ gate line across both sources
+
+* busy: sources off, hold nodes to VDDA
+* The gate of the current sources is switched, not their drain, to keep the
+* source's headroom. The vbp_th line sits near 0.5 V, so an NMOS pass is enough.
+xgate vbp_th busyb source_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgoff source_gate busyb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhup holdp busyb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhun holdn busyb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends th
