@@ -1,0 +1,61 @@
+* ============================================================================
+* clockgen.sp  track and strobe clock drivers
+* ============================================================================
+.subckt clockgen clk pd busy trk trkb stb vdda vss
+
+* gated clock: clock_low = not clk and not pd
+* The pd device sits next to VDDA in each stack, so the running clock draws
+* nothing from VDDA in power-down.
+xap  a1        pd  vdda      vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series
+xap2 clock_low clk a1        vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xan1 clock_low clk vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xan2 clock_low pd  vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbp  clock_high clock_low vdda vdda sky130_fd_pr__pfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives the strobe buffer and the delay line
+xbn  clock_high clock_low vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* strobe driver
+xsp  stb clock_high vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=20 ps=20  $ 19 comparators and wire, 0.4 pF
+xsn  stb clock_high vss  vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=1.16 as=1.16 pd=10 ps=10
+cw_stb stb vss 20f  $ output wire to the comparator row
+
+* track delay line
+* Three long, narrow inverters set the gap between the strobe and the start
+* of tracking, which must exceed 0.8 ns at ss_cold.
+xd1p d1 clock_high vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ L=0.5 for about 0.2 ns a stage
+xd1n d1 clock_high vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p d2 d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd2n d2 d1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p d3 d2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd3n d3 d2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd4p late_high d3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ sharp edge into the gate
+xd4n late_high d3 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* track enable: hold_request = busy or pd
+xep  e1 busy vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xep2 enable pd e1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xen1 enable busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xen2 enable pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhp  hold_request enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhn  hold_request enable vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* track gate: track_low = not (clk or late_high or hold_request)
+* clk enters next to the output so that the sampling edge sees one device.
+xgp1 g1        hold_request vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ three in series
+xgp2 g2        late_high    g1   vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgp3 track_pre clk          g2   vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgn1 track_pre clk          vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ fast fall at the sampling edge
+xgn2 track_pre late_high    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xgn3 track_pre hold_request vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* switch drivers
+* trkb takes one inverter and an always-on transmission gate, trk two
+* inverters, so that both edges leave at nearly the same time.
+xt1p track_mid track_pre vdda vdda sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1n track_mid track_pre vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2p trk track_mid vdda vdda sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ four switch gates and wire, 60 fF
+xt2n trk track_mid vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpgn track_pre vdda track_pass vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches one inverter delay
+xpgp track_pre vss  track_pass vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2p trkb track_pass vdda vdda sky130_fd_pr__pfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xb2n trkb track_pass vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends clockgen
