@@ -16,8 +16,8 @@ vpd   pd   0 pwl(0 0 59n 0 59.1n {vdd} 99n {vdd} 99.1n 0)
 xdut clk pd busy trk trkb stb clock_supply 0 clockgen
 
 * T/H switch gates as the load of trk and trkb
-ibp vbp_th 0 10u
-xbias_diode vbp_th vbp_th vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref vdda ibias 20u
+xbias ibias 0 vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
 vcm cm 0 0.3
 rsp cm vinp 50
 rsn cm vinn 50

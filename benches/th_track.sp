@@ -7,9 +7,9 @@ th track testbench: level, gain, settling and current
 vdda vdda 0 {vdd}
 vbias bias_supply 0 {vdd}
 
-* follower bias line, made here until the bias cell is in the loop
-ibp vbp_th 0 10u
-xbias_diode vbp_th vbp_th bias_supply bias_supply sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* follower bias line from the bias cell
+iref bias_supply ibias 20u
+xbias ibias 0 vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed bias_supply 0 bias
 
 * input from 50 ohm per side at 0.3 V common mode
 vcm cm 0 0.3

@@ -26,8 +26,8 @@ xfp vss holdp vtp vtp sky130_fd_pr__pfet_01v8_lvt w=550 l=1.5 ad=80 as=80 pd=570
 xfn vss holdn vtn vtn sky130_fd_pr__pfet_01v8_lvt w=550 l=1.5 ad=80 as=80 pd=570 ps=570
 
 * follower current sources
-xcp vtp source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=216 l=1 ad=31 as=31 pd=216 ps=216  $ 0.45 mA at 0.8 V Vds
-xcn vtn source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=216 l=1 ad=31 as=31 pd=216 ps=216
+xcp vtp source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26 as=26 pd=180 ps=180  $ 0.45 mA from the bias cell's line
+xcn vtn source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26 as=26 pd=180 ps=180
 cw_source_gate source_gate vss 10f  $ gate line across both sources
 
 * busy: sources off, hold nodes to VDDA

@@ -1,0 +1,102 @@
+bias testbench: line levels, power-down current and wake-up
+* ============================================================================
+* bias.sp  bias lines with their loads, power-down and release
+* ============================================================================
+
+* supplies: bias, T/H and clock generator on their own sources
+vbias_supply bias_supply  0 {vdd}
+vth_supply   th_supply    0 {vdd}
+vclock       clock_supply 0 {vdd}
+vload        load_supply  0 {vdd}
+vdrain       drain        0 1.0
+
+* reference current, clock, power-down until 250 ns
+iref load_supply ibias 20u
+vclk  clk 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+vpd   pd  0 pwl(0 {vdd} 250n {vdd} 250.1n 0)
+vbusy busy 0 0
+vbsyb busyb 0 {vdd}
+
+xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed bias_supply 0 bias
+xclk clk pd busy trk trkb stb clock_supply 0 clockgen
+xth vinp vinn vtp vtn trk trkb busy busyb vbp_th th_supply 0 th
+
+* T/H input and bus
+vcm cm 0 0.3
+rsp cm vinp 50
+rsn cm vinn 50
+cbus_p vtp 0 0.4p
+cbus_n vtn 0 0.4p
+cstb stb 0 0.4p
+
+* line loads, each lumped into one device of the total width
+* preamp tails: 16 x 2 x 17 um
+xpre_src pre_x vbn 0 0 sky130_fd_pr__nfet_01v8 w=544 l=1 ad=79 as=79 pd=560 ps=560
+xpre_cas drain vcn_pre pre_x 0 sky130_fd_pr__nfet_01v8 w=544 l=0.5 ad=79 as=79 pd=560 ps=560
+* trim DAC sources: 16 x 5 bits, about 64 um in all
+xdac_src dac_x vbn 0 0 sky130_fd_pr__nfet_01v8 w=64 l=1 ad=9.3 as=9.3 pd=66 ps=66
+xdac_cas drain vcn_dac dac_x 0 sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=9.3 as=9.3 pd=66 ps=66
+* folder tails: 20 x 20 um
+xfold_src fold_x vbn 0 0 sky130_fd_pr__nfet_01v8 w=400 l=1 ad=58 as=58 pd=410 ps=410
+xfold_cas drain vcn_fold fold_x 0 sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=58 as=58 pd=410 ps=410
+* bleeders: 32 x 26 um
+xbleed drain vbp_bleed load_supply load_supply sky130_fd_pr__pfet_01v8 w=832 l=1 ad=121 as=121 pd=850 ps=850
+* routing to the blocks
+cw_vbn  vbn  0 100f
+cw_pre  vcn_pre  0 50f
+cw_dac  vcn_dac  0 50f
+cw_fold vcn_fold 0 50f
+cw_th   vbp_th   0 30f
+cw_bleed vbp_bleed 0 80f
+
+.control
+set num_threads=1
+save v(vbn) v(vcn_pre) v(vcn_dac) v(vcn_fold) v(vbp_th) v(vbp_bleed) v(pre_x) v(dac_x) v(fold_x)
+save i(vbias_supply) i(vth_supply)
+tran 20p 550n
+
+* power-down current of bias and T/H over 200 ns with the clock running
+meas tran bias_off avg i(vbias_supply) from=40n to=240n
+meas tran th_off   avg i(vth_supply)   from=40n to=240n
+meas tran pd_vcn_pre  max v(vcn_pre)   from=40n to=240n
+meas tran pd_vcn_fold max v(vcn_fold)  from=40n to=240n
+meas tran pd_vbp_th   min v(vbp_th)    from=40n to=240n
+meas tran pd_vbp_bleed min v(vbp_bleed) from=40n to=240n
+let pd_current_ua = -1e6*(bias_off + th_off)
+print pd_current_ua
+
+* settled levels and current
+meas tran vbn_v       avg v(vbn)       from=530n to=550n
+meas tran vcn_pre_v   avg v(vcn_pre)   from=530n to=550n
+meas tran vcn_dac_v   avg v(vcn_dac)   from=530n to=550n
+meas tran vcn_fold_v  avg v(vcn_fold)  from=530n to=550n
+meas tran vbp_th_v    avg v(vbp_th)    from=530n to=550n
+meas tran vbp_bleed_v avg v(vbp_bleed) from=530n to=550n
+meas tran pre_unit_vds_v  avg v(pre_x)  from=530n to=550n
+meas tran dac_unit_vds_v  avg v(dac_x)  from=530n to=550n
+meas tran fold_unit_vds_v avg v(fold_x) from=530n to=550n
+meas tran bias_on avg i(vbias_supply) from=530n to=550n
+meas tran th_on   avg i(vth_supply)   from=530n to=550n
+let bias_current_ma = -1000*bias_on
+let th_current_ma   = -1000*th_on
+print vbn_v vcn_pre_v vcn_dac_v vcn_fold_v vbp_th_v vbp_bleed_v bias_current_ma th_current_ma
+
+* settling to 5 mV after pd falls at 250.05 ns
+let err_pre   = abs(v(vcn_pre)-vcn_pre_v)
+let err_dac   = abs(v(vcn_dac)-vcn_dac_v)
+let err_fold  = abs(v(vcn_fold)-vcn_fold_v)
+let err_th    = abs(v(vbp_th)-vbp_th_v)
+let err_bleed = abs(v(vbp_bleed)-vbp_bleed_v)
+meas tran t_pre   when err_pre=5m   cross=last
+meas tran t_dac   when err_dac=5m   cross=last
+meas tran t_fold  when err_fold=5m  cross=last
+meas tran t_th    when err_th=5m    cross=last
+meas tran t_bleed when err_bleed=5m cross=last
+let vcn_pre_settle_ns   = 1e9*t_pre   - 250.05
+let vcn_dac_settle_ns   = 1e9*t_dac   - 250.05
+let vcn_fold_settle_ns  = 1e9*t_fold  - 250.05
+let vbp_th_settle_ns    = 1e9*t_th    - 250.05
+let vbp_bleed_settle_ns = 1e9*t_bleed - 250.05
+print vcn_pre_settle_ns vcn_dac_settle_ns vcn_fold_settle_ns vbp_th_settle_ns vbp_bleed_settle_ns
+.endc
+.end
