@@ -81,22 +81,30 @@ let bias_current_ma = -1000*bias_on
 let th_current_ma   = -1000*th_on
 print vbn_v vcn_pre_v vcn_dac_v vcn_fold_v vbp_th_v vbp_bleed_v bias_current_ma th_current_ma
 
-* settling to 5 mV after pd falls at 250.05 ns
+* settling to 5 mV after pd falls at 250.05 ns, vbn to 2 mV
 let err_pre   = abs(v(vcn_pre)-vcn_pre_v)
 let err_dac   = abs(v(vcn_dac)-vcn_dac_v)
 let err_fold  = abs(v(vcn_fold)-vcn_fold_v)
 let err_th    = abs(v(vbp_th)-vbp_th_v)
 let err_bleed = abs(v(vbp_bleed)-vbp_bleed_v)
+let err_vbn   = abs(v(vbn)-vbn_v)
 meas tran t_pre   when err_pre=5m   cross=last
 meas tran t_dac   when err_dac=5m   cross=last
 meas tran t_fold  when err_fold=5m  cross=last
 meas tran t_th    when err_th=5m    cross=last
 meas tran t_bleed when err_bleed=5m cross=last
+meas tran t_vbn   when err_vbn=2m   cross=last
+meas tran vbn_kick max err_vbn from=250n to=550n
 let vcn_pre_settle_ns   = 1e9*t_pre   - 250.05
 let vcn_dac_settle_ns   = 1e9*t_dac   - 250.05
 let vcn_fold_settle_ns  = 1e9*t_fold  - 250.05
 let vbp_th_settle_ns    = 1e9*t_th    - 250.05
 let vbp_bleed_settle_ns = 1e9*t_bleed - 250.05
 print vcn_pre_settle_ns vcn_dac_settle_ns vcn_fold_settle_ns vbp_th_settle_ns vbp_bleed_settle_ns
+
+* vbn is not switched, but the tails disturb it at release
+let vbn_settle_ns = 1e9*t_vbn - 250.05
+let vbn_kick_mv   = 1000*vbn_kick
+print vbn_settle_ns vbn_kick_mv
 .endc
 .end

@@ -4,7 +4,7 @@
 .subckt th vinp vinn vtp vtn trk trkb busy busyb vbp_th vdda vss
 
 * input switches, NMOS dominant
-xsnp vinp trk holdp  vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.7 kohm at 0.5 V in
+xsnp vinp trk holdp  vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.3 kohm at 0.5 V in, 0.5 kohm at ss_cold
 xspp vinp trkb holdp vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ helps only near the top
 xsnn vinn trk holdn  vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xspn vinn trkb holdn vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
