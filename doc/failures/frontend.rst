@@ -64,9 +64,12 @@ and was replaced by a wide, short link, which brought the settling time at tt
 from 168 to 140 ns. A capacitor driven from a replica tail or from an
 inverter on vcn_pre can cancel the returned charge, but the result swung
 between 60 and 180 ns for a 10% change in the capacitor, so it was left out.
-The fix needs a lower impedance on vbn during wake-up, for example a helper
-diode at the reference's current density that is switched in together with
-its feed, or a vbn buffer with a stability check. Both change how vbn is made
+A helper diode of 80 uA on vbn, fed through a mirror from a separate
+reference node and switched in 15 ns after release, brought the lines to 50
+to 74 ns at tt. Its mirror error left vbn 15 mV low, and at ss_cold vbn took
+270 ns, so it was not kept either. The fix needs a lower impedance on vbn
+during wake-up that does not move its DC value, for example a cascoded helper
+feed or a vbn buffer with a stability check. Either changes how vbn is made
 and must be agreed for the shared interface.
 
 3.2 Cascode bias stack below the unit's saturation voltage
