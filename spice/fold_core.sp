@@ -1,0 +1,235 @@
+* ============================================================================
+* fold_core.sp  four folding amplifiers and the interpolation ring
+* ============================================================================
+.subckt fold_core
++ p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n
++ p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11
++ r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 vbn
++ vcn_fold vdda vss
+
+* --------------------------------------------------------------------------
+* folder 0: preamplifiers 0, 4, 8, 12
+* --------------------------------------------------------------------------
+
+* pairs, polarity alternating
+xm00p     r16    p0p      s00    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 16 um so 50 uA sits near weak inversion
+xm00n     r0     p0n      s00    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm01p     r0     p4p      s01    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm01n     r16    p4n      s01    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm02p     r16    p8p      s02    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm02n     r0     p8n      s02    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm03p     r0     p12p     s03    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm03n     r16    p12n     s03    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+
+* tails, the fifth one balancing into the positive output
+xmc00     s00    vcn_fold t00    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt00     t00    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit
+xmc01     s01    vcn_fold t01    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt01     t01    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc02     s02    vcn_fold t02    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt02     t02    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc03     s03    vcn_fold t03    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt03     t03    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc04     r0     vcn_fold t04    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt04     t04    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+
+* loads
+xrl0p vdda r0   vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ 2.8 kohm, 1.41 um wide for 1% matching
+xrl0n vdda r16  vss sky130_fd_pr__res_high_po_1p41 l=11.1
+
+* --------------------------------------------------------------------------
+* folder 1: preamplifiers 1, 5, 9, 13
+* --------------------------------------------------------------------------
+
+* pairs, polarity alternating
+xm10p     r20    p1p      s10    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm10n     r4     p1n      s10    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm11p     r4     p5p      s11    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm11n     r20    p5n      s11    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm12p     r20    p9p      s12    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm12n     r4     p9n      s12    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm13p     r4     p13p     s13    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm13n     r20    p13n     s13    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+
+* tails, the fifth one balancing into the positive output
+xmc10     s10    vcn_fold t10    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt10     t10    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc11     s11    vcn_fold t11    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt11     t11    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc12     s12    vcn_fold t12    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt12     t12    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc13     s13    vcn_fold t13    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt13     t13    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc14     r4     vcn_fold t14    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt14     t14    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+
+* loads
+xrl1p vdda r4   vss sky130_fd_pr__res_high_po_1p41 l=11.1
+xrl1n vdda r20  vss sky130_fd_pr__res_high_po_1p41 l=11.1
+
+* --------------------------------------------------------------------------
+* folder 2: preamplifiers 2, 6, 10, 14
+* --------------------------------------------------------------------------
+
+* pairs, polarity alternating
+xm20p     r24    p2p      s20    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm20n     r8     p2n      s20    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm21p     r8     p6p      s21    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm21n     r24    p6n      s21    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm22p     r24    p10p     s22    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm22n     r8     p10n     s22    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm23p     r8     p14p     s23    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm23n     r24    p14n     s23    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+
+* tails, the fifth one balancing into the positive output
+xmc20     s20    vcn_fold t20    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt20     t20    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc21     s21    vcn_fold t21    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt21     t21    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc22     s22    vcn_fold t22    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt22     t22    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc23     s23    vcn_fold t23    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt23     t23    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc24     r8     vcn_fold t24    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt24     t24    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+
+* loads
+xrl2p vdda r8   vss sky130_fd_pr__res_high_po_1p41 l=11.1
+xrl2n vdda r24  vss sky130_fd_pr__res_high_po_1p41 l=11.1
+
+* --------------------------------------------------------------------------
+* folder 3: preamplifiers 3, 7, 11, 15
+* --------------------------------------------------------------------------
+
+* pairs, polarity alternating
+xm30p     r28    p3p      s30    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm30n     r12    p3n      s30    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm31p     r12    p7p      s31    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm31n     r28    p7n      s31    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm32p     r28    p11p     s32    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm32n     r12    p11n     s32    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm33p     r12    p15p     s33    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm33n     r28    p15n     s33    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+
+* tails, the fifth one balancing into the positive output
+xmc30     s30    vcn_fold t30    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt30     t30    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc31     s31    vcn_fold t31    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt31     t31    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc32     s32    vcn_fold t32    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt32     t32    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc33     s33    vcn_fold t33    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt33     t33    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc34     r12    vcn_fold t34    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt34     t34    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+
+* loads
+xrl3p vdda r12  vss sky130_fd_pr__res_high_po_1p41 l=11.1
+xrl3n vdda r28  vss sky130_fd_pr__res_high_po_1p41 l=11.1
+
+* --------------------------------------------------------------------------
+* interpolation ring
+* --------------------------------------------------------------------------
+
+xrr0   r0   r1   vss sky130_fd_pr__res_high_po_1p41 l=19.8  $ 4.8 kohm, loads each folder output by a fifth
+xrr1   r1   r2   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr2   r2   r3   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr3   r3   r4   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr4   r4   r5   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr5   r5   r6   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr6   r6   r7   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr7   r7   r8   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr8   r8   r9   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr9   r9   r10  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr10  r10  r11  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr11  r11  r12  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr12  r12  r13  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr13  r13  r14  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr14  r14  r15  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr15  r15  r16  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr16  r16  r17  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr17  r17  r18  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr18  r18  r19  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr19  r19  r20  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr20  r20  r21  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr21  r21  r22  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr22  r22  r23  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr23  r23  r24  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr24  r24  r25  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr25  r25  r26  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr26  r26  r27  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr27  r27  r28  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr28  r28  r29  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr29  r29  r30  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr30  r30  r31  vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr31  r31  r0   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+
+* wire loads, ring taps run to the comparator row
+cw_r0   r0   vss 5f
+cw_r1   r1   vss 5f
+cw_r2   r2   vss 5f
+cw_r3   r3   vss 5f
+cw_r4   r4   vss 5f
+cw_r5   r5   vss 5f
+cw_r6   r6   vss 5f
+cw_r7   r7   vss 5f
+cw_r8   r8   vss 5f
+cw_r9   r9   vss 5f
+cw_r10  r10  vss 5f
+cw_r11  r11  vss 5f
+cw_r12  r12  vss 5f
+cw_r13  r13  vss 5f
+cw_r14  r14  vss 5f
+cw_r15  r15  vss 5f
+cw_r16  r16  vss 5f
+cw_r17  r17  vss 5f
+cw_r18  r18  vss 5f
+cw_r19  r19  vss 5f
+cw_r20  r20  vss 5f
+cw_r21  r21  vss 5f
+cw_r22  r22  vss 5f
+cw_r23  r23  vss 5f
+cw_r24  r24  vss 5f
+cw_r25  r25  vss 5f
+cw_r26  r26  vss 5f
+cw_r27  r27  vss 5f
+cw_r28  r28  vss 5f
+cw_r29  r29  vss 5f
+cw_r30  r30  vss 5f
+cw_r31  r31  vss 5f
+
+* wire loads, preamplifier outputs
+cw_p0p   p0p   vss 5f
+cw_p0n   p0n   vss 5f
+cw_p1p   p1p   vss 5f
+cw_p1n   p1n   vss 5f
+cw_p2p   p2p   vss 5f
+cw_p2n   p2n   vss 5f
+cw_p3p   p3p   vss 5f
+cw_p3n   p3n   vss 5f
+cw_p4p   p4p   vss 5f
+cw_p4n   p4n   vss 5f
+cw_p5p   p5p   vss 5f
+cw_p5n   p5n   vss 5f
+cw_p6p   p6p   vss 5f
+cw_p6n   p6n   vss 5f
+cw_p7p   p7p   vss 5f
+cw_p7n   p7n   vss 5f
+cw_p8p   p8p   vss 5f
+cw_p8n   p8n   vss 5f
+cw_p9p   p9p   vss 5f
+cw_p9n   p9n   vss 5f
+cw_p10p  p10p  vss 5f
+cw_p10n  p10n  vss 5f
+cw_p11p  p11p  vss 5f
+cw_p11n  p11n  vss 5f
+cw_p12p  p12p  vss 5f
+cw_p12n  p12n  vss 5f
+cw_p13p  p13p  vss 5f
+cw_p13n  p13n  vss 5f
+cw_p14p  p14p  vss 5f
+cw_p14n  p14n  vss 5f
+cw_p15p  p15p  vss 5f
+cw_p15n  p15n  vss 5f
+
+.ends fold_core
