@@ -116,7 +116,10 @@ csn15 pn15 0 30f
 * fold_core and its sixteen comparators, held in reset
 * ============================================================================
 
-xfold pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10 pn10 pp11 pn11 pp12 pn12 pp13 pn13 pp14 pn14 pp15 pn15 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 vbn vcn_fold vdda_fold 0 fold_core
+xfold pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
++ pn10 pp11 pn11 pp12 pn12 pp13 pn13 pp14 pn14 pp15 pn15 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10
++ r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 vbn
++ vcn_fold vdda_fold 0 fold_core
 vstb   stb 0 0
 xc0   r0   r16  stb q0   qb0   vdda_cmp 0 comparator
 xc1   r1   r17  stb q1   qb1   vdda_cmp 0 comparator
@@ -137,7 +140,12 @@ xc15  r15  r31  stb q15  qb15  vdda_cmp 0 comparator
 
 .control
 set num_threads=1
-save all
+save v(x) i(vfold) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11)
++ v(r12) v(r13) v(r14) v(r15) v(r16) v(r17) v(r18) v(r19) v(r20) v(r21) v(r22) v(r23) v(r24)
++ v(r25) v(r26) v(r27) v(r28) v(r29) v(r30) v(r31) v(pp0) v(pn0) v(pp1) v(pn1) v(pp2) v(pn2)
++ v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7) v(pp8) v(pn8) v(pp9)
++ v(pn9) v(pp10) v(pn10) v(pp11) v(pn11) v(pp12) v(pn12) v(pp13) v(pn13) v(pp14) v(pn14)
++ v(pp15) v(pn15)
 
 * supply current and ring common mode at mid-scale
 op
@@ -146,9 +154,8 @@ let ring_cm = (v(r0) + v(r16))/2
 echo "current_ma = $&current"
 echo "ring_cm_v = $&ring_cm"
 
-* transfer over the input range, ramped at 0.25 mV/ns
-* The sweep is a slow transient because a DC sweep falls back to gmin
-* stepping at every point here. The ramp lags the ring by about 0.1 mV.
+* Ramp the input slowly (0.25 mV/ns) in place of a DC sweep, which falls
+* back to gmin stepping at every point. The ring lags by about 0.1 mV.
 tran 2n 3.16u 0 2n
 let lsb = 0.0125
 let worst = 0
@@ -201,7 +208,7 @@ echo "crossing_error_lsb = $&worst"
 echo "folder_gain_min = $&least"
 echo "total_gain_min = $&leasttotal"
 
-* pole at the first folder crossing, from the pair gates to the ring
+* pole at the first folder crossing, pair gates to ring
 alter vx dc = -0.375
 ac dec 40 1e7 1e11
 let hf = (v(r0) - v(r16))/(v(pp0) - v(pn0))

@@ -12,159 +12,159 @@
 * --------------------------------------------------------------------------
 
 * pairs, polarity alternating
-xm00p     r16    p0p      s00    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 16 um so 50 uA sits near weak inversion
-xm00n     r0     p0n      s00    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm01p     r0     p4p      s01    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm01n     r16    p4n      s01    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm02p     r16    p8p      s02    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm02n     r0     p8n      s02    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm03p     r0     p12p     s03    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm03n     r16    p12n     s03    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm00p     r16    p0p      s00    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm00n     r0     p0n      s00    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm01p     r0     p4p      s01    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm01n     r16    p4n      s01    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm02p     r16    p8p      s02    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm02n     r0     p8n      s02    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm03p     r0     p12p     s03    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm03n     r16    p12n     s03    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
 
 * tails, the fifth one balancing into the positive output
 xmc00     s00    vcn_fold t00    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
-xmt00     t00    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit
-xmc01     s01    vcn_fold t01    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt01     t01    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc02     s02    vcn_fold t02    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt02     t02    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc03     s03    vcn_fold t03    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt03     t03    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc04     r0     vcn_fold t04    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt04     t04    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmt00     t00    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc01     s01    vcn_fold t01    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt01     t01    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc02     s02    vcn_fold t02    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt02     t02    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc03     s03    vcn_fold t03    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt03     t03    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc04     r0     vcn_fold t04    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt04     t04    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 
 * loads
 xrl0p vdda r0   vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ 2.8 kohm, 1.41 um wide for 1% matching
-xrl0n vdda r16  vss sky130_fd_pr__res_high_po_1p41 l=11.1
+xrl0n vdda r16  vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ as its partner
 
 * --------------------------------------------------------------------------
 * folder 1: preamplifiers 1, 5, 9, 13
 * --------------------------------------------------------------------------
 
 * pairs, polarity alternating
-xm10p     r20    p1p      s10    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm10n     r4     p1n      s10    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm11p     r4     p5p      s11    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm11n     r20    p5n      s11    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm12p     r20    p9p      s12    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm12n     r4     p9n      s12    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm13p     r4     p13p     s13    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm13n     r20    p13n     s13    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm10p     r20    p1p      s10    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm10n     r4     p1n      s10    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm11p     r4     p5p      s11    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm11n     r20    p5n      s11    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm12p     r20    p9p      s12    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm12n     r4     p9n      s12    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm13p     r4     p13p     s13    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm13n     r20    p13n     s13    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
 
 * tails, the fifth one balancing into the positive output
-xmc10     s10    vcn_fold t10    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt10     t10    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc11     s11    vcn_fold t11    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt11     t11    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc12     s12    vcn_fold t12    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt12     t12    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc13     s13    vcn_fold t13    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt13     t13    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc14     r4     vcn_fold t14    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt14     t14    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc10     s10    vcn_fold t10    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt10     t10    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc11     s11    vcn_fold t11    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt11     t11    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc12     s12    vcn_fold t12    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt12     t12    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc13     s13    vcn_fold t13    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt13     t13    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc14     r4     vcn_fold t14    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt14     t14    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 
 * loads
-xrl1p vdda r4   vss sky130_fd_pr__res_high_po_1p41 l=11.1
-xrl1n vdda r20  vss sky130_fd_pr__res_high_po_1p41 l=11.1
+xrl1p vdda r4   vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ 2.8 kohm, 1.41 um wide for 1% matching
+xrl1n vdda r20  vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ as its partner
 
 * --------------------------------------------------------------------------
 * folder 2: preamplifiers 2, 6, 10, 14
 * --------------------------------------------------------------------------
 
 * pairs, polarity alternating
-xm20p     r24    p2p      s20    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm20n     r8     p2n      s20    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm21p     r8     p6p      s21    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm21n     r24    p6n      s21    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm22p     r24    p10p     s22    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm22n     r8     p10n     s22    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm23p     r8     p14p     s23    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm23n     r24    p14n     s23    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm20p     r24    p2p      s20    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm20n     r8     p2n      s20    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm21p     r8     p6p      s21    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm21n     r24    p6n      s21    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm22p     r24    p10p     s22    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm22n     r8     p10n     s22    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm23p     r8     p14p     s23    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm23n     r24    p14n     s23    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
 
 * tails, the fifth one balancing into the positive output
-xmc20     s20    vcn_fold t20    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt20     t20    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc21     s21    vcn_fold t21    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt21     t21    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc22     s22    vcn_fold t22    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt22     t22    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc23     s23    vcn_fold t23    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt23     t23    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc24     r8     vcn_fold t24    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt24     t24    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc20     s20    vcn_fold t20    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt20     t20    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc21     s21    vcn_fold t21    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt21     t21    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc22     s22    vcn_fold t22    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt22     t22    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc23     s23    vcn_fold t23    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt23     t23    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc24     r8     vcn_fold t24    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt24     t24    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 
 * loads
-xrl2p vdda r8   vss sky130_fd_pr__res_high_po_1p41 l=11.1
-xrl2n vdda r24  vss sky130_fd_pr__res_high_po_1p41 l=11.1
+xrl2p vdda r8   vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ 2.8 kohm, 1.41 um wide for 1% matching
+xrl2n vdda r24  vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ as its partner
 
 * --------------------------------------------------------------------------
 * folder 3: preamplifiers 3, 7, 11, 15
 * --------------------------------------------------------------------------
 
 * pairs, polarity alternating
-xm30p     r28    p3p      s30    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm30n     r12    p3n      s30    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm31p     r12    p7p      s31    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm31n     r28    p7n      s31    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm32p     r28    p11p     s32    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm32n     r12    p11n     s32    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm33p     r12    p15p     s33    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-xm33n     r28    p15n     s33    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xm30p     r28    p3p      s30    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm30n     r12    p3n      s30    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm31p     r12    p7p      s31    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm31n     r28    p7n      s31    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm32p     r28    p11p     s32    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm32n     r12    p11n     s32    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm33p     r12    p15p     s33    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
+xm33n     r28    p15n     s33    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
 
 * tails, the fifth one balancing into the positive output
-xmc30     s30    vcn_fold t30    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt30     t30    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc31     s31    vcn_fold t31    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt31     t31    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc32     s32    vcn_fold t32    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt32     t32    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc33     s33    vcn_fold t33    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt33     t33    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmc34     r12    vcn_fold t34    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58
-xmt34     t34    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58
+xmc30     s30    vcn_fold t30    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt30     t30    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc31     s31    vcn_fold t31    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt31     t31    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc32     s32    vcn_fold t32    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt32     t32    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc33     s33    vcn_fold t33    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt33     t33    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
+xmc34     r12    vcn_fold t34    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmt34     t34    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 
 * loads
-xrl3p vdda r12  vss sky130_fd_pr__res_high_po_1p41 l=11.1
-xrl3n vdda r28  vss sky130_fd_pr__res_high_po_1p41 l=11.1
+xrl3p vdda r12  vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ 2.8 kohm, 1.41 um wide for 1% matching
+xrl3n vdda r28  vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ as its partner
 
 * --------------------------------------------------------------------------
 * interpolation ring
 * --------------------------------------------------------------------------
 
-xrr0   r0   r1   vss sky130_fd_pr__res_high_po_1p41 l=19.8  $ 4.8 kohm, loads each folder output by a fifth
-xrr1   r1   r2   vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr2   r2   r3   vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr3   r3   r4   vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr4   r4   r5   vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr5   r5   r6   vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr6   r6   r7   vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr7   r7   r8   vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr8   r8   r9   vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr9   r9   r10  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr10  r10  r11  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr11  r11  r12  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr12  r12  r13  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr13  r13  r14  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr14  r14  r15  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr15  r15  r16  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr16  r16  r17  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr17  r17  r18  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr18  r18  r19  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr19  r19  r20  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr20  r20  r21  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr21  r21  r22  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr22  r22  r23  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr23  r23  r24  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr24  r24  r25  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr25  r25  r26  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr26  r26  r27  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr27  r27  r28  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr28  r28  r29  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr29  r29  r30  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr30  r30  r31  vss sky130_fd_pr__res_high_po_1p41 l=19.8
-xrr31  r31  r0   vss sky130_fd_pr__res_high_po_1p41 l=19.8
+xrr0   r0   r1   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr1   r1   r2   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr2   r2   r3   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr3   r3   r4   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr4   r4   r5   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr5   r5   r6   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr6   r6   r7   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr7   r7   r8   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr8   r8   r9   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr9   r9   r10  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr10  r10  r11  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr11  r11  r12  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr12  r12  r13  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr13  r13  r14  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr14  r14  r15  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr15  r15  r16  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr16  r16  r17  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr17  r17  r18  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr18  r18  r19  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr19  r19  r20  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr20  r20  r21  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr21  r21  r22  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr22  r22  r23  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr23  r23  r24  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr24  r24  r25  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr25  r25  r26  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr26  r26  r27  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr27  r27  r28  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr28  r28  r29  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr29  r29  r30  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr30  r30  r31  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr31  r31  r0   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
 
-* wire loads, ring taps run to the comparator row
+* wire loads on the ring taps, which run to the comparator row
 cw_r0   r0   vss 5f
 cw_r1   r1   vss 5f
 cw_r2   r2   vss 5f
@@ -198,7 +198,7 @@ cw_r29  r29  vss 5f
 cw_r30  r30  vss 5f
 cw_r31  r31  vss 5f
 
-* wire loads, preamplifier outputs
+* wire loads on the preamplifier outputs
 cw_p0p   p0p   vss 5f
 cw_p0n   p0n   vss 5f
 cw_p1p   p1p   vss 5f
