@@ -147,16 +147,18 @@ save v(x) i(vfold) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v
 + v(pn9) v(pp10) v(pn10) v(pp11) v(pn11) v(pp12) v(pn12) v(pp13) v(pn13) v(pp14) v(pn14)
 + v(pp15) v(pn15)
 
-* supply current and ring common mode at mid-scale
-op
-let current = -i(vfold)*1e3
-let ring_cm = (v(r0) + v(r16))/2
-echo "current_ma = $&current"
-echo "ring_cm_v = $&ring_cm"
-
 * Ramp the input slowly (0.25 mV/ns) in place of a DC sweep, which falls
 * back to gmin stepping at every point. The ring lags by about 0.1 mV.
 tran 2n 3.16u 0 2n
+
+* supply current over the ramp, ring common mode at mid-scale
+meas tran ifold avg i(vfold)
+let current = abs(ifold)*1e3
+let cmwave = (v(r0) + v(r16))/2
+meas tran ring_cm find cmwave at=1.58u
+echo "current_ma = $&current"
+echo "ring_cm_v = $&ring_cm"
+
 let lsb = 0.0125
 let worst = 0
 let least = 100

@@ -131,40 +131,40 @@ xrl3n vdda r28  vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ as its partner
 * interpolation ring
 * --------------------------------------------------------------------------
 
-xrr0   r0   r1   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr1   r1   r2   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr2   r2   r3   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr3   r3   r4   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr4   r4   r5   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr5   r5   r6   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr6   r6   r7   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr7   r7   r8   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr8   r8   r9   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr9   r9   r10  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr10  r10  r11  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr11  r11  r12  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr12  r12  r13  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr13  r13  r14  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr14  r14  r15  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr15  r15  r16  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr16  r16  r17  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr17  r17  r18  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr18  r18  r19  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr19  r19  r20  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr20  r20  r21  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr21  r21  r22  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr22  r22  r23  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr23  r23  r24  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr24  r24  r25  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr25  r25  r26  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr26  r26  r27  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr27  r27  r28  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr28  r28  r29  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr29  r29  r30  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr30  r30  r31  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
-xrr31  r31  r0   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, loads each folder output by a fourth
+xrr0   r0   r1   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr1   r1   r2   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr2   r2   r3   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr3   r3   r4   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr4   r4   r5   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr5   r5   r6   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr6   r6   r7   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr7   r7   r8   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr8   r8   r9   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr9   r9   r10  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr10  r10  r11  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr11  r11  r12  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr12  r12  r13  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr13  r13  r14  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr14  r14  r15  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr15  r15  r16  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr16  r16  r17  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr17  r17  r18  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr18  r18  r19  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr19  r19  r20  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr20  r20  r21  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr21  r21  r22  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr22  r22  r23  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr23  r23  r24  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr24  r24  r25  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr25  r25  r26  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr26  r26  r27  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr27  r27  r28  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr28  r28  r29  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr29  r29  r30  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr30  r30  r31  vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
+xrr31  r31  r0   vss sky130_fd_pr__res_high_po_1p41 l=14.5  $ 3.6 kohm, ring pole above 400 MHz at ss_cold
 
-* wire loads on the ring taps, which run to the comparator row
+* estimated wire loads, ring taps run to the comparator row
 cw_r0   r0   vss 5f
 cw_r1   r1   vss 5f
 cw_r2   r2   vss 5f
@@ -198,7 +198,7 @@ cw_r29  r29  vss 5f
 cw_r30  r30  vss 5f
 cw_r31  r31  vss 5f
 
-* wire loads on the preamplifier outputs
+* estimated wire loads, preamplifier output lines
 cw_p0p   p0p   vss 5f
 cw_p0n   p0n   vss 5f
 cw_p1p   p1p   vss 5f
