@@ -1,6 +1,6 @@
-=====================================
+=======================================
 Failures: folders, ring and comparators
-=====================================
+=======================================
 
 1 Fold testbench DC sweep
 =========================
@@ -58,7 +58,16 @@ A 2 by 2 um MIM capacitor on each input drain was tried, to let the pair
 integrate longer before the latch takes over. The capacitor mismatch itself
 raised the offset sigma at ff_hot to 5.2 mV, so it was removed.
 
-7 Open at the end of the first cut
+7 Unbuffered latch with grounded set devices
+============================================
+
+To save the two buffer delays, the NAND latch was driven from the StrongARM
+outputs directly, with each set input on the grounded device of its stack.
+The -1 mV decision at ss_cold fell from 0.55 to 0.50 ns, but at ff_hot the
+comparator again kept its last decision for 1 mV inputs of either sign, so the
+buffers were restored.
+
+8 Open at the end of the first cut
 ==================================
 
 The items below miss their budgets and are not fixed yet.
@@ -67,6 +76,8 @@ The items below miss their budgets and are not fixed yet.
   against 6). The pairs run near weak inversion, so their gm falls with
   temperature, and the load resistors sit at their low corner. The load cannot
   simply grow, because the ring common mode at ss_cold is already 0.85 V.
+  At tt the folder gain of 1.83 meets 6 only with a preamplifier gain of at
+  least 3.3.
 - Ring crossing error is up to 0.40 LSB (ff_hot). Most of it comes from the
   compressive folder shape at the quarter taps, and about 0.05 to 0.1 LSB is
   an output offset whose sign follows the slope.
@@ -74,3 +85,5 @@ The items below miss their budgets and are not fixed yet.
   against about 5 mV (0.1 LSB at a ring slope of 4.3 V/V).
 - Fine comparator decision for -1 mV at ss_cold takes 0.55 ns, because q falls
   only after qb has risen through the second NAND gate.
+- The strobe input loads the clock generator with 21 fF at tt, against the
+  15 fF it assumes, mostly the 12 um tail device.
