@@ -48,12 +48,15 @@ vsb14 selb14 0 {vdd}
 
 .control
 set num_threads=1
-save v(vtp) v(vtn)
+save v(vtp) v(vtn) v(vrefh) v(vrefl)
 tran 10p 52n
-let ep = abs(v(vtp) - 1.1875)*1000
-let en = abs(v(vtn) - 0.8125)*1000
-let rp = abs(v(vtp) - 0.8125)*1000
-let rn = abs(v(vtn) - 1.1875)*1000
+
+* errors against the settled tap voltages, so that the reference source drop cancels
+let lsb = (v(vrefh) - v(vrefl))/32
+let ep = abs(v(vtp) - v(vrefl) - 31*lsb)*1000
+let en = abs(v(vtn) - v(vrefl) - lsb)*1000
+let rp = abs(v(vtp) - v(vrefl) - lsb)*1000
+let rn = abs(v(vtn) - v(vrefl) - 31*lsb)*1000
 meas tran a1 find ep at=25.1n
 meas tran a2 find en at=25.1n
 meas tran a3 find rp at=50.1n

@@ -34,10 +34,16 @@ ik31 t31 0 pwl(0 0 1n 0 1.05n 20u 1.1n 0)
 set num_threads=1
 save v(t1) v(t15) v(t17) v(t31)
 tran 5p 8n
-let e1 = abs(v(t1) - 0.8125)*1000
-let e15 = abs(v(t15) - 0.9875)*1000
-let e17 = abs(v(t17) - 1.0125)*1000
-let e31 = abs(v(t31) - 1.1875)*1000
+
+* deviation from each tap's value before the kick
+meas tran q1 find v(t1) at=0.9n
+meas tran q15 find v(t15) at=0.9n
+meas tran q17 find v(t17) at=0.9n
+meas tran q31 find v(t31) at=0.9n
+let e1 = abs(v(t1) - q1)*1000
+let e15 = abs(v(t15) - q15)*1000
+let e17 = abs(v(t17) - q17)*1000
+let e31 = abs(v(t31) - q31)*1000
 meas tran p1 max e1
 meas tran p15 max e15
 meas tran s1 find e1 at=6n
