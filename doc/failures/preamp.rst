@@ -1,0 +1,48 @@
+Preamplifier, trim DAC, ladder and calibration mux
+==================================================
+
+1. Trim DAC binary ratio
+------------------------
+
+The first DAC used one source per bit with widths of 1 to 16 um at L = 4 um. At
+0.3 uA/um the narrow sources ran weaker than the wide ones, so bit 2 weighed
+5.2 units and bit 3 11.2 units, and the steps at codes 3 to 4 and 7 to 8 were
+1.9 and 2.7 times the others. Every bit is now built from separate W = 2 um
+unit instances, which gives steps within 2% of each other at tt.
+
+2. Gain away from the ladder common mode
+----------------------------------------
+
+With 85 uA per pair and 2 kohm of degeneration per side, each pair is only
+linear to about 0.35 V, so at a level shift of 0.25 V the gain falls to 0.7 of
+its value at zero shift. At a bus common mode of 0.75 V the lower gate of
+preamplifiers 0 and 15 sits at 0.56 V, its tail drops into triode and the gain
+falls to 0.42 of nominal. More degeneration needs a larger load for the same
+gain, which lowers the pole further, so a fix needs more tail current (about
+twice) or a bus common mode held closer to 1.0 V. It is not fixed in the first
+cut.
+
+3. Tail headroom at tap 1
+-------------------------
+
+At the crossing of preamplifier 0 the sources of the pair on tap 1 sit at
+0.27 V at tt, while the unit tail (nfet_01v8 L = 1 um at 5 uA/um) needs a
+Vdsat of about 0.18 V and its cascode about 0.14 V. No choice of cascode gate
+voltage gives both devices 50 mV of margin. A tail unit at a lower current
+density or a higher ladder common mode is needed. It is not fixed in the
+first cut.
+
+4. Output pole
+--------------
+
+The 19 kohm loads with about 60 fF of output capacitance (bleed PMOS drains,
+input device overlap, folder, coarse and DAC loads, wire) put the pole at
+140 MHz against 600 MHz. Gain, load drop and current fix the load resistance,
+so the pole follows from the current budget.
+
+5. Testbench reference drop
+---------------------------
+
+The ladder and mux benches first compared taps with their ideal voltages,
+which hid a 0.6 mV drop across the 10 ohm reference source resistances in
+every figure. Both benches now measure against the settled tap voltages.
