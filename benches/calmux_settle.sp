@@ -12,9 +12,9 @@ xmux vtp vtn t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31 sel0 sel
 cbp   vtp 0 0.4p
 cbn   vtn 0 0.4p
 
-* selects: pair 0, then pair 15 from 5 ns, then pair 0 from 30 ns
-vs0   sel0 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 30.1n 0 30.2n {vdd})
-vsb0  selb0 0 pwl(0 0 5n 0 5.1n {vdd} 30.1n {vdd} 30.2n 0)
+* selects: pair 0, pair 15 from 5 ns, pair 0 from 30 ns, pair 7 from 55 ns
+vs0   sel0 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 30.1n 0 30.2n {vdd} 55n {vdd} 55.1n 0)
+vsb0  selb0 0 pwl(0 0 5n 0 5.1n {vdd} 30.1n {vdd} 30.2n 0 55n 0 55.1n {vdd})
 vs15  sel15 0 pwl(0 0 5.1n 0 5.2n {vdd} 30n {vdd} 30.1n 0)
 vsb15 selb15 0 pwl(0 {vdd} 5.1n {vdd} 5.2n 0 30n 0 30.1n {vdd})
 vs1 sel1 0 0
@@ -29,8 +29,8 @@ vs5 sel5 0 0
 vsb5 selb5 0 {vdd}
 vs6 sel6 0 0
 vsb6 selb6 0 {vdd}
-vs7 sel7 0 0
-vsb7 selb7 0 {vdd}
+vs7   sel7 0 pwl(0 0 55.1n 0 55.2n {vdd})
+vsb7  selb7 0 pwl(0 {vdd} 55.1n {vdd} 55.2n 0)
 vs8 sel8 0 0
 vsb8 selb8 0 {vdd}
 vs9 sel9 0 0
@@ -49,7 +49,7 @@ vsb14 selb14 0 {vdd}
 .control
 set num_threads=1
 save v(vtp) v(vtn) v(vrefh) v(vrefl)
-tran 10p 52n
+tran 10p 77n
 
 * errors against the settled tap voltages, so that the reference source drop cancels
 let lsb = (v(vrefh) - v(vrefl))/32
@@ -57,10 +57,14 @@ let ep = abs(v(vtp) - v(vrefl) - 31*lsb)*1000
 let en = abs(v(vtn) - v(vrefl) - lsb)*1000
 let rp = abs(v(vtp) - v(vrefl) - lsb)*1000
 let rn = abs(v(vtn) - v(vrefl) - 31*lsb)*1000
+let mp = abs(v(vtp) - v(vrefl) - 15*lsb)*1000
+let mn = abs(v(vtn) - v(vrefl) - 17*lsb)*1000
 meas tran a1 find ep at=25.1n
 meas tran a2 find en at=25.1n
 meas tran a3 find rp at=50.1n
 meas tran a4 find rn at=50.1n
+meas tran a5 find mp at=75.1n
+meas tran a6 find mn at=75.1n
 let settle_mv = a1
 if a2 > settle_mv
   let settle_mv = a2
@@ -70,6 +74,12 @@ if a3 > settle_mv
 end
 if a4 > settle_mv
   let settle_mv = a4
+end
+if a5 > settle_mv
+  let settle_mv = a5
+end
+if a6 > settle_mv
+  let settle_mv = a6
 end
 echo settle_mv = $&settle_mv
 .endc

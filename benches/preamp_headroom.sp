@@ -113,7 +113,7 @@ cw_on15_125 on15_125 0 10f
 
 .control
 set num_threads=1
-dc vgx 0.5 1.1 0.01
+dc vgx 0.2 1.1 0.01
 let ib = i(vab)
 let is = i(vas)
 let ii = i(vai)
