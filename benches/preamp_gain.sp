@@ -155,7 +155,7 @@ cw_on15_125 on15_125 0 10f
 * ============================================================================
 .control
 set num_threads=1
-save v(op0_75) v(on0_75) v(op0_100) v(on0_100) v(op0_125) v(on0_125) v(op7_75) v(on7_75) v(op7_100) v(on7_100) v(op7_125) v(on7_125) v(op15_75) v(on15_75) v(op15_100) v(on15_100) v(op15_125) v(on15_125) i(vs7_100)
+save v(vdd7_100) v(op0_75) v(on0_75) v(op0_100) v(on0_100) v(op0_125) v(on0_125) v(op7_75) v(on7_75) v(op7_100) v(on7_100) v(op7_125) v(on7_125) v(op15_75) v(on15_75) v(op15_100) v(on15_100) v(op15_125) v(on15_125) i(vs7_100)
 dc vx -0.03 0.03 0.0005
 let dd0_75 = v(op0_75)-v(on0_75)
 let sl0_75 = deriv(dd0_75)
@@ -216,6 +216,8 @@ alter vx dc = xing7
 op
 let idd = -i(vs7_100)*1e6
 echo current_ua = $&idd
+let drop = (v(vdd7_100) - (v(op7_100) + v(on7_100))/2)*1000
+echo load_drop_mv = $&drop
 ac dec 40 1e6 1e11
 let gdb = db(v(op7_100,on7_100))
 meas ac gdc find gdb at=1e6

@@ -4,10 +4,10 @@
 .subckt preamp vtp vtn vra vrb outp outn vbn vcn_pre vbp_bleed vdda vss
 
 * loads
-xrlp vdda outp vss sky130_fd_pr__res_high_po_0p35 l=16.55  $ 19 kohm, gain 3.5 with the degenerated pair
-xrln vdda outn vss sky130_fd_pr__res_high_po_0p35 l=16.55
-xbp  outp vbp_bleed vdda vdda sky130_fd_pr__pfet_01v8 w=33 l=1 ad=9.57 as=9.57 pd=66.58 ps=66.58   $ 69 uA bleed, 0.3 V load drop
-xbn  outn vbp_bleed vdda vdda sky130_fd_pr__pfet_01v8 w=33 l=1 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xrlp vdda outp vss sky130_fd_pr__res_high_po_0p35 l=18.35  $ 21 kohm, gain 3.5 with the degenerated pair
+xrln vdda outn vss sky130_fd_pr__res_high_po_0p35 l=18.35
+xbp  outp vbp_bleed vdda vdda sky130_fd_pr__pfet_01v8 w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58   $ 71 uA bleed, 0.3 V load drop
+xbn  outn vbp_bleed vdda vdda sky130_fd_pr__pfet_01v8 w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
 
 * pair 1, vtp against vra
 xm1a outn vtp s1a cs1 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ wide for a low Vgs at tap 1
