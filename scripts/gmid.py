@@ -4,9 +4,10 @@
 # ============================================================================
 """Sweep Vgs of the four core devices at a few lengths and three corners.
 
-Run from the repository root. Each deck and its output go to build/gmid/.
+Run from the repository root. The decks and their outputs go to build/gmid/.
 """
 
+import math
 import os
 import subprocess
 import sys
@@ -23,96 +24,114 @@ CORNERS = [
     ("ff_hot",  "ff",    1.98,  85),
 ]
 
+# device           polarity  lengths (um)
 DEVICES = [
-    ("nfet_01v8",     "n"),
-    ("nfet_01v8_lvt", "n"),
-    ("pfet_01v8",     "p"),
-    ("pfet_01v8_lvt", "p"),
+    ("nfet_01v8",     "n", [0.15, 0.5, 1.0]),
+    ("nfet_01v8_lvt", "n", [0.15, 0.3, 1.0]),
+    ("pfet_01v8",     "p", [0.15, 0.5, 1.0]),
+    ("pfet_01v8_lvt", "p", [0.35, 0.5, 1.0]),
 ]
 
-LENGTHS = [0.15, 0.3, 0.5, 1.0]
 WIDTH = 4.0
 VDS = 0.6
-GM_ID_POINTS = [8, 12, 16, 20]
+GM_ID_POINTS = [6, 10, 14, 18]
 
 
-def deck(device, polarity, length, process, vdd, temp, data):
-    name = f"sky130_fd_pr__{device}"
+def instances():
+    for device, polarity, lengths in DEVICES:
+        for length in lengths:
+            yield device, polarity, length, f"{device}_{str(length).replace('.', 'p')}"
+
+
+def deck(process, vdd, temp, data):
     area = WIDTH * 0.29
     perimeter = 2 * (WIDTH + 0.29)
-    sign = 1 if polarity == "n" else -1
-    bulk = "0" if polarity == "n" else "vb"
-    instance = f"m.xd.m{name}"
-    return f"""* gm/ID sweep of {name} L={length}
-.lib {LIBRARY} {process}
-.option temp={temp}
-vb vb 0 {vdd}
-vd d 0 {sign * VDS}
-vg g 0 0
-xd d g 0 {bulk} {name} w={WIDTH} l={length} ad={area} as={area} pd={perimeter} ps={perimeter}
-.control
-set num_threads=1
-save @{instance}[id] @{instance}[gm] @{instance}[cgg]
-dc vg 0 {sign * vdd} {sign * 0.01}
-wrdata {data} abs(@{instance}[id]) @{instance}[gm] @{instance}[cgg]
-.endc
-.end
-"""
+    lines = [
+        "* gm/ID sweeps",
+        f".lib {LIBRARY} {process}",
+        f".option temp={temp}",
+        f"vgn gn 0 0",
+        f"egp gp 0 gn 0 -1",
+        f"vdn dn 0 {VDS}",
+        f"vdp dp 0 {-VDS}",
+    ]
+    vectors = []
+    for device, polarity, length, tag in instances():
+        gate, drain = ("gn", "dn") if polarity == "n" else ("gp", "dp")
+        lines.append(f"x{tag} {drain} {gate} 0 0 sky130_fd_pr__{device} w={WIDTH} l={length} "
+                     f"ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}")
+        probe = f"@m.x{tag}.msky130_fd_pr__{device}"
+        vectors += [f"abs({probe}[id])", f"abs({probe}[gm])", f"abs({probe}[cgg])"]
+    saves = " ".join(v[4:-1] for v in vectors)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"save {saves}",
+        f"dc vgn 0 {vdd} 0.005",
+        f"wrdata {data} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
-def read_table(path):
-    rows = []
+def read_columns(path, count):
+    columns = [[] for _ in range(count)]
     for line in path.read_text().split("\n"):
         fields = line.split()
-        if len(fields) < 6:
+        if len(fields) != 2 * count:
             continue
-        current, gm, cgg = float(fields[1]), float(fields[3]), float(fields[5])
-        if current > 0 and gm > 0 and cgg > 0:
-            rows.append((current, gm, cgg))
-    if not rows:
+        for k in range(count):
+            columns[k].append(float(fields[2 * k + 1]))
+    if not columns[0]:
         raise RuntimeError(f"{path} holds no sweep")
-    return rows
+    return columns
 
 
-def at_gm_id(rows, target):
-    # the sweep runs from weak to strong inversion, so gm/ID falls through each target
-    for (i0, g0, c0), (i1, g1, c1) in zip(rows, rows[1:]):
-        r0, r1 = g0 / i0, g1 / i1
+def at_gm_id(current, gm, cgg, target):
+    # Search only past the gm/ID peak, and above 10 nA/um, because junction
+    # leakage near Vgs = 0 gives false ratios.
+    floor = WIDTH * 1e-8
+    ratios = [g / i if i > floor else 0.0 for g, i in zip(gm, current)]
+    peak = ratios.index(max(ratios))
+    for k in range(peak, len(current) - 1):
+        if current[k] <= 0 or current[k + 1] <= 0:
+            continue
+        r0, r1 = gm[k] / current[k], gm[k + 1] / current[k + 1]
         if r0 >= target >= r1 and r0 != r1:
             f = (r0 - target) / (r0 - r1)
-            current = i0 + f * (i1 - i0)
-            gm = g0 + f * (g1 - g0)
-            cgg = c0 + f * (c1 - c0)
-            return current / WIDTH, gm / (2 * 3.141592653589793 * cgg)
+            i = current[k] + f * (current[k + 1] - current[k])
+            g = gm[k] + f * (gm[k + 1] - gm[k])
+            c = cgg[k] + f * (cgg[k + 1] - cgg[k])
+            return i / WIDTH * 1e6, g / (2 * math.pi * c) / 1e9
     return None
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    failed = False
+    tags = list(instances())
     for corner, process, vdd, temp in CORNERS:
-        print(f"\n{corner}: current density (uA/um) and fT (GHz) at Vds = {VDS} V")
-        header = "device           L     " + "".join(f"gm/ID={t:<14}" for t in GM_ID_POINTS)
-        print(header)
-        for device, polarity in DEVICES:
-            for length in LENGTHS:
-                stem = f"{device}_l{length}_{corner}"
-                data = OUT / f"{stem}.txt"
-                netlist = OUT / f"{stem}.sp"
-                netlist.write_text(deck(device, polarity, length, process, vdd, temp, data.resolve()))
-                run = subprocess.run(["ngspice", "-b", str(netlist)], capture_output=True, text=True)
-                (OUT / f"{stem}.log").write_text(run.stdout + run.stderr)
-                if run.returncode != 0 or not data.exists():
-                    print(f"{device:16s} {length:<5} simulation failed, see {stem}.log")
-                    failed = True
-                    continue
-                rows = read_table(data)
-                cells = []
-                for target in GM_ID_POINTS:
-                    point = at_gm_id(rows, target)
-                    cells.append("-" if point is None else f"{point[0]:7.2f} {point[1] / 1e9:6.1f}")
-                print(f"{device:16s} {length:<5} " + "".join(f"{c:<20}" for c in cells))
-    return 1 if failed else 0
+        data = OUT / f"sweep_{corner}.txt"
+        netlist = OUT / f"sweep_{corner}.sp"
+        if data.exists():
+            data.unlink()
+        netlist.write_text(deck(process, vdd, temp, data.resolve()))
+        run = subprocess.run(["ngspice", "-b", str(netlist.resolve())], capture_output=True, text=True, cwd=OUT)
+        (OUT / f"sweep_{corner}.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or not data.exists():
+            print(f"{corner}: simulation failed, see {OUT}/sweep_{corner}.log", file=sys.stderr)
+            return 1
+        columns = read_columns(data, 3 * len(tags))
+        print(f"\n{corner} ({vdd} V, {temp} C), |Vds| = {VDS} V: ID/W (uA/um) and fT (GHz) at each gm/ID (1/V)")
+        print(f"{'device':16s} {'L':>5s}  " + "".join(f"{'gm/ID = ' + str(t):>18s}" for t in GM_ID_POINTS))
+        for k, (device, _, length, _) in enumerate(tags):
+            current, gm, cgg = columns[3 * k:3 * k + 3]
+            cells = []
+            for target in GM_ID_POINTS:
+                point = at_gm_id(current, gm, cgg, target)
+                cells.append(f"{'-':>18s}" if point is None else f"{point[0]:10.2f} {point[1]:7.2f}")
+            print(f"{device:16s} {length:5.2f}  " + "".join(cells))
+    return 0
 
 
 if __name__ == "__main__":

@@ -40,7 +40,18 @@ input device overlap, folder, coarse and DAC loads, wire) put the pole at
 140 MHz against 600 MHz. Gain, load drop and current fix the load resistance,
 so the pole follows from the current budget.
 
-5. Testbench reference drop
+5. Calibration switches at mid-range taps
+-----------------------------------------
+
+The first mux used nfet_01v8 and pfet_01v8 transmission gates. At ss_cold
+(1.62 V, -20 C) both halves are nearly off for signals near 0.9 V, because the
+NMOS threshold with 0.8 V of source-bulk bias and the PMOS threshold together
+exceed the supply, so the bus took over 20 ns to fall from tap 31 to tap 1
+and stopped 160 mV short. The switches are now nfet_01v8_lvt (W = 4 um) and
+pfet_01v8_lvt (W = 8 um, L = 0.35 um), which settle within 0.1 mV at every
+corner.
+
+6. Testbench reference drop
 ---------------------------
 
 The ladder and mux benches first compared taps with their ideal voltages,
