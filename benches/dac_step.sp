@@ -46,7 +46,8 @@ btn7 tn7 0 v = 1.0 - (-0.0250 + v(vx))/2
 vra7 ra7 0 0.9875
 vrb7 rb7 0 1.0125
 xp7 tp7 tn7 ra7 rb7 op7 on7 vbn vcn_pre vbp_bleed vdda 0 preamp
-xd7 op7 on7 b4 b3 b2 b1 b0 lo vbn vcn_dac vdda 0 trimdac
+vsd7 vss7 0 0
+xd7 op7 on7 b4 b3 b2 b1 b0 lo vbn vcn_dac vdda vss7 trimdac
 xfop7 fdrn op7 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop7 fdrn op7 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op7 op7 0 10f
@@ -74,8 +75,10 @@ cw_on15 on15 0 10f
 * down, so each step is the fall of the crossing from one code to the next.
 .control
 set num_threads=1
-save v(op0) v(on0) v(op7) v(on7) v(op15) v(on15) v(hi)
+save v(op0) v(on0) v(op7) v(on7) v(op15) v(on15) v(hi) i(vsd7)
 op
+let idac = i(vsd7)*1e6
+echo dac_current_ua = $&idac
 let vh = v(hi)
 set vh = $&vh
 set lo = 1e9
