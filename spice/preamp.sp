@@ -4,7 +4,7 @@
 .subckt preamp vtp vtn vra vrb outp outn vbn vcn_pre vbp_bleed vdda vss
 
 * loads
-xrlp vdda outp vss sky130_fd_pr__res_high_po_0p35 l=18.35  $ 21 kohm, gain 3.5 with the degenerated pair
+xrlp vdda outp vss sky130_fd_pr__res_high_po_0p35 l=18.35  $ 21 kohm, gain 3.3 at tt
 xrln vdda outn vss sky130_fd_pr__res_high_po_0p35 l=18.35
 xbp  outp vbp_bleed vdda vdda sky130_fd_pr__pfet_01v8 w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58   $ 71 uA bleed, 0.3 V load drop
 xbn  outn vbp_bleed vdda vdda sky130_fd_pr__pfet_01v8 w=34 l=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
@@ -12,7 +12,7 @@ xbn  outn vbp_bleed vdda vdda sky130_fd_pr__pfet_01v8 w=34 l=1 ad=9.86 as=9.86 p
 * pair 1, vtp against vra
 xm1a outn vtp s1a cs1 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ wide for a low Vgs at tap 1
 xm1b outp vra s1b cs1 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xr1a s1a cs1 vss sky130_fd_pr__res_high_po_0p69 l=3.28   $ 2 kohm, linear to about 2L
+xr1a s1a cs1 vss sky130_fd_pr__res_high_po_0p69 l=3.28   $ 2 kohm per side
 xr1b cs1 s1b vss sky130_fd_pr__res_high_po_0p69 l=3.28
 
 * pair 2, vtn against vrb
