@@ -44,7 +44,7 @@ cvalid valid 0 10f
 cbusy  busy  0 10f
 
 .options method=gear
-.tran 50p 660n
+.tran 50p 660n 0 0.2n
 .save i(vdda) v(valid) v(busy)
 
 .control

@@ -5,7 +5,7 @@ EDEFA sine bench: 128 samples near Nyquist at -0.56 dBFS
 .include spice/edefa.sp
 
 .param fs=100e6 tclk={1/fs} fin={61/128*fs}
-.param vcm=0.3 vpeak=0.1875 first=12 samples=128
+.param vcm=0.3 vpeak=0.1875 first=4 samples=128
 .param tstop={(first+samples+3)*tclk}
 
 * supplies and references
@@ -47,7 +47,7 @@ cvalid valid 0 10f
 cbusy  busy  0 10f
 
 .options method=gear
-.tran 20p {tstop}
+.tran 50p {tstop} 0 0.2n
 .save v(clk) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) i(vdda)
 
 .control

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from edefa import measure  # noqa: E402
 
-FIRST = 12                 # first sampling edge used
+FIRST = 4                  # first sampling edge used
 SAMPLES = 128
 CYCLES = 61
 LATENCY = 2                # edges from sampling to code

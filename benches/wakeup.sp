@@ -49,15 +49,15 @@ cbusy  busy  0 10f
 .save v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 50p 370n
+tran 50p 370n 0 0.2n
 wrdata wake_mid.txt v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 alterparam vin=0.3875
 reset
-tran 50p 370n
+tran 50p 370n 0 0.2n
 wrdata wake_top.txt v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 alterparam vin=-0.3875
 reset
-tran 50p 370n
+tran 50p 370n 0 0.2n
 wrdata wake_bottom.txt v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 alterparam vin=0.2
 alterparam tpdrise=280n
@@ -65,7 +65,7 @@ alterparam trelease=330n
 alterparam tclkstop=260n
 alterparam tresume=390n
 reset
-tran 50p 620n
+tran 50p 620n 0 0.2n
 wrdata wake_stopped.txt v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -28,8 +28,9 @@ module edefa_cosim (
   );
 
   assign out_main  = {code, valid, busy, select};
-  assign out_dac_a = dac[29:0];
-  assign out_dac_b = dac[59:30];
-  assign out_dac_c = dac[79:60];
+  // trim bits leave inverted, each drives one kit inverter
+  assign out_dac_a = ~dac[29:0];
+  assign out_dac_b = ~dac[59:30];
+  assign out_dac_c = ~dac[79:60];
 
 endmodule

@@ -13,7 +13,7 @@ import sys
 TAPS = [1 + 2 * k for k in range(16)]
 FINE = 16
 COARSE_PREAMPS = {1: (3, 4), 2: (7, 8), 3: (11, 12)}
-DUMMY_PAIRS = [(0, 1), (2, 5), (6, 9), (10, 13), (14, 15)]
+DUMMY_PREAMPS = [0, 1, 2, 5, 6, 9, 10, 13, 14, 15]
 
 # estimated wire loads (F)
 WIRE = {
@@ -79,11 +79,16 @@ def top():
         w(f"xfine{n} r{n} r{n + 16} stb q{n} qb{n} vdda vss comparator")
     w("")
 
-    w("* coarse comparators and their dummies")
+    w("* coarse comparators")
     for m, (a, b) in COARSE_PREAMPS.items():
         w(f"xcoarse{m} p{a}p p{a}n p{b}p p{b}n stb cq{m} cqb{m} vdda vss coarse_comparator")
-    for k, (a, b) in enumerate(DUMMY_PAIRS):
-        w(f"xdummy{k} p{a}p p{a}n p{b}p p{b}n stb dq{k} dqb{k} vdda vss coarse_comparator")
+    w("")
+
+    w("* coarse input dummies, one gate of the coarse input size on every other output")
+    for j in DUMMY_PREAMPS:
+        for side in "pn":
+            w(f"xdummy{j}{side} vss p{j}{side} vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 "
+              "ad=0.29 as=0.29 pd=2.58 ps=2.58")
     w("")
 
     w("* estimated wire loads")
@@ -139,9 +144,10 @@ def top():
     for j in range(16):
         w(cell("buf_1", f"selbuf{j}", f"lsel{j}", f"sel{j}"))
         w(cell("inv_1", f"selinv{j}", f"lsel{j}", f"selb{j}"))
+    # the logic presents the trim bits inverted, so one inverter each restores them
     for j in range(16):
         for b in range(5):
-            w(cell("buf_1", f"dacbuf{j}_{b}", f"ldac{j}_{b}", f"dac{j}_{b}"))
+            w(cell("inv_1", f"dacinv{j}_{b}", f"ldac{j}_{b}", f"dac{j}_{b}"))
     w("")
 
     w(".model edefa_sense adc_bridge(in_low={vddd/2} in_high={vddd/2}")
