@@ -16,14 +16,17 @@ xdnn holdn trkb holdn vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 
 xdpn holdn trk  holdn vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * hold capacitors
-xchp holdp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 250 fF
-xchn holdn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xchp holdp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, five times the follower gate
+xchn holdn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cw_holdp holdp vss 3f  $ wire from switch to follower
 cw_holdn holdn vss 3f
 
 * followers, each in its own n-well tied to its source
-xfp vss holdp vtp vtp sky130_fd_pr__pfet_01v8_lvt w=550 l=1.5 ad=80 as=80 pd=570 ps=570  $ L for gain, area kept small for settling
-xfn vss holdn vtn vtn sky130_fd_pr__pfet_01v8_lvt w=550 l=1.5 ad=80 as=80 pd=570 ps=570
+* The follower gate is bootstrapped by its source, so a gate that rivals the
+* hold cap drags the held charge along while the source settles. L=0.7
+* keeps the gain near 0.97 with a gate a fifth of the hold cap.
+xfp vss holdp vtp vtp sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=205 ps=205  $ gate kept small against the hold cap
+xfn vss holdn vtn vtn sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=205 ps=205
 
 * follower current sources
 xcp vtp source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=180 l=1 ad=26 as=26 pd=180 ps=180  $ 0.45 mA from the bias cell's line
