@@ -31,7 +31,9 @@ RAMP2 = CLOCK_ON + SEARCH_CLOCKS * PERIOD + 20e-9
 STOP = RAMP2 + 2 * RAMP + 5e-9
 
 RING = [f"r{n}" for n in (0, 16, 4, 20, 8, 24, 12, 28)]
-NAMES = ["vtp", "vtn"] + RING + [f"t{t}" for t in TAPS] + ["busy"]
+NAMES = ["vtp", "vtn"] + RING + [f"t{t}" for t in TAPS] + ["busy", "clk"]
+FIRST_WAIT = 3             # clocks before the first decision
+FIRST_DECISIONS = 10       # least decisions on preamplifier 0
 
 
 def ramp_points(start):
@@ -49,7 +51,7 @@ def deck(root, header, netlist, vdd):
     settle = CLOCK_ON + 40 * PERIOD
     last = CLOCK_ON + SEARCH_CLOCKS * PERIOD
     cal = CLOCK_ON + 3 * PERIOD
-    saves = " ".join(f"v(xdut.{name})" for name in NAMES[:-1]) + " v(busy)"
+    saves = " ".join(f"v(xdut.{name})" for name in NAMES[:-2]) + " v(busy) v(clk)"
 
     return f"""EDEFA trim bench
 .include {header}
@@ -126,13 +128,32 @@ def crossing_error(record, start):
     return max(abs(np.mean(levels)) for levels in found.values()) / measure.LSB_V
 
 
+def search_bus_error(record, vdd):
+    """Largest bus error against tap pair 0 at the decisions on preamplifier 0.
+
+    The strobes are the CLK falling edges after the first wait, and the
+    search spends at least ten of them on preamplifier 0.
+    """
+    time = record["time"]
+    starts = measure.crossings(time, record["busy"], vdd / 2, 1)
+    if len(starts) != 1:
+        raise measure.MeasureError(f"BUSY rises {len(starts)} times, once expected")
+    strobes = measure.crossings(time, record["clk"], vdd / 2, -1)
+    strobes = strobes[strobes > starts[0] + FIRST_WAIT * PERIOD][:FIRST_DECISIONS]
+    if len(strobes) < FIRST_DECISIONS:
+        raise measure.MeasureError("too few strobes while preamplifier 0 is trimmed")
+    bus = np.interp(strobes, time, record["vtp"] - record["vtn"])
+    tap = np.interp(strobes, time, record["t1"] - record["t31"])
+    return float(np.max(np.abs(bus - tap)))
+
+
 def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     text = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
     path = os.path.join(folder, "trim.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -144,6 +165,7 @@ def main():
     record = measure.read_wrdata(os.path.join(folder, "trim_waves.txt"), NAMES)
     print(f"error_before_lsb = {crossing_error(record, RAMP1):.4g}")
     print(f"error_after_lsb = {crossing_error(record, RAMP2):.4g}")
+    print(f"search_bus_error_mv = {search_bus_error(record, vdd) * 1e3:.4g}")
 
 
 if __name__ == "__main__":

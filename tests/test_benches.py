@@ -132,7 +132,8 @@ def trim_record(errors, delay=1e-9):
     points = [(0.0, -trim.SWING)] + trim.ramp_points(trim.RAMP1) + trim.ramp_points(trim.RAMP2)
     bus = np.interp(time, *zip(*points))
     lagged = np.interp(time - delay, *zip(*points))
-    record = {"time": time, "vtp": 1.0 + bus / 2, "vtn": 1.0 - bus / 2, "busy": np.zeros(len(time))}
+    record = {"time": time, "vtp": 1.0 + bus / 2, "vtn": 1.0 - bus / 2, "busy": np.zeros(len(time)),
+              "clk": np.zeros(len(time))}
     for tap in trim.TAPS:
         record[f"t{tap}"] = np.full(len(time), 0.8 + tap * 0.0125)
     for folder in range(4):
@@ -166,3 +167,37 @@ def test_trim_refuses_missing_crossing():
     record["r0"] = np.full(len(record["time"]), 2.0)
     with pytest.raises(measure.MeasureError, match="folder 0"):
         trim.crossing_error(record, trim.RAMP1)
+
+
+def search_record(errors):
+    """Search with the bus on tap pair 0 plus a known error at each strobe."""
+    time = np.arange(0, 200e-9, 0.05e-9)
+    busy = np.where(time > 10.5e-9, VDD, 0.0)
+    index = edge_index(time)
+    error = np.zeros(len(time))
+    for k, value in errors.items():
+        error[index == 1 + 3 + k] = value
+    record = {"time": time, "clk": clock(time), "busy": busy,
+              "t1": np.full(len(time), 0.8125), "t31": np.full(len(time), 1.1875)}
+    record["vtp"] = 1.0 + (0.8125 - 1.1875) / 2 + error
+    record["vtn"] = 1.0 - (0.8125 - 1.1875) / 2 + np.zeros(len(time))
+    return record
+
+
+def test_search_bus_error_known_answer():
+    assert trim.search_bus_error(search_record({}), VDD) == pytest.approx(0, abs=1e-9)
+    assert trim.search_bus_error(search_record({2: 1e-3, 5: -3e-3}), VDD) == pytest.approx(3e-3)
+    assert trim.search_bus_error(search_record({2: -3e-3, 5: 1e-3}), VDD) == pytest.approx(3e-3)
+
+
+def test_search_bus_error_ignores_the_wait():
+    # an error before the first decision, or after the tenth, is not counted
+    record = search_record({-1: 5e-3, 10: 5e-3})
+    assert trim.search_bus_error(record, VDD) == pytest.approx(0, abs=1e-9)
+
+
+def test_search_bus_error_refuses_missing_busy():
+    record = search_record({})
+    record["busy"] = np.zeros(len(record["time"]))
+    with pytest.raises(measure.MeasureError, match="BUSY"):
+        trim.search_bus_error(record, VDD)
