@@ -40,8 +40,14 @@ netlist:
 test:
 	$(PYTHON) -m pytest -q tests
 
-sine powerdown wakeup trim: all
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+sine powerdown wakeup: all
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER)
+
+# One nominal trim sample with no timepoint budget, the full record that CI
+# cannot afford.
+trim: all
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 -D trim_timepoints=0 \
+	  --out build/signoff/sim-trim-$(CORNER)
 
 check: all test
 	signoff run $(CONFIG)

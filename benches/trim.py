@@ -7,6 +7,7 @@ up and down with every trim code at zero, then the search with CLK running,
 then the same ramps again. Prints error_before_lsb and error_after_lsb.
 """
 
+import argparse
 import os
 import subprocess
 import sys
@@ -41,7 +42,7 @@ def ramp_points(start):
     return [(start, -SWING), (start + RAMP, SWING), (start + 2 * RAMP, -SWING)]
 
 
-def deck(root, header, netlist, vdd):
+def deck(root, header, netlist, vdd, timepoints=0):
     with open(os.path.join(root, "spice", "edefa.sp")) as handle:
         top = handle.read().replace("$ROOT", root)
 
@@ -87,7 +88,9 @@ cbusy   busy   0 10f
 .options method=gear
 .save {saves}
 .control
+{f"stop after {timepoints}" if timepoints else ""}
 tran 100p {STOP:.4e} 0 1n
+rusage all
 wrdata trim_waves.txt {saves}
 .endc
 .end
@@ -148,10 +151,15 @@ def search_bus_error(record, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="trim bench of the whole converter")
+    parser.add_argument("--timepoints", type=int, default=0,
+                        help="stop the transient after this many timepoints (0: no limit)")
+    arguments = parser.parse_args()
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    text = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    text = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                arguments.timepoints)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
     path = os.path.join(folder, "trim.sp")
@@ -163,6 +171,10 @@ def main():
     if status != 0:
         raise measure.MeasureError(f"ngspice exited with {status}, see trim.log")
     record = measure.read_wrdata(os.path.join(folder, "trim_waves.txt"), NAMES)
+    if record["time"][-1] < STOP * (1 - 1e-6):
+        raise measure.MeasureError(
+            f"the transient stopped at its budget of {arguments.timepoints} timepoints, "
+            f"{record['time'][-1] * 1e9:.0f} ns of {STOP * 1e9:.0f} ns")
     print(f"error_before_lsb = {crossing_error(record, RAMP1):.4g}")
     print(f"error_after_lsb = {crossing_error(record, RAMP2):.4g}")
     print(f"search_bus_error_mv = {search_bus_error(record, vdd) * 1e3:.4g}")

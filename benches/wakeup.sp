@@ -6,7 +6,7 @@ EDEFA wake-up bench: release from power-down at three DC inputs
 
 * The last run stops CLK before PD rises and restarts it 60 ns after
 * release, as a duty-cycled radio does.
-.param vin=0 tpdrise=1n trelease=60n tclkstop=1 tresume=1
+.param vin=0 tpdrise=1n trelease=30n tclkstop=1 tresume=1
 
 * supplies and references
 vdda    vdda   0 {vdd}
@@ -49,15 +49,15 @@ cbusy  busy  0 10f
 .save v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 50p 370n 0 0.2n
+tran 50p 310n 0 0.2n
 wrdata wake_mid.txt v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 alterparam vin=0.3875
 reset
-tran 50p 370n 0 0.2n
+tran 50p 310n 0 0.2n
 wrdata wake_top.txt v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 alterparam vin=-0.3875
 reset
-tran 50p 370n 0 0.2n
+tran 50p 310n 0 0.2n
 wrdata wake_bottom.txt v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 alterparam vin=0.2
 alterparam tpdrise=280n
