@@ -1,0 +1,188 @@
+.. ===========================================================================
+.. failures.rst  design failures met in simulation, with cause and fix
+.. ===========================================================================
+
+=======================
+EDEFA design failures
+=======================
+
+Each note gives a failure that a simulation showed, its cause and its fix,
+or says that it is still open. The figures come from schematic simulations
+at the corner named.
+
+1 Whole converter
+=================
+
+1.1 Held charge dragged by the follower gate
+--------------------------------------------
+
+The first whole-converter run read every code 1 to 2 LSB off, high on a
+rising input and low on a falling one. The T/H followers were 550 um by
+1.5 um, and their gate capacitance (about 4.7 pF, bootstrapped by the source
+in its own well) was twenty times the 250 fF hold capacitor. While the source
+was still settling after the switch opened, it pulled the held charge along,
+so the hold node kept moving for several nanoseconds. Under the 112 mV/ns
+slope of the test sine the held bus moved 137 mV between hold and strobe at
+tt (th_hold bench). The followers are now 200 um by 0.7 um and the hold
+capacitors about 1 pF, so the gate is a fifth of the hold capacitor. The bus
+moves at most 0.63 mV from 1.5 ns after hold to the strobe at every corner.
+The price is a T/H gain of 0.97 against the 0.985 budget.
+
+1.2 Simulation cost of the whole converter
+------------------------------------------
+
+The first whole-converter transient took about 31 CPU seconds per clock at
+tt, against the 1.9 s per clock that the CPU budgets assume. About 2,800
+transistors of the kit's BSIM4 models cost 5 to 10 us each per Newton
+iteration, and every clock takes some 1,100 iterations, most of them while
+the 19 comparators regenerate at scattered times. The trim DAC units were
+merged into multi-finger devices and steered against the cascode line
+instead of through local inverters, the coarse input dummies became single
+gates, the trim bits are driven by kit inverters instead of buffers, and the
+largest time step during quiet parts of a clock was raised to 0.2 ns. This
+brought the rate to about 20 s per clock with five runs sharing the machine,
+still about ten times the budget. The budgets of the sine, wake-up and trim
+benches are therefore missed, and the trim bench stops each sample of the
+sign-off run at a budget of 6,000 timepoints.
+
+1.3 Merged DAC sources broke the binary ratio
+2 Track-and-hold, clock generator and bias
+==========================================
+
+2.1 Follower gain and track settling
+------------------------------------
+
+A follower of 40 um by 0.35 um gave a gain of only 0.91 at tt, although its
+body is tied to its source. The drain sits at VSS, so the drain-source
+voltage moves with the signal and the short channel's output conductance
+takes the gain. A follower of 700 um by 2 um then passed 0.985 at every
+corner, but its 8 pF gate no longer bootstrapped at the speed of a full-scale
+step, and the bus settled to only 5 mV after 4.0 ns. The 550 um by 1.5 um
+follower that followed settled in time, but failed in the whole converter
+(note 1.1).
+
+2.2 Follower current set by the width of the bias diode
+-------------------------------------------------------
+
+Driven from the bias cell, the followers drew 1.09 mA instead of 0.9 mA,
+because the wide vbp_th diode needs about 20 mV more source-gate voltage at
+2.5 uA/um than the 4 um diode of the first testbench. The current sources
+were narrowed to 180 um, and the T/H testbenches take vbp_th from the bias
+cell.
+
+2.3 Track delay four times too long
+-----------------------------------
+
+The first delay line loaded three long-channel inverters with 33 fF
+capacitors and raised trk 3.9 ns after CLK fell at tt, which would have left
+1.1 ns to track. Without the capacitors the line gives 0.91 ns at tt and
+1.34 ns at ss_cold.
+
+2.4 Wake-up of the switched bias lines (open)
+---------------------------------------------
+
+After release every switched line settles to 5 mV in 122 to 152 ns, against
+a budget of 60 ns. When the cascode lines rise, about 1,000 um of unit
+sources on vbn leave triode and return their gate charge to vbn, which rises
+by 51 to 72 mV and recovers with the reference diode's time constant of
+about 40 ns. A wide, short link on vbn brought tt from 168 to 140 ns. A charge
+canceller and a switched helper diode were tried and removed. The whole
+converter still settles its codes well before VALID rises (wakeup bench).
+
+3 Preamplifier, trim DAC, ladder and calibration mux
+====================================================
+
+3.1 Trim DAC binary ratio
+-------------------------
+
+The first DAC used one source a bit with widths of 1 to 16 um at L = 4 um.
+At 0.3 uA/um the narrow sources ran weaker than the wide ones, and the steps
+at codes 3 to 4 and 7 to 8 were 1.9 and 2.7 times the others. The bits are
+now built from W = 2 um units (note 1.3).
+
+3.2 Calibration switches at mid-range taps
+------------------------------------------
+
+With nfet_01v8 and pfet_01v8 transmission gates, both halves were nearly off
+near 0.9 V at ss_cold, and the bus stopped 160 mV short of tap 1 after 20 ns.
+Low-threshold switches (nfet_01v8_lvt 4 um, pfet_01v8_lvt 8 um by 0.35 um)
+settle within 0.1 mV at every corner.
+
+3.3 Preamplifier gain off the ladder common mode (open)
+-------------------------------------------------------
+
+With 85 uA a pair and 2 kohm of degeneration a side, each pair is linear to
+only about 0.35 V, so at a level shift of 0.25 V the gain falls to about 0.7
+of its value at zero shift. At a bus common mode of 0.75 V the lower gate of
+preamplifiers 0 and 15 sits at 0.56 V and its tail drops into triode. Over
+corners the gain at zero shift runs from 2.5 (ff_hot) to 4.0 (ss_cold),
+because the device 1/gm and the output conductance of the bleed sources are
+a large share of the transfer. A fix needs about twice the tail current, a
+cascoded bleed, or a bus common mode held closer to 1.0 V.
+
+3.4 Tail headroom at tap 1 (open)
+---------------------------------
+
+At the crossing of preamplifier 0 the sources of the pair on tap 1 sit at
+0.27 V at tt, while the unit tail needs about 0.18 V and its cascode about
+0.14 V, so no cascode gate voltage gives both 50 mV of margin. A tail unit
+at a lower current density or a higher ladder common mode is needed.
+
+3.5 Preamplifier output pole (open)
+-----------------------------------
+
+The 21 kohm loads with about 55 fF on each output put the pole at 115 to
+185 MHz against 600 MHz. Gain, load drop and current fix the load, so the
+pole follows from the current budget.
+
+4 Folders, ring and comparators
+===============================
+
+4.1 Fine comparator kept its last decision
+------------------------------------------
+
+With the NAND set-reset latch on the StrongARM outputs directly, the
+comparator resolved -1 mV as a one, because the latch loaded its two input
+nodes unequally according to the stored state. Two inverters now buffer each
+output. A later trial without them, with each set input on the grounded
+device of its stack, again held its last decision for 1 mV at ff_hot.
+
+4.2 Coarse comparator output stuck
+----------------------------------
+
+The coarse comparator reused the node names bp and bn for its buffers, which
+are also its input ports, so the buffers drove the second input pair. The
+internal nodes were renamed.
+
+4.3 Fine comparator offset at ff_hot
+------------------------------------
+
+With 8 um by 0.3 um input devices the offset sigma over eight seeds was
+4.53 mV at ff_hot. The input devices were widened to 12 um, which gives
+3.83 mV, and the ring resistors were lowered from 4.8 to 3.6 kohm to keep
+the ring pole at ss_cold above 400 MHz. A MIM capacitor on each StrongARM
+drain was tried and removed, because its own mismatch raised the sigma to
+5.2 mV.
+
+4.4 Fold testbench DC sweep
+---------------------------
+
+A DC sweep of the folders fell back to gmin stepping at every one of its
+1,581 points and took 9 CPU minutes. A slow transient ramp takes 13 s and
+lags the ring by about 0.1 mV.
+
+4.5 Open at the end of the first cut
+------------------------------------
+
+The items below miss their budgets and are not fixed yet.
+
+- Folder gain at ff_hot is 1.31, so the preamplifier and folder together
+  reach 4.6 against 6. The folder pairs run near weak inversion and the load
+  resistors sit at their low corner, and the load cannot grow, because the
+  ring common mode at ss_cold is already 0.85 V.
+- The ring crossings lie up to 0.40 LSB from ideal (ff_hot), mostly at the
+  quarter taps where the folder curves flatten.
+- Fine comparator kickback through 2 kohm is 9.9 to 23.7 mV differential,
+  against about 5 mV. Neutralising dummies lowered it only from 14.1 to
+  13.6 mV and slowed the ring, so they were removed.
+- The fine comparator decides -1 mV at ss_cold in 0.55 ns against 0.5 ns.
