@@ -46,6 +46,14 @@ benches are therefore missed, and the trim bench stops each sample of the
 sign-off run at a budget of 6,000 timepoints.
 
 1.3 Merged DAC sources broke the binary ratio
+---------------------------------------------
+
+When the W = 2 um trim DAC units were first merged into single wide devices,
+the least step at tt fell from 1.50 to 1.22 mV, because the wide devices fall
+in other model bins than the unit. Each merged source is now one device of
+W = 2 um fingers (nf), which keeps the unit's bin, and the least step is
+1.42 mV at tt.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 
