@@ -56,7 +56,10 @@ where that row is still open.
        common-mode ratio, so at ff_hot code 57 read as 25.
      - Coarse comparators on the summed outputs of preamplifiers 3+4, 7+8 and
        11+12, with equal loads on every preamplifier output.
-     - ``sine`` at every corner (locked ``function``), ``coarse`` bench.
+     - ``sine`` at every corner (locked ``function``), ``coarse`` bench and
+       row ``coarse_threshold`` over 8 seeds. The whole-converter DC bench
+       at each coarse threshold and fold boundary is not built yet
+       (pending).
    * - R5
      - critical
      - The DAC step was six times too large and varied 1.6 times across
@@ -81,14 +84,16 @@ where that row is still open.
      - major
      - The search and the trim bench took 20 to 29 CPU minutes a sample.
      - Two agreeing decisions end a step, and ramps with CLK stopped.
-     - CPU time of each bench is recorded in the README.
+     - CPU time of each bench is recorded in the README. The rate is about
+       ten times the plan's, so the fix does not hold (failure note 1.2).
    * - R9
      - major
      - The T/H kept tracking while its followers were forced off, and the
        first decisions came before the bus settled.
      - BUSY opens both halves of each T/H switch and turns the followers off.
        Waits of 3 and 2 clocks.
-     - ``trim`` bench and ``search_bus`` bench, row ``search_bus_settled``.
+     - ``trim`` bench, which also records the bus against tap pair 0 at
+       each decision on preamplifier 0, row ``search_bus_settled``.
    * - R10
      - major
      - The search was not interlocked with power-down.
@@ -100,7 +105,8 @@ where that row is still open.
      - The T/H started tracking 0.2 ns after the strobe, so near Nyquist the
        next sample leaked into the decisions.
      - Tracking starts at least 0.8 ns after the strobe.
-     - ``sine`` at every corner (locked ``function``), ``clockgen`` bench.
+     - ``sine`` at every corner (locked ``function``), ``clockgen`` bench,
+       row ``track_after_strobe`` (0.8 ns at ss_cold).
    * - R12
      - major
      - The comparator share of INL was booked at three sigma when it was one.
@@ -138,7 +144,8 @@ project's configuration where it held.
    * - 3
      - Trimming at zero level shift misses the pair-to-pair transconductance
        mismatch that acts at the level shift in use.
-     - Open. See the pending list.
+     - Not built yet. The half-step source during the search is on the
+       pending list, and the trim bench measures in conversion.
      - ``trim`` bench over 8 seeds at every corner.
    * - 4
      - A clock stopped before PD rises leaves power-down and the wake timer
