@@ -27,7 +27,8 @@ xclkdrv clkraw 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 cclk    clk    0 20f
 
 * controls: power-down from 50 ns
-vrst    rst_n  0 pwl(0 0 12n 0 12.1n {vddd})
+* RST_N falls once, so that the asynchronous reset sees its edge
+vrst    rst_n  0 pwl(0 {vddd} 0.5n {vddd} 0.6n 0 12n 0 12.1n {vddd})
 vpd     pd     0 pwl(0 0 50n 0 50.1n {vddd})
 vcal    cal    0 0
 

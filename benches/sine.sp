@@ -29,7 +29,8 @@ xclkdrv clkraw 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 cclk    clk    0 20f
 
 * controls
-vrst    rst_n  0 pwl(0 0 {1.2*tclk} 0 {1.2*tclk+100p} {vddd})
+* RST_N falls once, so that the asynchronous reset sees its edge
+vrst    rst_n  0 pwl(0 {vddd} 0.5n {vddd} 0.6n 0 {1.2*tclk} 0 {1.2*tclk+100p} {vddd})
 vpd     pd     0 0
 vcal    cal    0 0
 

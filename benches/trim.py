@@ -20,7 +20,7 @@ from edefa import measure  # noqa: E402
 
 PERIOD = 10e-9
 RAMP = 300e-9              # each direction
-SWING = 0.39               # differential, either side of zero
+SWING = 0.43               # differential, either side of zero, past both ends
 SEARCH_CLOCKS = 320        # wake count, request and the longest search
 PREAMPS = 16
 TAPS = [1 + 2 * k for k in range(16)]
@@ -77,7 +77,8 @@ bclk    clkraw 0 v = (time > {CLOCK_ON:.4e} && time < {last:.4e} &&
 xclkdrv clkraw 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 cclk    clk    0 20f
 
-vrst    rst_n  0 pwl(0 0 5n 0 5.1n {vdd})
+* RST_N falls once, so that the asynchronous reset sees its edge with CLK held
+vrst    rst_n  0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 5n 0 5.1n {vdd})
 vpd     pd     0 0
 vcal    cal    0 pwl(0 0 {cal:.4e} 0 {cal + 1e-10:.4e} {vdd} {cal + 5 * PERIOD:.4e} {vdd} {cal + 5 * PERIOD + 1e-10:.4e} 0)
 
@@ -171,11 +172,19 @@ def main():
     if status != 0:
         raise measure.MeasureError(f"ngspice exited with {status}, see trim.log")
     record = measure.read_wrdata(os.path.join(folder, "trim_waves.txt"), NAMES)
-    if record["time"][-1] < STOP * (1 - 1e-6):
-        raise measure.MeasureError(
-            f"the transient stopped at its budget of {arguments.timepoints} timepoints, "
-            f"{record['time'][-1] * 1e9:.0f} ns of {STOP * 1e9:.0f} ns")
+    reached = record["time"][-1]
+
+    # A transient stopped by its budget still gives every figure whose
+    # record it completed. The others are left out, so their rows fail as
+    # not measured.
+    if reached < CLOCK_ON:
+        raise measure.MeasureError(f"the budget of {arguments.timepoints} timepoints "
+                                   "ended the transient inside the first ramp")
     print(f"error_before_lsb = {crossing_error(record, RAMP1):.4g}")
+    if reached < STOP * (1 - 1e-6):
+        print(f"trim: the transient stopped at its budget of {arguments.timepoints} timepoints, "
+              f"{reached * 1e9:.0f} ns of {STOP * 1e9:.0f} ns", file=sys.stderr)
+        return
     print(f"error_after_lsb = {crossing_error(record, RAMP2):.4g}")
     print(f"search_bus_error_mv = {search_bus_error(record, vdd) * 1e3:.4g}")
 

@@ -28,8 +28,9 @@ bclk    clkraw 0 v = (time < {tclkstop} || time > {tresume}) ? v(clkrun) : 0
 xclkdrv clkraw 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 cclk    clk    0 20f
 
-* controls: reset early, power-down from tpdrise to trelease
-vrst    rst_n  0 pwl(0 0 2n 0 2.1n {vddd})
+* controls: a reset pulse with its falling edge, power-down from tpdrise
+* to trelease
+vrst    rst_n  0 pwl(0 {vddd} 0.5n {vddd} 0.6n 0 2n 0 2.1n {vddd})
 vpd     pd     0 pwl(0 0 {tpdrise} 0 {tpdrise+100p} {vddd} {trelease} {vddd} {trelease+100p} 0)
 vcal    cal    0 0
 
