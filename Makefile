@@ -30,9 +30,10 @@ $(COSIM): $(RTL) scripts/cosim_ports.py
 # ----------------------------------------------------------------------------
 # Generated top level
 # ----------------------------------------------------------------------------
+# signoff's rebuilt check compares the committed spice/edefa.sp with this one.
 netlist:
-	$(PYTHON) scripts/edefa_top.py | diff -u spice/edefa.sp - \
-	  || (echo "spice/edefa.sp differs from scripts/edefa_top.py"; exit 1)
+	mkdir -p build/netlist
+	$(PYTHON) scripts/edefa_top.py > build/netlist/edefa.sp
 
 # ----------------------------------------------------------------------------
 # Tests and benches

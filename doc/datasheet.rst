@@ -1,0 +1,97 @@
+.. ===========================================================================
+.. datasheet.rst  EDEFA converter datasheet, first cut
+.. ===========================================================================
+
+=============================================
+EDEFA 6-bit 100 MS/s folding-interpolating ADC
+=============================================
+
+1 Description
+=============
+
+EDEFA converts a 0.8 Vpp differential input at a 0.3 V common mode into a
+6-bit offset-binary code at 100 MS/s. A track-and-hold of NMOS-dominant
+transmission gates and PMOS source followers in source-tied wells drives a
+bus that sixteen differential-difference preamplifiers compare with a
+32-segment res_high_po ladder. Four folding amplifiers of factor 4 and a
+32-resistor ring interpolate by four for sixteen fine StrongARM comparators.
+Three coarse comparators on the summed outputs of preamplifiers 3+4, 7+8 and
+11+12 select the fold. A foreground search sets a 5-bit current DAC at each
+preamplifier output so that its folding zero crossing lands on its own tap
+pair. In power-down the tails and DAC sources are switched off at their
+cascode gates, and the trim registers keep their codes.
+
+2 Pins
+======
+
+The macro has the pins below. Every level is referred to VSS.
+
+========== ========= =====================================================
+Pin        Direction Function
+========== ========= =====================================================
+VDDA       supply    analog supply, 1.62 to 1.98 V
+VDDD       supply    logic supply, equal to VDDA, always on
+VSS        ground    analog and logic ground
+VINP, VINN input     0.8 Vpp differential at 0.3 V, from 50 ohm a side
+VREFH      input     1.2 V ladder top
+VREFL      input     0.8 V ladder bottom
+IBIAS      input     20 uA into the pin in every mode
+CLK        input     100 MHz, 50% duty, rising edge samples
+RST_N      input     asynchronous reset, clears the trim registers
+PD         input     1 powers the analog blocks down at once
+CAL        input     a rising edge requests the trim search
+CODE[5:0]  output    offset binary, two clocks after the sampling edge
+VALID      output    1 from 20 clocks after release, 0 in power-down
+BUSY       output    1 while the search runs
+========== ========= =====================================================
+
+3 Operation
+===========
+
+3.1 Conversion
+--------------
+
+CLK rising holds the input. The comparators strobe at CLK falling and keep
+their decisions, and the T/H tracks again from about 0.9 ns later (1.34 ns
+at ss_cold). The logic registers the decisions at the next rising edge and
+presents CODE one edge later. The fine word is a 32-state cyclic thermometer
+that gives f = (code - 2) mod 32, and the coarse word picks the one value of
+f + 2 + 32h within 16 LSB of its estimate, clipped to 0 and 63.
+
+3.2 Calibration
+---------------
+
+A rising edge of CAL is latched, and the search starts once RST_N is high,
+PD is low and the wake count has expired. For each preamplifier in turn the
+calibration mux puts its tap pair on the bus, and a successive approximation
+from code 0 sets its DAC from the decisions of the fine comparator that reads
+its folder. A step ends on two agreeing decisions or a majority of three, and
+the result is written to the trim register only after the fifth step, so PD
+or RST_N during the search leave every register at its last complete result.
+Without comparator noise the search takes 193 clocks. The DAC step is
+1.5 mV input-referred and the range is 23.25 mV either side.
+
+3.3 Power-down and wake-up
+--------------------------
+
+PD switches the analog blocks off directly and clears VALID and the wake
+counter at once, also with CLK stopped. Release is taken at the first rising
+CLK edge that sees PD low, and VALID rises 20 clocks later. The trim codes
+are kept through power-down.
+
+4 Characteristics
+=================
+
+The figures below come from schematic simulations with estimated wire loads,
+by the benches named. No block is drawn yet.
+
+CHARACTERISTICS_TABLE
+
+5 Curves
+========
+
+The curves below come from the schematic at tt.
+
+.. image:: img/sine_tt.png
+
+.. image:: img/wakeup_tt.png
