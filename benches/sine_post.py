@@ -44,15 +44,13 @@ def figures(record, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder, vdd = measure.bench_run()
     record = measure.read_wrdata(os.path.join(folder, "sine_codes.txt"),
                                  ["clk"] + BITS + ["idda"])
     values, codes = figures(record, vdd)
     with open(os.path.join(folder, "codes.txt"), "w") as handle:
         handle.write("\n".join(str(code) for code in codes) + "\n")
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
+    measure.print_figures(values)
 
 
 if __name__ == "__main__":

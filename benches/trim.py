@@ -157,8 +157,7 @@ def main():
                         help="stop the transient after this many timepoints (0: no limit)")
     arguments = parser.parse_args()
     root = os.getcwd()
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, vdd = measure.bench_run()
     text = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
                 arguments.timepoints)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:

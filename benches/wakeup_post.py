@@ -71,10 +71,8 @@ def figures(folder, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    for name, value in figures(folder, vdd).items():
-        print(f"{name} = {value:.4g}")
+    folder, vdd = measure.bench_run()
+    measure.print_figures(figures(folder, vdd))
 
 
 if __name__ == "__main__":

@@ -159,3 +159,15 @@ def test_settle_time_takes_last_excursion():
         measure.settle_time(times, [32, 32, 32, 32, 32, 40], 32)
     with pytest.raises(measure.MeasureError):
         measure.settle_time([], [], 32)
+
+
+def test_bench_run_needs_its_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/run")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert measure.bench_run() == ("/run", 1.62)
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.bench_run()
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_DIR"):
+        measure.bench_run()

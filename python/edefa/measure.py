@@ -8,6 +8,7 @@ bench never prints a figure from a missing, short or garbled record.
 """
 
 import math
+import os
 
 import numpy as np
 
@@ -64,6 +65,21 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         record[name] = table[:, 2 * index + 1]
     return record
+
+
+def bench_run():
+    """Run folder and supply of the bench run that called the script."""
+    try:
+        return os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set: run the script from its bench")
+    except ValueError:
+        raise MeasureError("SIGNOFF_VDD is not a number")
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
 
 
 # ----------------------------------------------------------------------------
