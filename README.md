@@ -36,7 +36,7 @@ RESULTS_TABLE
 |---|---|
 | spice/ | one subcircuit a block, and edefa.sp, the top level written by scripts/edefa_top.py |
 | rtl/ | encoder, search, trim registers, wake timer and the d_cosim boundary |
-| benches/ | ngspice decks, their post scripts and the trim command |
+| benches/ | ngspice decks, their post scripts, the trim command and the logic testbench |
 | python/edefa/ | measurements shared by the benches |
 | tests/ | pytest tests of the measurements, test cases and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
@@ -44,8 +44,8 @@ RESULTS_TABLE
 
 ## 4 Building and checking
 
-The project needs ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and
-pytest, and `signoff`, the project's sign-off command. signoff is a tool that
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog 13,
+Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. signoff is a tool that
 the project needs and does not contain. Its last line is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list in signoff/pending.
