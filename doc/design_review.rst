@@ -99,7 +99,9 @@ where that row is still open.
      - The search was not interlocked with power-down.
      - CAL latched and started only when awake. A trial register written to
        TRIM only after its last step.
-     - Logic bench, locked ``logic_bench`` row (not built yet, pending).
+     - ``logic`` bench in Icarus, locked rows ``logic_bench`` (CAL during PD
+       and during the wake count, PD and RST_N in mid-search, a second CAL)
+       and ``logic_reset``, with the planted ``search_sign`` fault.
    * - R11
      - major
      - The T/H started tracking 0.2 ns after the strobe, so near Nyquist the
