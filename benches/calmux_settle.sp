@@ -1,4 +1,7 @@
 EDEFA calibration mux bus settling after a full-range tap change
+* ============================================================================
+* calmux_settle.sp  calibration mux bus settling after a tap change
+* ============================================================================
 
 vdd   vdda 0 {vdd}
 vh    rh 0 1.2

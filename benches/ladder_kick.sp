@@ -1,4 +1,7 @@
 EDEFA ladder tap disturbance from preamplifier kickback
+* ============================================================================
+* ladder_kick.sp  ladder tap disturbance from preamplifier kickback
+* ============================================================================
 
 * references through a bench source resistance
 vh    rh 0 1.2

@@ -28,7 +28,48 @@ Every figure comes from the schematic, simulated with junction areas and
 estimated wire loads. No block is drawn yet, and the behavioural model and the
 logic flow are not built, so their rows are open.
 
-RESULTS_TABLE
+The table below gives each row of signoff/edefa.toml with its limit and
+its figure at each corner. The converter rows come from `signoff sim` runs of
+the sine, wake-up, power-down and trim benches at each corner (one nominal
+sample), and the block rows from the block benches at each corner. The
+locked rows of the whole converter were run again in the `signoff run` of
+`bash .ci/run`, which gave the same figures.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_typical, code error (LSB) | at most 1 | SINE_TT_ERR | | | met |
+| function, code error (LSB) | at most 1 | SINE_TT_ERR | 1 | 1 | met |
+| sine SNDR (dB), printed | | SINE_TT_SNDR | 35.4 | 35.1 | transistors, before trim |
+| analog_power (mW) | at most 16 | SINE_TT_PWR | (9.74) | (12.44) | met at tt |
+| powerdown_current (uA) | at most 10 | 1.63 | 1.23 | 7.55 | met |
+| wakeup (ns) | at most 300 | 206.3 | 206.4 | 206.2 | met |
+| zero_crossing_before_trim (LSB), printed | | TRIM_BEFORE | | | nominal sample |
+| zero_crossing_after_trim (LSB) | at most 0.3 | TRIM_AFTER | not run | not run | open |
+| logic_bench, failures | 0 | 0 | | | met |
+| logic_reset, unknown outputs | 0 | 0 | | | met |
+| sine_fit_gain (%) | at most 5 | SINE_TT_GAIN | 3.33 | 0.98 | met |
+| sine_fit_offset (LSB) | at most 1 | SINE_TT_OFF | 0.02 | 0.09 | met |
+| sine_fit_phase (deg) | at most 30 | SINE_TT_PH | 2.3 | 1.0 | met |
+| wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
+| powerdown_stopped_clock (uA) | at most 10 | 0.57 | 0.41 | 5.92 | met |
+| th_hold_drift (mV) | at most 1.25 | 0.24 | 0.08 | 0.63 | met |
+| track_after_strobe (ns) | at least 0.8 | (0.91) | 1.34 | (0.70) | met at ss_cold |
+| preamp_gain_j0 | 3 to 4 | 1.24 | 1.02 | 1.18 | open |
+| preamp_gain_j7 | 3 to 4 | 2.35 | 2.95 | 1.62 | open |
+| preamp_gain_j15 | 3 to 4 | 1.25 | 1.03 | 1.18 | open |
+| preamp_headroom (mV) | at least 50 | | -125 | -116 | open |
+| dac_step (mV) | 1.2 to 1.8 | 1.52 | 1.30 | 1.75 | met |
+| dac_monotonic, least step (mV) | above 0 | 1.42 | 1.25 | 1.49 | met |
+| calmux_settle (mV) | at most 0.625 | 0.040 | 0.088 | 0.073 | met |
+| ladder_kick (mV) | at most 1.25 | 0.88 | 0.87 | 0.85 | met |
+| comparator_offset_sigma, 8 seeds (mV) | at most 4 | 3.20 | 2.24 | 3.83 | met |
+| coarse_threshold, 8 seeds (mV) | within 100 | 13.1 | 11.9 | 13.1 | met |
+| inl, sndr, model_agreement | model | | | | open, model not built |
+| route_violations, slack_slow, slack_fast | flow | | | | open, flow not built |
+
+The planted faults are caught: without the pull-down of the preamplifier
+cascode line the power-down current at tt rises from 1.63 to 89.8 uA, and
+with the search sign inverted the logic bench counts 200 failures.
 
 ## 3 Layout of the repository
 
@@ -60,3 +101,20 @@ the list in signoff/pending.
 
 `bash .ci/run` installs the packages, prints the open items and runs
 `make check`.
+
+## 5 Simulation cost
+
+The whole converter holds about 1,900 transistors of the kit's BSIM4 models,
+and one ngspice thread simulates it at about 15 CPU seconds a clock, ten
+times the rate that the CPU budgets assume (doc/failures.rst, note 1.2). The
+table gives the CPU time of each whole-converter run, measured here with
+several runs sharing the machine.
+
+| run | clocks | CPU minutes | budget |
+|---|---|---|---|
+| sine, ss_cold and ff_hot | 135 | 35 and 32 | 5 |
+| wake-up, three releases and a stopped-clock run | about 110 active | 23 to 26 | 3 |
+| power-down | 66, mostly powered down | about 5 | 1 |
+| trim sample in `signoff run`, stopped at 6000 timepoints | first ramp and about 25 | TRIM_SAMPLE_CPU | 8 |
+| full trim sample, `make trim` at tt | about 240 | TRIM_FULL_CPU | 8 |
+| whole `bash .ci/run` on 8 cores | | CI_WALL minutes of wall time | 45 |
