@@ -82,34 +82,35 @@ are kept through power-down.
 4 Characteristics
 =================
 
-The figures below come from schematic simulations with estimated wire loads,
-by the benches named. No block is drawn yet.
-
 The table gives the main characteristics at the three corners: tt
-(1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). Every
+figure comes from a schematic simulation with estimated wire loads, since no
+block is drawn yet.
 
-=================================== ========= ========= ========= ===========
-Parameter                           tt        ss_cold   ff_hot    Limit
-=================================== ========= ========= ========= ===========
-Code error, 128-sample sine (LSB)   SINE_TT_ERR         1         1         at most 1
-SNDR of that sine, untrimmed (dB)   SINE_TT_SNDR      35.4      35.1      printed
-Analog supply power (mW)            SINE_TT_PWR      9.74      12.44     16 at tt
-Power-down current, CLK running (uA) 1.63     1.23      7.55      at most 10
-Power-down current, CLK stopped (uA) 0.57     0.41      5.92      at most 10
-Wake-up to valid codes (ns)         206.3     206.4     206.2     at most 300
-T/H bus common mode (mV)            973       1114      818       1000 +- 250
-T/H gain                            0.970     0.969     0.969     budget 0.985
-Trim DAC step (mV)                  1.52      1.30      1.75      1.2 to 1.8
-Comparator offset sigma (mV)        3.20      2.24      3.83      at most 4
-Zero crossings before trim (LSB)    TRIM_BEFORE      -         -         printed
-Zero crossings after trim (LSB)     TRIM_AFTER       -         -         at most 0.3
-=================================== ========= ========= ========= ===========
+==================================== ========== ======= ====== ============
+Parameter                            tt         ss_cold ff_hot Limit
+==================================== ========== ======= ====== ============
+Code error, 128-sample sine (LSB)    1          1       1      at most 1
+SNDR of that sine, untrimmed (dB)    35.8       35.4    35.1   printed
+Analog supply power (mW)             11.06      9.74    12.44  16 at tt
+Power-down current, CLK running (uA) 1.63       1.23    7.55   at most 10
+Power-down current, CLK stopped (uA) 0.57       0.41    5.92   at most 10
+Wake-up to valid codes (ns)          206.3      206.4   206.2  at most 300
+T/H bus common mode (mV)             973        1114    818    1000 +- 250
+T/H gain                             0.970      0.969   0.969  budget 0.985
+Trim DAC step (mV)                   1.52       1.30    1.75   1.2 to 1.8
+Comparator offset sigma (mV)         3.20       2.24    3.83   at most 4
+Crossings before trim, 8 seeds (LSB) 1.58       1.79    1.65   printed
+Crossings after trim, nominal (LSB)  TRIM_AFTER -       -      at most 0.3
+==================================== ========== ======= ====== ============
 
 The sine, power-down and wake-up figures come from the whole converter
-(sine, powerdown and wakeup benches), the others from the block benches
-(th_track, dac_step, comparator_offset over eight seeds) and from one
-nominal trim sample at tt (trim bench, make trim). A dash marks a figure not
-yet run. INL, DNL, SFDR and SNDR after calibration wait for the behavioural
+(sine, powerdown and wakeup benches, in the signoff run of the CI script),
+the others from the block benches (th_track, dac_step, comparator_offset over
+eight seeds), the crossings before trim from the eight trim samples of that
+run, which stop at their budget after the first ramp, and the crossings after
+trim from one nominal trim sample at tt (make trim). A dash marks a figure
+not yet run. INL, DNL, SFDR and SNDR after calibration wait for the behavioural
 model.
 
 5 Curves

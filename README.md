@@ -37,19 +37,19 @@ locked rows of the whole converter were run again in the `signoff run` of
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, code error (LSB) | at most 1 | SINE_TT_ERR | | | met |
-| function, code error (LSB) | at most 1 | SINE_TT_ERR | 1 | 1 | met |
-| sine SNDR (dB), printed | | SINE_TT_SNDR | 35.4 | 35.1 | transistors, before trim |
-| analog_power (mW) | at most 16 | SINE_TT_PWR | (9.74) | (12.44) | met at tt |
+| function_typical, code error (LSB) | at most 1 | 1 | | | met |
+| function, code error (LSB) | at most 1 | 1 | 1 | 1 | met |
+| sine SNDR (dB), printed | | 35.8 | 35.4 | 35.1 | transistors, before trim |
+| analog_power (mW) | at most 16 | 11.06 | (9.74) | (12.44) | met at tt |
 | powerdown_current (uA) | at most 10 | 1.63 | 1.23 | 7.55 | met |
 | wakeup (ns) | at most 300 | 206.3 | 206.4 | 206.2 | met |
-| zero_crossing_before_trim (LSB), printed | | TRIM_BEFORE | | | nominal sample |
+| zero_crossing_before_trim (LSB), printed, worst of 8 seeds | | 1.58 | 1.79 | 1.65 | printed |
 | zero_crossing_after_trim (LSB) | at most 0.3 | TRIM_AFTER | not run | not run | open |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
-| sine_fit_gain (%) | at most 5 | SINE_TT_GAIN | 3.33 | 0.98 | met |
-| sine_fit_offset (LSB) | at most 1 | SINE_TT_OFF | 0.02 | 0.09 | met |
-| sine_fit_phase (deg) | at most 30 | SINE_TT_PH | 2.3 | 1.0 | met |
+| sine_fit_gain (%) | at most 5 | 2.10 | 3.33 | 0.98 | met |
+| sine_fit_offset (LSB) | at most 1 | 0.07 | 0.02 | 0.09 | met |
+| sine_fit_phase (deg) | at most 30 | 0.7 | 2.3 | 1.0 | met |
 | wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
 | powerdown_stopped_clock (uA) | at most 10 | 0.57 | 0.41 | 5.92 | met |
 | th_hold_drift (mV) | at most 1.25 | 0.24 | 0.08 | 0.63 | met |
