@@ -115,6 +115,6 @@ several runs sharing the machine.
 | sine, ss_cold and ff_hot | 135 | 35 and 32 | 5 |
 | wake-up, three releases and a stopped-clock run | about 110 active | 23 to 26 | 3 |
 | power-down | 66, mostly powered down | about 5 | 1 |
-| trim sample in `signoff run`, stopped at 6000 timepoints | first ramp and about 25 | TRIM_SAMPLE_CPU | 8 |
+| trim sample in `signoff run`, stopped at 6000 timepoints | first ramp and about 27 | 4.5 | 8 |
 | full trim sample, `make trim` at tt | about 240 | TRIM_FULL_CPU | 8 |
 | whole `bash .ci/run` on 8 cores | | CI_WALL minutes of wall time | 45 |
