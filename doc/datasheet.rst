@@ -101,7 +101,7 @@ T/H gain                             0.970      0.969   0.969  budget 0.985
 Trim DAC step (mV)                   1.52       1.30    1.75   1.2 to 1.8
 Comparator offset sigma (mV)         3.20       2.24    3.83   at most 4
 Crossings before trim, 8 seeds (LSB) 1.58       1.79    1.65   printed
-Crossings after trim, nominal (LSB)  TRIM_AFTER -       -      at most 0.3
+Crossings after trim, nominal (LSB)  0.196      TRIM_SS TRIM_FF at most 0.3
 ==================================== ========== ======= ====== ============
 
 The sine, power-down and wake-up figures come from the whole converter
@@ -121,3 +121,5 @@ The curves below come from the schematic at tt.
 .. image:: img/sine_tt.png
 
 .. image:: img/wakeup_tt.png
+
+.. image:: img/trim_tt.png
