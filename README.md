@@ -23,17 +23,14 @@ IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic ->
 
 ## 2 Results
 
-The table gives the figures of the last whole `signoff run` (see section 4).
-Every figure comes from the schematic, simulated with junction areas and
-estimated wire loads. No block is drawn yet, and the behavioural model and the
-logic flow are not built, so their rows are open.
-
-The table below gives each row of signoff/edefa.toml with its limit and
-its figure at each corner. The converter rows come from `signoff sim` runs of
-the sine, wake-up, power-down and trim benches at each corner (one nominal
-sample), and the block rows from the block benches at each corner. The
-locked rows of the whole converter were run again in the `signoff run` of
-`bash .ci/run`, which gave the same figures.
+The table gives each row of signoff/edefa.toml with its limit and its figure
+at each corner, from the `signoff run` of `bash .ci/run` on a fresh clone.
+The after-trim figures come instead from `make trim`, one nominal sample with
+no timepoint budget, because the samples of the signoff run stop at their
+budget after the first ramp. Every figure comes from the schematic, simulated
+with junction areas and estimated wire loads. No block is drawn yet, and the
+behavioural model and the logic flow are not built, so their rows are open.
+A figure in parentheses was printed at a corner that its row does not judge.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -54,7 +51,7 @@ locked rows of the whole converter were run again in the `signoff run` of
 | wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
 | powerdown_stopped_clock (uA) | at most 10 | 0.57 | 0.41 | 5.92 | met |
 | th_hold_drift (mV) | at most 1.25 | 0.24 | 0.08 | 0.63 | met |
-| track_after_strobe (ns) | at least 0.8 | (0.91) | 1.34 | (0.70) | met at ss_cold |
+| track_after_strobe (ns) | at least 0.8 | | 1.34 | | met at ss_cold |
 | preamp_gain_j0 | 3 to 4 | 1.24 | 1.02 | 1.18 | open |
 | preamp_gain_j7 | 3 to 4 | 2.35 | 2.95 | 1.62 | open |
 | preamp_gain_j15 | 3 to 4 | 1.25 | 1.03 | 1.18 | open |
