@@ -49,7 +49,9 @@ where that row is still open.
        0.55 LSB.
      - Source-tied p-wells, followers for a 1.0 V bus within 0.25 V,
        cascoded tails, and a trim bench that measures through the T/H.
-     - ``trim`` bench, locked row ``zero_crossing_after_trim``.
+     - ``trim`` bench, locked row ``zero_crossing_after_trim``. One full
+       nominal sample by ``make trim`` gives 0.196 LSB at tt. The 24 seeded
+       samples of the signoff run stop at their timepoint budget (pending).
    * - R4
      - critical
      - Coarse comparators on the bus against ladder taps moved with the
