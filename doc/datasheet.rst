@@ -101,7 +101,7 @@ T/H gain                             0.970      0.969   0.969  budget 0.985
 Trim DAC step (mV)                   1.52       1.30    1.75   1.2 to 1.8
 Comparator offset sigma (mV)         3.20       2.24    3.83   at most 4
 Crossings before trim, 8 seeds (LSB) 1.58       1.79    1.65   printed
-Crossings after trim, nominal (LSB)  0.196      TRIM_SS TRIM_FF at most 0.3
+Crossings after trim, nominal (LSB)  0.196      0.148   0.290  at most 0.3
 ==================================== ========== ======= ====== ============
 
 The sine, power-down and wake-up figures come from the whole converter
@@ -109,7 +109,7 @@ The sine, power-down and wake-up figures come from the whole converter
 the others from the block benches (th_track, dac_step, comparator_offset over
 eight seeds), the crossings before trim from the eight trim samples of that
 run, which stop at their budget after the first ramp, and the crossings after
-trim from one nominal trim sample at tt (make trim). A dash marks a figure
+trim from one nominal trim sample at each corner (make trim). A dash marks a figure
 not yet run. INL, DNL, SFDR and SNDR after calibration wait for the behavioural
 model.
 

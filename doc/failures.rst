@@ -54,6 +54,15 @@ in other model bins than the unit. Each merged source is now one device of
 W = 2 um fingers (nf), which keeps the unit's bin, and the least step is
 1.42 mV at tt.
 
+1.4 Bus off its tap pair at the first decisions at ss_cold (open)
+-----------------------------------------------------------------
+
+In the full nominal trim run at ss_cold the bus stood up to 19.6 mV from
+tap pair 0 at the first ten decisions of the search, against 0.6 mV, while
+tt and ff_hot gave 0.53 and 0.08 mV and the calibration mux alone settles
+within 0.09 mV at ss_cold. The search still trimmed every crossing to
+0.148 LSB there. The cause is not yet isolated.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 

@@ -41,8 +41,8 @@ A figure in parentheses was printed at a corner that its row does not judge.
 | powerdown_current (uA) | at most 10 | 1.63 | 1.23 | 7.55 | met |
 | wakeup (ns) | at most 300 | 206.3 | 206.4 | 206.2 | met |
 | zero_crossing_before_trim (LSB), printed, worst of 8 seeds | | 1.58 | 1.79 | 1.65 | printed |
-| zero_crossing_after_trim (LSB), nominal sample by `make trim` | at most 0.3 | 0.196 | TRIM_SS | TRIM_FF | open: the 8 seeds stop at their budget |
-| search_bus_settled (mV), nominal sample | at most 0.625 | 0.53 | | | open, as above |
+| zero_crossing_after_trim (LSB), nominal sample by `make trim` | at most 0.3 | 0.196 | 0.148 | 0.290 | open: the 8 seeds stop at their budget |
+| search_bus_settled (mV), nominal sample | at most 0.625 | (0.53) | 19.6 | 0.08 | open: missed at ss_cold |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
 | sine_fit_gain (%) | at most 5 | 2.10 | 3.33 | 0.98 | met |
@@ -114,5 +114,5 @@ several runs sharing the machine.
 | wake-up, three releases and a stopped-clock run | about 110 active | 23 to 26 | 3 |
 | power-down | 66, mostly powered down | about 5 | 1 |
 | trim sample in `signoff run`, stopped at 6000 timepoints | first ramp and about 27 | 4.5 | 8 |
-| full trim sample, `make trim` at tt (45,011 timepoints) | 194 in the search | 43 | 8 |
+| full trim sample, `make trim` (43,540 to 48,248 timepoints) | 194 in the search | 43 at tt, 56 at ss_cold, 47 at ff_hot | 8 |
 | whole `bash .ci/run` on 8 cores | | CI_WALL minutes of wall time | 45 |
