@@ -115,4 +115,4 @@ several runs sharing the machine.
 | power-down | 66, mostly powered down | about 5 | 1 |
 | trim sample in `signoff run`, stopped at 6000 timepoints | first ramp and about 27 | 4.5 | 8 |
 | full trim sample, `make trim` (43,540 to 48,248 timepoints) | 194 in the search | 43 at tt, 56 at ss_cold, 47 at ff_hot | 8 |
-| whole `bash .ci/run` on 8 cores | | CI_WALL minutes of wall time | 45 |
+| whole `bash .ci/run` on 8 cores, wall time | | 53 minutes, with other runs sharing the machine | 45 |
