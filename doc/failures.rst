@@ -63,6 +63,16 @@ tt and ff_hot gave 0.53 and 0.08 mV and the calibration mux alone settles
 within 0.09 mV at ss_cold. The search still trimmed every crossing to
 0.148 LSB there. The cause is not yet isolated.
 
+1.5 Trim registers never reset in the testbenches
+-------------------------------------------------
+
+The first trim and wake-up runs read every crossing 24 mV off and the
+mid-scale code two LSB low. Those benches held RST_N low from time zero, and
+in the trim bench CLK was stopped, so the asynchronous reset never saw a
+falling edge and every trim register kept its start value of zero, which is
+the DAC's far end. Every bench now raises RST_N at time zero and pulls it
+low once.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 
