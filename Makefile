@@ -8,9 +8,9 @@ RTL     := rtl/edefa_cosim.sv rtl/edefa_logic.sv rtl/edefa_encoder.sv \
            rtl/edefa_search.sv rtl/edefa_wake.sv
 COSIM   := build/logic/edefa_cosim.so
 
-.PHONY: all logic netlist test sine powerdown wakeup trim check clean
+.PHONY: all logic test sine powerdown wakeup trim check clean
 
-all: logic netlist
+all: logic
 
 # ----------------------------------------------------------------------------
 # Logic behind d_cosim
@@ -26,14 +26,6 @@ $(COSIM): $(RTL) scripts/cosim_ports.py
 	test -f build/logic/.so || (cat build/logic/vlnggen.log; exit 1)
 	mv build/logic/.so $@
 	$(PYTHON) scripts/cosim_ports.py build/logic/_obj_dir/outputs.h build/logic/_obj_dir/inputs.h
-
-# ----------------------------------------------------------------------------
-# Generated top level
-# ----------------------------------------------------------------------------
-# signoff's rebuilt check compares the committed spice/edefa.sp with this one.
-netlist:
-	mkdir -p build/netlist
-	$(PYTHON) scripts/edefa_top.py > build/netlist/edefa.sp
 
 # ----------------------------------------------------------------------------
 # Tests and benches

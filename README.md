@@ -73,7 +73,7 @@ with the search sign inverted the logic bench counts 200 failures.
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block, and edefa.sp, the top level written by scripts/edefa_top.py |
+| spice/ | one subcircuit a block, and edefa.sp, the top level |
 | rtl/ | encoder, search, trim registers, wake timer and the d_cosim boundary |
 | benches/ | ngspice decks, their post scripts, the trim command and the logic testbench |
 | python/edefa/ | measurements shared by the benches |
