@@ -18,7 +18,7 @@ vbusy busy 0 0
 vbsyb busyb 0 {vdd}
 
 xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed bias_supply 0 bias
-xclk clk pd busy trk trkb stb clock_supply 0 clockgen
+xclk clk pd busy trk trkb stb stbi clock_supply 0 clockgen
 xth vinp vinn vtp vtn trk trkb busy busyb vbp_th th_supply 0 th
 
 * T/H input and bus
@@ -27,7 +27,8 @@ rsp cm vinp 50
 rsn cm vinn 50
 cbus_p vtp 0 0.4p
 cbus_n vtn 0 0.4p
-cstb stb 0 0.4p
+cstb stb 0 85f
+cstbi stbi 0 315f
 
 * line loads, each lumped into one device of the total width
 * preamp tails: 16 x 2 x 17 um

@@ -8,8 +8,10 @@ module logic_tb;
   localparam real STEP_MV             = 0.75;
   localparam int  WAKE_CLOCKS         = 20;
   localparam int  START_CLOCKS        = 4;
-  localparam int  SEARCH_CLOCKS       = 193;
-  localparam int  NOISY_SEARCH_CLOCKS = 273;
+  localparam int  FIRST_WAIT_CLOCKS   = 9;
+  localparam int  PASSES              = 24;
+  localparam int  SEARCH_CLOCKS       = FIRST_WAIT_CLOCKS + 10 + (PASSES - 1) * 12;
+  localparam int  NOISY_SEARCH_CLOCKS = SEARCH_CLOCKS + PASSES * 5;
   localparam int  RESET_CLOCKS        = 30;
   localparam int  WATCHDOG_CLOCKS     = 20000;
 
@@ -97,19 +99,29 @@ module logic_tb;
     return offset_mv[j] + (2 * b - 31) * STEP_MV;
   endfunction
 
-  // largest code whose residual is not positive
+  // While BUSY is high every DAC sits half a step low.
+  function automatic real search_residual_mv(int j, int b);
+    return residual_mv(j, b) - STEP_MV;
+  endfunction
+
+  // largest code whose residual in the search is not positive
   function automatic int ideal_trim(int j);
     int b = 0;
-    for (int k = 0; k < 32; k++) if (residual_mv(j, k) <= 0.0) b = k;
+    for (int k = 0; k < 32; k++) if (search_residual_mv(j, k) <= 0.0) b = k;
     return b;
+  endfunction
+
+  // odd preamplifiers, even ones, odd ones again
+  function automatic int pass_channel(int pass);
+    return pass < 8 ? 2 * pass + 1 : pass < 16 ? 2 * (pass - 8) : 2 * (pass - 16) + 1;
   endfunction
 
   // The noisy comparator gets the first decision of every step wrong. A step
   // starts when the trial code changes, or when a new tap pair has settled
-  // (3 clocks for the first pair, 2 for the others).
+  // (FIRST_WAIT_CLOCKS for the first pair, 2 for the others).
   function automatic bit first_of_step(int j, logic [4:0] trial);
     if (select != last_select)
-      flip_at = strobe + (j == 0 ? 3 : 2);
+      flip_at = strobe + (last_select == '0 ? FIRST_WAIT_CLOCKS : 2);
     else if (trial != last_trial)
       flip_at = strobe;
     return strobe == flip_at;
@@ -124,7 +136,7 @@ module logic_tb;
       j        = channel_of(select);
       j        = j < 0 ? 0 : j;
       trial    = dac[5 * j +: 5];
-      decision = residual_mv(j, int'(trial)) > 0.0;
+      decision = search_residual_mv(j, int'(trial)) > 0.0;
       if (noisy && first_of_step(j, trial)) decision = !decision;
       fine = '0;
       fine[4 * (j % 4)] = decision ^ ((j / 4) % 2 == 1);
@@ -211,7 +223,8 @@ module logic_tb;
   // it selects on the way.
   task automatic follow_search(input string where, input int expected_clocks);
     int clocks = 1;
-    int previous = 0;
+    int pass = 0;
+    int previous = pass_channel(0);
     while (busy === 1'b1 && clocks <= NOISY_SEARCH_CLOCKS + 10) begin
       int j;
       @(negedge clk);
@@ -221,18 +234,20 @@ module logic_tb;
           fail($sformatf("%s: VALID high during the search", where));
         if ($countones(select) != 1)
           fail($sformatf("%s: select %h is not one tap pair", where, select));
-        else if (j != previous && j != previous + 1)
-          fail($sformatf("%s: tap pair %0d follows %0d", where, j, previous));
-        else
+        else if (j != previous && (pass + 1 >= PASSES || j != pass_channel(pass + 1)))
+          fail($sformatf("%s: tap pair %0d follows %0d in pass %0d", where, j, previous, pass));
+        else if (j != previous) begin
+          pass++;
           previous = j;
+        end
       end
       after_edge;
       if (busy === 1'b1) clocks++;
     end
     if (clocks != expected_clocks)
       fail($sformatf("%s: BUSY lasted %0d clocks, expected %0d", where, clocks, expected_clocks));
-    if (previous != 15)
-      fail($sformatf("%s: search ended at tap pair %0d", where, previous));
+    if (pass != PASSES - 1)
+      fail($sformatf("%s: search ended after pass %0d of %0d", where, pass + 1, PASSES));
     if (select !== '0)
       fail($sformatf("%s: select %h after the search", where, select));
   endtask
@@ -240,7 +255,7 @@ module logic_tb;
   task automatic check_trims(input string where);
     for (int j = 0; j < 16; j++) begin
       real residual = residual_mv(j, trim_of(j));
-      if (!(residual > -1.5 && residual <= 0.0))
+      if (!(residual > -STEP_MV && residual <= STEP_MV))
         fail($sformatf("%s: trim %0d = %0d leaves %.2f mV, ideal %0d",
                        where, j, trim_of(j), residual, ideal_trim(j)));
     end
@@ -425,6 +440,7 @@ module logic_tb;
     int complete [16];
     int partial [16];
     int stopped;
+    int stopped_pass;
     bit seen;
 
     // complete trims from one set of offsets, a part search on another
@@ -440,7 +456,9 @@ module logic_tb;
     repeat (13 + 12 * 5 + 4) @(posedge clk);
     between_edges;
     stopped = channel_of(select);
-    if (stopped < 1) fail("PD mid-search: no search under way");
+    stopped_pass = -1;
+    for (int p = PASSES - 1; p >= 0; p--) if (pass_channel(p) == stopped) stopped_pass = p;
+    if (stopped_pass < 1) fail("PD mid-search: no search under way");
     pd = 1'b1;
     #1;
     if (busy !== 1'b0) fail("PD mid-search: BUSY still high");
@@ -448,7 +466,10 @@ module logic_tb;
 
     for (int k = 0; k < 12; k++) begin
       for (int j = 0; j < 16; j++) begin
-        int expected = j < stopped ? partial[j] : complete[j];
+        bit written = 1'b0;
+        int expected;
+        for (int p = 0; p < stopped_pass; p++) written |= pass_channel(p) == j;
+        expected = written ? partial[j] : complete[j];
         if (trim_of(j) != expected)
           fail($sformatf("PD mid-search: trim %0d = %0d, expected %0d (stopped at %0d)",
                          j, trim_of(j), expected, stopped));

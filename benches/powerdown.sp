@@ -44,7 +44,7 @@ ccode0 code0 0 10f
 cvalid valid 0 10f
 cbusy  busy  0 10f
 
-.options method=gear
+.options method=gear klu xtrtol=7
 .tran 50p 660n 0 0.2n
 .save i(vdda) v(valid) v(busy)
 

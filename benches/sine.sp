@@ -47,7 +47,7 @@ ccode0 code0 0 10f
 cvalid valid 0 10f
 cbusy  busy  0 10f
 
-.options method=gear
+.options method=gear klu xtrtol=7
 .tran 50p {tstop} 0 0.2n
 .save v(clk) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) i(vdda)
 

@@ -20,8 +20,8 @@ from edefa import measure  # noqa: E402
 
 PERIOD = 10e-9
 RAMP = 300e-9              # each direction
-SWING = 0.43               # differential, either side of zero, past both ends
-SEARCH_CLOCKS = 320        # wake count, request and the longest search
+SWING = 0.40               # differential, past preamplifiers 0 and 15, short of PL and PH
+SEARCH_CLOCKS = 440        # wake count, request and the longest search
 PREAMPS = 16
 TAPS = [1 + 2 * k for k in range(16)]
 
@@ -33,8 +33,9 @@ STOP = RAMP2 + 2 * RAMP + 5e-9
 
 RING = [f"r{n}" for n in (0, 16, 4, 20, 8, 24, 12, 28)]
 NAMES = ["vtp", "vtn"] + RING + [f"t{t}" for t in TAPS] + ["busy", "clk"]
-FIRST_WAIT = 3             # clocks before the first decision
-FIRST_DECISIONS = 10       # least decisions on preamplifier 0
+FIRST_WAIT = 9             # clocks before the first decision
+FIRST_PREAMP = 1           # the search starts with the odd preamplifiers
+FIRST_DECISIONS = 10       # least decisions on the first preamplifier
 
 
 def ramp_points(start):
@@ -86,7 +87,7 @@ xdut vinp vinn vrefh vrefl ibias clk rst_n pd cal code5 code4 code3 code2 code1 
 + valid busy vdda vddd 0 edefa
 cbusy   busy   0 10f
 
-.options method=gear
+.options method=gear klu xtrtol=7
 .save {saves}
 .control
 {f"stop after {timepoints}" if timepoints else ""}
@@ -124,19 +125,20 @@ def crossings_of_ramp(record, start):
     return result
 
 
-def crossing_error(record, start):
-    """Largest crossing error of the sixteen preamplifiers in LSB."""
+def crossing_errors(record, start):
+    """Crossing error of each preamplifier in LSB, up and down averaged."""
     found = crossings_of_ramp(record, start)
     if sorted(found) != list(range(PREAMPS)):
         raise measure.MeasureError("not every preamplifier has a crossing")
-    return max(abs(np.mean(levels)) for levels in found.values()) / measure.LSB_V
+    return np.array([np.mean(found[j]) for j in range(PREAMPS)]) / measure.LSB_V
 
 
 def search_bus_error(record, vdd):
-    """Largest bus error against tap pair 0 at the decisions on preamplifier 0.
+    """Largest bus error against its tap pair at the decisions on the first
+    preamplifier searched.
 
     The strobes are the CLK falling edges after the first wait, and the
-    search spends at least ten of them on preamplifier 0.
+    search spends at least ten of them on that preamplifier.
     """
     time = record["time"]
     starts = measure.crossings(time, record["busy"], vdd / 2, 1)
@@ -145,9 +147,10 @@ def search_bus_error(record, vdd):
     strobes = measure.crossings(time, record["clk"], vdd / 2, -1)
     strobes = strobes[strobes > starts[0] + FIRST_WAIT * PERIOD][:FIRST_DECISIONS]
     if len(strobes) < FIRST_DECISIONS:
-        raise measure.MeasureError("too few strobes while preamplifier 0 is trimmed")
+        raise measure.MeasureError("too few strobes while the first preamplifier is trimmed")
     bus = np.interp(strobes, time, record["vtp"] - record["vtn"])
-    tap = np.interp(strobes, time, record["t1"] - record["t31"])
+    tap = np.interp(strobes, time, record[f"t{1 + 2 * FIRST_PREAMP}"]
+                    - record[f"t{31 - 2 * FIRST_PREAMP}"])
     return float(np.max(np.abs(bus - tap)))
 
 
@@ -179,13 +182,18 @@ def main():
     if reached < CLOCK_ON:
         raise measure.MeasureError(f"the budget of {arguments.timepoints} timepoints "
                                    "ended the transient inside the first ramp")
-    print(f"error_before_lsb = {crossing_error(record, RAMP1):.4g}")
+    before = crossing_errors(record, RAMP1)
+    print(f"error_before_lsb = {np.max(np.abs(before)):.4g}")
     if reached < STOP * (1 - 1e-6):
         print(f"trim: the transient stopped at its budget of {arguments.timepoints} timepoints, "
               f"{reached * 1e9:.0f} ns of {STOP * 1e9:.0f} ns", file=sys.stderr)
         return
-    print(f"error_after_lsb = {crossing_error(record, RAMP2):.4g}")
+    after = crossing_errors(record, RAMP2)
+    print(f"error_after_lsb = {np.max(np.abs(after)):.4g}")
     print(f"search_bus_error_mv = {search_bus_error(record, vdd) * 1e3:.4g}")
+    print("preamp  before_lsb  after_lsb", file=sys.stderr)
+    for j in range(PREAMPS):
+        print(f"{j:6d}  {before[j]:+10.3f}  {after[j]:+9.3f}", file=sys.stderr)
 
 
 if __name__ == "__main__":

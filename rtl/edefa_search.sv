@@ -2,7 +2,8 @@
 // edefa_search.sv  foreground trim search and trim registers
 // ============================================================================
 module edefa_search #(
-  parameter bit FOLD_NEGATIVE = 1'b0
+  parameter bit       FOLD_NEGATIVE = 1'b0,
+  parameter bit [3:0] FIRST_WAIT    = 4'd8
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -17,13 +18,20 @@ module edefa_search #(
   typedef enum logic [1:0] {IDLE, SETTLE, DECIDE} state_t;
 
   state_t      state;
+  logic [4:0]  pass;
   logic [3:0]  channel;
-  logic [1:0]  wait_count;
+  logic [3:0]  wait_count;
   logic [2:0]  bit_index;
   logic [4:0]  trial;
   logic [1:0]  votes;
   logic        first_vote;
   logic [4:0]  trim [16];
+
+  // pass order: odd preamplifiers, even ones, odd ones again
+  // The ring couples each folder into its neighbours' taps, so every code
+  // is set again once both neighbours hold their final trim.
+  localparam bit [4:0] LAST_PASS = 5'd23;
+  assign channel = {pass[2:0], pass[4:3] != 2'b01};
 
   // residual sign of the channel under trim
   logic residual_high;
@@ -40,7 +48,7 @@ module edefa_search #(
   always_ff @(posedge clk or negedge abort_n)
     if (!abort_n) begin
       state      <= IDLE;
-      channel    <= '0;
+      pass       <= '0;
       wait_count <= '0;
       bit_index  <= '0;
       trial      <= 5'd16;
@@ -51,16 +59,16 @@ module edefa_search #(
         IDLE:
           if (start) begin
             state      <= SETTLE;
-            channel    <= '0;
-            wait_count <= 2'd2;
+            pass       <= '0;
+            wait_count <= FIRST_WAIT;
             bit_index  <= 3'd4;
             trial      <= 5'd16;
             votes      <= '0;
           end
 
         SETTLE:
-          if (wait_count == 2'd0) state <= DECIDE;
-          else                    wait_count <= wait_count - 2'd1;
+          if (wait_count == 4'd0) state <= DECIDE;
+          else                    wait_count <= wait_count - 4'd1;
 
         DECIDE: begin
           // majority of up to three, two that agree end the step
@@ -85,13 +93,13 @@ module edefa_search #(
             if (!last_bit) begin
               trial     <= result | (5'd1 << (bit_index - 3'd1));
               bit_index <= bit_index - 3'd1;
-            end else if (channel == 4'd15) begin
+            end else if (pass == LAST_PASS) begin
               state <= IDLE;
               trial <= 5'd16;
             end else begin
               state      <= SETTLE;
-              channel    <= channel + 4'd1;
-              wait_count <= 2'd1;
+              pass       <= pass + 5'd1;
+              wait_count <= 4'd1;
               bit_index  <= 3'd4;
               trial      <= 5'd16;
             end

@@ -1,7 +1,7 @@
 * ============================================================================
 * clockgen.sp  track and strobe clock drivers
 * ============================================================================
-.subckt clockgen clk pd busy trk trkb stb vdda vss
+.subckt clockgen clk pd busy trk trkb stb stbi vdda vss
 
 * gated clock: clock_low = not clk and not pd
 * The pd device sits next to VDDA in each stack, so the running clock draws
@@ -10,13 +10,24 @@ xap  a1        pd  vdda      vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 
 xap2 clock_low clk a1        vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xan1 clock_low clk vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xan2 clock_low pd  vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xbp  clock_high clock_low vdda vdda sky130_fd_pr__pfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives the strobe buffer and the delay line
-xbn  clock_high clock_low vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xbp  clock_high clock_low vdda vdda sky130_fd_pr__pfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives both strobe buffers and the delay line
+xbn  clock_high clock_low vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * strobe driver
-xsp  stb clock_high vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=20 ps=20  $ 19 comparators and wire, 0.4 pF
-xsn  stb clock_high vss  vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=1.16 as=1.16 pd=10 ps=10
+xsp  stb clock_high vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ four comparators, edge matched to stbi
+xsn  stb clock_high vss  vss  sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cw_stb stb vss 20f  $ output wire to the comparator row
+
+* strobe of the comparators that the search does not read
+* stbi = not (clock_high or busy), one stage like stb, so both strobes fire
+* together. Holding 12 fine and 3 coarse comparators in reset during the
+* search removes their kickback from the trimmed taps and most of the
+* regeneration that the simulator has to follow.
+xip1 i1   busy       vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=40 ps=40  $ two in series for 15 comparators
+xip2 stbi clock_high i1   vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=40 ps=40
+xin1 stbi clock_high vss  vss  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=0.87 as=0.87 pd=7.5 ps=7.5  $ 15 of 19 of the strobe driver
+xin2 stbi busy       vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the strobe low, no speed needed
+cw_stbi stbi vss 20f
 
 * track delay line
 * Three long, narrow inverters set the gap between the strobe and the start

@@ -6,7 +6,7 @@
 
 * bias and clocks
 xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda vss bias
-xclockgen clk pd busy_a trk trkb stb vdda vss clockgen
+xclockgen clk pd busy_a trk trkb stb stbi vdda vss clockgen
 
 * track and hold
 xth vinp vinn vtp vtn trk trkb busy_a busyb_a vbp_th vdda vss th
@@ -56,26 +56,26 @@ xfold p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9
 
 * fine comparators
 xfine0 r0 r16 stb q0 qb0 vdda vss comparator
-xfine1 r1 r17 stb q1 qb1 vdda vss comparator
-xfine2 r2 r18 stb q2 qb2 vdda vss comparator
-xfine3 r3 r19 stb q3 qb3 vdda vss comparator
+xfine1 r1 r17 stbi q1 qb1 vdda vss comparator
+xfine2 r2 r18 stbi q2 qb2 vdda vss comparator
+xfine3 r3 r19 stbi q3 qb3 vdda vss comparator
 xfine4 r4 r20 stb q4 qb4 vdda vss comparator
-xfine5 r5 r21 stb q5 qb5 vdda vss comparator
-xfine6 r6 r22 stb q6 qb6 vdda vss comparator
-xfine7 r7 r23 stb q7 qb7 vdda vss comparator
+xfine5 r5 r21 stbi q5 qb5 vdda vss comparator
+xfine6 r6 r22 stbi q6 qb6 vdda vss comparator
+xfine7 r7 r23 stbi q7 qb7 vdda vss comparator
 xfine8 r8 r24 stb q8 qb8 vdda vss comparator
-xfine9 r9 r25 stb q9 qb9 vdda vss comparator
-xfine10 r10 r26 stb q10 qb10 vdda vss comparator
-xfine11 r11 r27 stb q11 qb11 vdda vss comparator
+xfine9 r9 r25 stbi q9 qb9 vdda vss comparator
+xfine10 r10 r26 stbi q10 qb10 vdda vss comparator
+xfine11 r11 r27 stbi q11 qb11 vdda vss comparator
 xfine12 r12 r28 stb q12 qb12 vdda vss comparator
-xfine13 r13 r29 stb q13 qb13 vdda vss comparator
-xfine14 r14 r30 stb q14 qb14 vdda vss comparator
-xfine15 r15 r31 stb q15 qb15 vdda vss comparator
+xfine13 r13 r29 stbi q13 qb13 vdda vss comparator
+xfine14 r14 r30 stbi q14 qb14 vdda vss comparator
+xfine15 r15 r31 stbi q15 qb15 vdda vss comparator
 
 * coarse comparators
-xcoarse1 p3p p3n p4p p4n stb cq1 cqb1 vdda vss coarse_comparator
-xcoarse2 p7p p7n p8p p8n stb cq2 cqb2 vdda vss coarse_comparator
-xcoarse3 p11p p11n p12p p12n stb cq3 cqb3 vdda vss coarse_comparator
+xcoarse1 p3p p3n p4p p4n stbi cq1 cqb1 vdda vss coarse_comparator
+xcoarse2 p7p p7n p8p p8n stbi cq2 cqb2 vdda vss coarse_comparator
+xcoarse3 p11p p11n p12p p12n stbi cq3 cqb3 vdda vss coarse_comparator
 
 * coarse input dummies, one gate of the coarse input size on every other output
 xdummy0p vss p0p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -150,7 +150,8 @@ cw_t25 t25 vss 2e-14
 cw_t27 t27 vss 2e-14
 cw_t29 t29 vss 2e-14
 cw_t31 t31 vss 2e-14
-cw_stb stb vss 1.2e-13
+cw_stb stb vss 3e-14
+cw_stbi stbi vss 9e-14
 cw_vbn vbn vss 5e-14
 cw_vcn_pre vcn_pre vss 5e-14
 cw_vcn_dac vcn_dac vss 5e-14

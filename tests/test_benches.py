@@ -150,37 +150,50 @@ def test_trim_error_of_one_crossing_each_sign():
     errors = np.zeros(16)
     errors[5] = 0.25 * 0.0125
     errors[11] = -0.5 * 0.0125
-    record = trim_record(errors)
-    assert trim.crossing_error(record, trim.RAMP1) == pytest.approx(0.5, abs=0.02)
+    found = trim.crossing_errors(trim_record(errors), trim.RAMP1)
+    assert found[5] == pytest.approx(0.25, abs=0.02)
+    assert found[11] == pytest.approx(-0.5, abs=0.02)
+    assert np.max(np.abs(np.delete(found, [5, 11]))) < 0.02
     errors[11] = -0.1 * 0.0125
-    record = trim_record(errors)
-    assert trim.crossing_error(record, trim.RAMP1) == pytest.approx(0.25, abs=0.02)
+    found = trim.crossing_errors(trim_record(errors), trim.RAMP1)
+    assert np.max(np.abs(found)) == pytest.approx(0.25, abs=0.02)
+
+
+def test_trim_error_on_the_second_ramp():
+    errors = np.zeros(16)
+    errors[0] = -0.3 * 0.0125
+    found = trim.crossing_errors(trim_record(errors), trim.RAMP2)
+    assert found[0] == pytest.approx(-0.3, abs=0.02)
 
 
 def test_trim_cancels_path_delay():
     record = trim_record(np.zeros(16), delay=3e-9)
-    assert trim.crossing_error(record, trim.RAMP1) < 0.02
+    assert np.max(np.abs(trim.crossing_errors(record, trim.RAMP1))) < 0.02
 
 
 def test_trim_refuses_missing_crossing():
     record = trim_record(np.zeros(16))
     record["r0"] = np.full(len(record["time"]), 2.0)
     with pytest.raises(measure.MeasureError, match="folder 0"):
-        trim.crossing_error(record, trim.RAMP1)
+        trim.crossing_errors(record, trim.RAMP1)
 
 
 def search_record(errors):
-    """Search with the bus on tap pair 0 plus a known error at each strobe."""
-    time = np.arange(0, 200e-9, 0.05e-9)
+    """Search with the bus on the first tap pair plus a known error at each
+    strobe."""
+    time = np.arange(0, 300e-9, 0.05e-9)
     busy = np.where(time > 10.5e-9, VDD, 0.0)
     index = edge_index(time)
     error = np.zeros(len(time))
     for k, value in errors.items():
-        error[index == 1 + 3 + k] = value
+        error[index == 1 + trim.FIRST_WAIT + k] = value
+    low = 0.8 + (1 + 2 * trim.FIRST_PREAMP) * 0.0125
+    high = 2.0 - low
     record = {"time": time, "clk": clock(time), "busy": busy,
-              "t1": np.full(len(time), 0.8125), "t31": np.full(len(time), 1.1875)}
-    record["vtp"] = 1.0 + (0.8125 - 1.1875) / 2 + error
-    record["vtn"] = 1.0 - (0.8125 - 1.1875) / 2 + np.zeros(len(time))
+              f"t{1 + 2 * trim.FIRST_PREAMP}": np.full(len(time), low),
+              f"t{31 - 2 * trim.FIRST_PREAMP}": np.full(len(time), high)}
+    record["vtp"] = 1.0 + (low - high) / 2 + error
+    record["vtn"] = 1.0 - (low - high) / 2 + np.zeros(len(time))
     return record
 
 
