@@ -8,7 +8,7 @@ RTL     := rtl/edefa_cosim.sv rtl/edefa_logic.sv rtl/edefa_encoder.sv \
            rtl/edefa_search.sv rtl/edefa_wake.sv
 COSIM   := build/logic/edefa_cosim.so
 
-.PHONY: all logic test sine powerdown wakeup trim check clean
+.PHONY: all logic test sine powerdown wakeup trim crossed check clean
 
 all: logic
 
@@ -41,6 +41,23 @@ sine powerdown wakeup: all
 trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 -D trim_timepoints=0 \
 	  --out build/signoff/sim-trim-$(CORNER)
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+# Each block bench once at each corner of benches/crossed.toml; every log
+# stays in build/crossed for the table in doc/crossed_corners.rst.
+CROSSED_CORNERS := sf fs ff_hot_low ss_cold_high ss_passives_low ff_passives_high
+CROSSED_BENCHES := th_track th_busy th_hold clockgen bias fold comparator coarse \
+                   preamp_gain preamp_headroom dac_step ladder_kick calmux_settle
+CROSSED_RUNS    := $(foreach c,$(CROSSED_CORNERS),$(foreach b,$(CROSSED_BENCHES),build/crossed/$(b)@$(c).log))
+
+crossed: $(CROSSED_RUNS)
+
+build/crossed/%.log:
+	mkdir -p build/crossed
+	signoff sim benches/crossed.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	  --out build/crossed/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@
 
 check: all test
 	signoff run $(CONFIG)

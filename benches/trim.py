@@ -20,7 +20,7 @@ from edefa import measure  # noqa: E402
 
 PERIOD = 10e-9
 RAMP = 300e-9              # each direction
-SWING = 0.40               # differential, past preamplifiers 0 and 15, short of PL and PH
+SWING = 0.43               # differential, either side of zero, past both ends
 SEARCH_CLOCKS = 440        # wake count, request and the longest search
 PREAMPS = 16
 TAPS = [1 + 2 * k for k in range(16)]
@@ -32,6 +32,10 @@ RAMP2 = CLOCK_ON + SEARCH_CLOCKS * PERIOD + 20e-9
 STOP = RAMP2 + 2 * RAMP + 5e-9
 
 RING = [f"r{n}" for n in (0, 16, 4, 20, 8, 24, 12, 28)]
+# The out-of-range preamplifiers PH (folder 0) and PL (folder 3) may add a
+# crossing beyond the range's end, which the ramp can reach.
+OUTER = {0: 1, 3: -1}
+OUTER_LEAST = 0.3875       # transition 63, which any outer crossing lies beyond
 NAMES = ["vtp", "vtn"] + RING + [f"t{t}" for t in TAPS] + ["busy", "clk"]
 FIRST_WAIT = 9             # clocks before the first decision
 FIRST_PREAMP = 1           # the search starts with the odd preamplifiers
@@ -112,10 +116,16 @@ def crossings_of_ramp(record, start):
             ring = record[f"r{4 * folder}"][inside] - record[f"r{4 * folder + 16}"][inside]
             found = np.sort(np.concatenate((measure.zero_crossings(t, ring, 1),
                                             measure.zero_crossings(t, ring, -1))))
+            levels = np.interp(found, time, bus)
+            if len(found) == 5 and folder in OUTER:
+                order = np.argsort(OUTER[folder] * levels)
+                if OUTER[folder] * levels[order[4]] < OUTER_LEAST:
+                    raise measure.MeasureError(
+                        f"folder {folder} has a fifth crossing inside the range")
+                found, levels = found[order[:4]], levels[order[:4]]
             if len(found) != 4:
                 raise measure.MeasureError(
                     f"folder {folder} crosses zero {len(found)} times on a ramp, 4 expected")
-            levels = np.interp(found, time, bus)
             order = np.argsort(levels)
             for rank, index in enumerate(order):
                 preamp = folder + 4 * rank

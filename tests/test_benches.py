@@ -122,7 +122,7 @@ def test_wake_refuses_record_without_release():
 
 # trim
 
-def trim_record(errors, delay=1e-9):
+def trim_record(errors, delay=1e-9, outer=None):
     """Ramps with folder outputs crossing at each reference plus its error.
 
     The ring lags the bus by delay on both ramps, which the average of the
@@ -138,6 +138,8 @@ def trim_record(errors, delay=1e-9):
         record[f"t{tap}"] = np.full(len(time), 0.8 + tap * 0.0125)
     for folder in range(4):
         references = [-0.375 + 0.05 * j + errors[j] for j in range(folder, 16, 4)]
+        if outer and folder in outer:
+            references.append(outer[folder])
         product = np.ones(len(time))
         for reference in references:
             product *= lagged - reference
@@ -164,6 +166,29 @@ def test_trim_error_on_the_second_ramp():
     errors[0] = -0.3 * 0.0125
     found = trim.crossing_errors(trim_record(errors), trim.RAMP2)
     assert found[0] == pytest.approx(-0.3, abs=0.02)
+
+
+def test_trim_skips_outer_crossings():
+    # PH beyond the top of folder 0 and PL below the bottom of folder 3
+    errors = np.zeros(16)
+    errors[15] = 0.2 * 0.0125
+    record = trim_record(errors, outer={0: 0.415, 3: -0.415})
+    found = trim.crossing_errors(record, trim.RAMP1)
+    assert found[15] == pytest.approx(0.2, abs=0.02)
+    assert np.max(np.abs(np.delete(found, 15))) < 0.02
+
+
+def test_trim_refuses_outer_crossing_on_the_wrong_side():
+    # a fifth crossing at the bottom of folder 0 is no PH
+    record = trim_record(np.zeros(16), outer={0: -0.415})
+    with pytest.raises(measure.MeasureError):
+        trim.crossing_errors(record, trim.RAMP1)
+
+
+def test_trim_refuses_fifth_crossing_of_an_inner_folder():
+    record = trim_record(np.zeros(16), outer={1: 0.415})
+    with pytest.raises(measure.MeasureError, match="folder 1"):
+        trim.crossing_errors(record, trim.RAMP1)
 
 
 def test_trim_cancels_path_delay():
