@@ -112,12 +112,26 @@ rsn15 on15  pn15 1.5k
 csp15 pp15 0 30f
 csn15 pn15 0 30f
 
+* out-of-range preamplifiers, their DACs at the end code
+bpl   opl   0 v = {vdd} - 0.3 + 0.1*tanh(17.5*(v(x) - (-0.42325)))
+bnl   onl   0 v = {vdd} - 0.3 - 0.1*tanh(17.5*(v(x) - (-0.42325)))
+rspl  opl   ppl 1.5k
+rsnl  onl   pnl 1.5k
+cspl  ppl 0 30f
+csnl  pnl 0 30f
+bph   oph   0 v = {vdd} - 0.3 + 0.1*tanh(17.5*(v(x) - (0.42325)))
+bnh   onh   0 v = {vdd} - 0.3 - 0.1*tanh(17.5*(v(x) - (0.42325)))
+rsph  oph   pph 1.5k
+rsnh  onh   pnh 1.5k
+csph  pph 0 30f
+csnh  pnh 0 30f
+
 * ============================================================================
 * fold_core and its sixteen comparators, held in reset
 * ============================================================================
 
 xfold pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4 pp5 pn5 pp6 pn6 pp7 pn7 pp8 pn8 pp9 pn9 pp10
-+ pn10 pp11 pn11 pp12 pn12 pp13 pn13 pp14 pn14 pp15 pn15 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10
++ pn10 pp11 pn11 pp12 pn12 pp13 pn13 pp14 pn14 pp15 pn15 ppl pnl pph pnh r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10
 + r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 vbn
 + vcn_fold vdda_fold 0 fold_core
 vstb   stb 0 0

@@ -50,8 +50,16 @@ xtrimdac14 p14p p14n dac14_4 dac14_3 dac14_2 dac14_1 dac14_0 busy_a vbn vcn_dac 
 xpreamp15 vtp vtn t31 t1 p15p p15n vbn vcn_pre vbp_bleed vdda vss preamp
 xtrimdac15 p15p p15n dac15_4 dac15_3 dac15_2 dac15_1 dac15_0 busy_a vbn vcn_dac vdda vss trimdac
 
+* out-of-range preamplifiers
+* Their DAC bits are tied to the end code, which moves each crossing
+* 23 mV outwards to about -423 and +423 mV. Neither is searched.
+xpreampl vtp vtn vrefl vrefh plp pln vbn vcn_pre vbp_bleed vdda vss preamp
+xtrimdacl plp pln vdda vdda vdda vdda vdda busy_a vbn vcn_dac vdda vss trimdac
+xpreamph vtp vtn vrefh vrefl php phn vbn vcn_pre vbp_bleed vdda vss preamp
+xtrimdach php phn vss vss vss vss vss busy_a vbn vcn_dac vdda vss trimdac
+
 * folders and ring
-xfold p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n
+xfold p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n plp pln php phn
 + r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 vbn vcn_fold vdda vss fold_core
 
 * fine comparators
@@ -98,6 +106,10 @@ xdummy14p vss p14p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xdummy14n vss p14n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdummy15p vss p15p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdummy15n vss p15n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummylp vss plp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummyln vss pln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummyhp vss php vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummyhn vss phn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 cw_vtp vtp vss 6e-14
@@ -134,6 +146,10 @@ cw_p14p p14p vss 1e-14
 cw_p14n p14n vss 1e-14
 cw_p15p p15p vss 1e-14
 cw_p15n p15n vss 1e-14
+cw_plp plp vss 1e-14
+cw_pln pln vss 1e-14
+cw_php php vss 1e-14
+cw_phn phn vss 1e-14
 cw_t1 t1 vss 2e-14
 cw_t3 t3 vss 2e-14
 cw_t5 t5 vss 2e-14

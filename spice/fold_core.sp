@@ -3,12 +3,12 @@
 * ============================================================================
 .subckt fold_core
 + p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n
-+ p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11
++ p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n plp pln php phn r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11
 + r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31 vbn
 + vcn_fold vdda vss
 
 * --------------------------------------------------------------------------
-* folder 0: preamplifiers 0, 4, 8, 12
+* folder 0: preamplifiers 0, 4, 8, 12 and PH
 * --------------------------------------------------------------------------
 
 * pairs, polarity alternating
@@ -20,8 +20,10 @@ xm02p     r16    p8p      s02    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15
 xm02n     r0     p8n      s02    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
 xm03p     r0     p12p     s03    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
 xm03n     r16    p12n     s03    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm04p     r16    php      s04    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ PH continues the alternation past preamplifier 12
+xm04n     r0     phn      s04    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
 
-* tails, the fifth one balancing into the positive output
+* tails
 xmc00     s00    vcn_fold t00    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
 xmt00     t00    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 xmc01     s01    vcn_fold t01    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
@@ -30,7 +32,7 @@ xmc02     s02    vcn_fold t02    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  
 xmt02     t02    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 xmc03     s03    vcn_fold t03    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
 xmt03     t03    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
-xmc04     r0     vcn_fold t04    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmc04     s04    vcn_fold t04    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
 xmt04     t04    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 
 * loads
@@ -98,7 +100,7 @@ xrl2p vdda r8   vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ 2.8 kohm, 1.41 um w
 xrl2n vdda r24  vss sky130_fd_pr__res_high_po_1p41 l=11.1  $ as its partner
 
 * --------------------------------------------------------------------------
-* folder 3: preamplifiers 3, 7, 11, 15
+* folder 3: PL and preamplifiers 3, 7, 11, 15
 * --------------------------------------------------------------------------
 
 * pairs, polarity alternating
@@ -110,8 +112,10 @@ xm32p     r28    p11p     s32    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15
 xm32n     r12    p11n     s32    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
 xm33p     r12    p15p     s33    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 50 uA near weak inversion for gain
 xm33n     r28    p15n     s33    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
+xm34p     r12    plp      s34    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ PL comes before preamplifier 3, so inverted from it
+xm34n     r28    pln      s34    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ matched to its partner
 
-* tails, the fifth one balancing into the positive output
+* tails
 xmc30     s30    vcn_fold t30    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
 xmt30     t30    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 xmc31     s31    vcn_fold t31    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
@@ -120,7 +124,7 @@ xmc32     s32    vcn_fold t32    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  
 xmt32     t32    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 xmc33     s33    vcn_fold t33    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
 xmt33     t33    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
-xmc34     r12    vcn_fold t34    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
+xmc34     s34    vcn_fold t34    vss  sky130_fd_pr__nfet_01v8    w=19    l=0.5  ad=5.51   as=5.51   pd=38.58  ps=38.58  $ cascode of the same width
 xmt34     t34    vbn      vss    vss  sky130_fd_pr__nfet_01v8    w=19    l=1    ad=5.51   as=5.51   pd=38.58  ps=38.58  $ 95 uA unit, 20 units in 1.9 mA
 
 * loads
@@ -231,5 +235,9 @@ cw_p14p  p14p  vss 5f
 cw_p14n  p14n  vss 5f
 cw_p15p  p15p  vss 5f
 cw_p15n  p15n  vss 5f
+cw_plp   plp   vss 5f
+cw_pln   pln   vss 5f
+cw_php   php   vss 5f
+cw_phn   phn   vss 5f
 
 .ends fold_core

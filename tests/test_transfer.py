@@ -1,0 +1,176 @@
+# ============================================================================
+# test_transfer.py  known answers of the transfer bench measurement
+# ============================================================================
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import transfer_post
+from edefa import measure
+
+VDD = 1.8
+PERIOD = 10e-9
+EDGES = 72
+STEP = 0.003125
+
+
+def schedule():
+    volts = np.zeros(EDGES)
+    for edges, level, _ in transfer_post.HELD:
+        volts[list(edges)] = level
+    for edge in transfer_post.LOW_RAMP:
+        volts[edge] = -0.425 + STEP * (edge - 7)
+    for edge in transfer_post.HIGH_RAMP:
+        volts[edge] = 0.33125 + STEP * (edge - 38)
+    volts[:4] = -0.6
+    return volts
+
+
+def converter(volts, gain=0.97, shifts=None):
+    """Codes of a converter whose transition i sits shifts[i] LSB late."""
+    shifts = shifts or {}
+    transitions = np.array([measure.LSB_V * (i + shifts.get(i, 0.0)) - 0.4 for i in range(1, 64)])
+    held = gain * np.asarray(volts)
+    return np.array([int(np.sum(value >= transitions)) for value in held])
+
+
+def run(gain=0.97, shifts=None, codes=None):
+    volts = schedule()
+    if codes is None:
+        codes = converter(volts, gain, shifts)
+    return transfer_post.figures(volts, gain * volts + 0.002, codes)
+
+
+# ramp histogram
+
+def test_ramp_transitions_exact():
+    volts = np.arange(10.0)
+    codes = [0, 0, 0, 1, 1, 2, 2, 2, 3, 3]
+    assert transfer_post.ramp_transitions(volts, codes, [1, 2, 3]) == {1: 2.5, 2: 4.5, 3: 7.5}
+
+
+def test_ramp_transitions_refuse_falling_or_uneven_ramps():
+    with pytest.raises(measure.MeasureError, match="evenly"):
+        transfer_post.ramp_transitions(np.arange(10.0)[::-1], [0] * 10, [1])
+    with pytest.raises(measure.MeasureError, match="evenly"):
+        transfer_post.ramp_transitions([0.0, 1.0, 3.0, 4.0], [0, 0, 1, 1], [1])
+    with pytest.raises(measure.MeasureError, match="three"):
+        transfer_post.ramp_transitions([0.0, 1.0], [0, 1], [1])
+
+
+# figures
+
+def test_ideal_converter():
+    values = run()
+    assert values["th_gain"] == pytest.approx(0.97, abs=1e-6)
+    assert values["end_error_lsb"] < 0.13
+    assert values["missing_codes"] == 0
+    assert values["wrong_codes"] == 0
+    assert values["overrange_errors"] == 0
+
+
+@pytest.mark.parametrize("late, other", [(1, 63), (63, 1), (60, 2)])
+def test_worst_transition_either_end(late, other):
+    values = run(shifts={late: 1.0, other: 0.5})
+    assert values["end_error_lsb"] == pytest.approx(1.0, abs=0.13)
+    assert values[f"transition_{late}_lsb"] == pytest.approx(1.0, abs=0.13)
+    assert values[f"transition_{other}_lsb"] == pytest.approx(0.5, abs=0.13)
+
+
+def test_early_transition_is_negative():
+    values = run(shifts={2: -0.75})
+    assert values["transition_2_lsb"] == pytest.approx(-0.75, abs=0.13)
+    assert values["end_error_lsb"] == pytest.approx(0.75, abs=0.13)
+
+
+def test_gain_is_taken_from_the_bus():
+    # transitions on the ideal line, judged through a T/H gain of 0.93
+    # as if it were 0.97, would sit up to 1.3 LSB off at the ends
+    volts = schedule()
+    codes = converter(volts, 0.93)
+    values = transfer_post.figures(volts, 0.93 * volts, codes)
+    assert values["th_gain"] == pytest.approx(0.93, abs=1e-6)
+    assert values["end_error_lsb"] < 0.13
+
+
+def test_unreached_code_63():
+    values = run(shifts={63: 3.0})
+    assert values["missing_codes"] == 1
+    assert values["overrange_errors"] == 2
+    assert values["end_error_lsb"] > 1.5
+
+
+def test_missing_code():
+    volts = schedule()
+    codes = converter(volts)
+    codes[codes == 2] = 3
+    values = run(codes=codes)
+    assert values["missing_codes"] == 1
+
+
+def test_wrap_beyond_the_range():
+    volts = schedule()
+    codes = converter(volts)
+    codes[71] = 18
+    values = run(codes=codes)
+    assert values["overrange_errors"] == 1
+    codes[5] = 45
+    assert run(codes=codes)["overrange_errors"] == 2
+
+
+def test_wrong_ramp_code():
+    volts = schedule()
+    codes = converter(volts)
+    codes[20] = 33
+    assert run(codes=codes)["wrong_codes"] == 1
+
+
+def test_schedule_mismatch_fails():
+    volts = schedule()
+    volts[70] = 0.5
+    with pytest.raises(measure.MeasureError, match="expected"):
+        transfer_post.figures(volts, 0.97 * volts, converter(volts))
+
+
+# waveform record
+
+def record_of(codes, latency=2, edges=EDGES + 3):
+    time = np.arange(0, edges * PERIOD, 0.05e-9)
+    phase = np.mod(time - 5e-9, PERIOD)
+    clk = np.where((time >= 5e-9 - 1e-12) & (phase < PERIOD / 2), VDD, 0.0)
+    index = np.floor((time - 5e-9) / PERIOD).astype(int) - latency
+    shown = np.where((index >= 0) & (index < len(codes)), np.asarray(codes)[np.clip(index, 0, len(codes) - 1)], 0)
+    volts = np.interp(time, 5e-9 + PERIOD * np.arange(len(codes)), schedule()[:len(codes)])
+    sampled = np.floor((time - 5e-9) / PERIOD).astype(int)
+    held = schedule()[np.clip(sampled, 0, len(codes) - 1)]
+    record = {"time": time, "clk": clk, "vinp": 0.3 + volts / 2, "vinn": 0.3 - volts / 2,
+              "vtp": 1.0 + 0.485 * held, "vtn": 1.0 - 0.485 * held}
+    for bit in range(6):
+        record[f"code{bit}"] = ((shown >> bit) & 1) * VDD
+    return record
+
+
+def test_samples_latency_and_bus():
+    codes = converter(schedule())
+    inputs, bus, read = transfer_post.samples(record_of(codes), VDD)
+    assert list(read) == list(codes)
+    assert inputs[10] == pytest.approx(schedule()[10], abs=1e-4)
+    assert bus[40] == pytest.approx(0.97 * schedule()[40], abs=1e-3)
+    _, _, late = transfer_post.samples(record_of(codes, latency=3), VDD)
+    assert list(late) != list(codes)
+
+
+def test_samples_refuse_a_short_record():
+    with pytest.raises(measure.MeasureError, match="clock edges"):
+        transfer_post.samples(record_of(converter(schedule()), edges=40), VDD)
+
+
+def test_script_fails_without_its_record(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "transfer_post.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
