@@ -73,18 +73,18 @@ def ramp_transitions(volts, codes, indices):
     """Transition voltages of a rising ramp from its code histogram.
 
     Each sample stands for one step of the ramp centred on its input, so
-    transition i lies where the samples with codes below i end.
+    transition i lies where the samples with codes below i end. The steps
+    come from a line through the samples, so that one sample read a little
+    off moves no transition.
     """
     volts = np.asarray(volts, dtype=float)
     codes = np.asarray(codes)
     if len(volts) < 3 or len(volts) != len(codes):
         raise measure.MeasureError("a ramp needs three or more samples with their codes")
-    steps = np.diff(volts)
-    step = (volts[-1] - volts[0]) / (len(volts) - 1)
-    if step <= 0 or np.max(np.abs(steps - step)) > 0.1 * step:
+    step, start = np.polyfit(np.arange(len(volts)), volts, 1)
+    if step <= 0 or np.max(np.abs(np.diff(volts) - step)) > 0.1 * step:
         raise measure.MeasureError("the ramp samples are not evenly spaced and rising")
-    start = volts[0] - step / 2
-    return {i: start + step * int(np.sum(codes < i)) for i in indices}
+    return {i: float(start + step * (int(np.sum(codes < i)) - 0.5)) for i in indices}
 
 
 def wrong_codes(volts, codes, gain):

@@ -49,7 +49,8 @@ def run(gain=0.97, shifts=None, codes=None):
 def test_ramp_transitions_exact():
     volts = np.arange(10.0)
     codes = [0, 0, 0, 1, 1, 2, 2, 2, 3, 3]
-    assert transfer_post.ramp_transitions(volts, codes, [1, 2, 3]) == {1: 2.5, 2: 4.5, 3: 7.5}
+    found = transfer_post.ramp_transitions(volts, codes, [1, 2, 3])
+    assert found == pytest.approx({1: 2.5, 2: 4.5, 3: 7.5})
 
 
 def test_ramp_transitions_refuse_falling_or_uneven_ramps():
