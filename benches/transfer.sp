@@ -4,14 +4,6 @@ EDEFA transfer bench: slow ramps and held inputs at both ends of the range
 * ============================================================================
 .include spice/edefa.sp
 
-* Sampling edge n lies at (n + 0.5) tclk, and the input moves only at
-* falling edges or along a ramp, so each sample has a known value.
-*   edges 0 to 5    -600 mV    200 mV below the range
-*   edges 6 and 7   -425 mV    25 mV below the range
-*   edges 8 to 37   -421.875 to -331.25 mV in 3.125 mV steps
-*   edges 38 to 67  331.25 to 421.875 mV in 3.125 mV steps
-*   edges 68 and 69 425 mV
-*   edges 70 and 71 600 mV
 .param fs=100e6 tclk={1/fs} vcm=0.3
 .param step=3.125m far=0.6 near=0.425
 .param tstop={75*tclk}
@@ -19,7 +11,7 @@ EDEFA transfer bench: slow ramps and held inputs at both ends of the range
 * ramp and hold corners of the differential input
 .param t7={7.5*tclk} t38={38.5*tclk} t68={68.5*tclk}
 .param tjump={38*tclk} tfar={70*tclk} tnear={6*tclk}
-.param vlowend={-near+30*step} vhighstart={near-30*step}
+.param vhighstart={near-30*step}
 
 * supplies and references
 vdda    vdda   0 {vdd}
@@ -30,6 +22,14 @@ vbias   vbias  0 {vdd}
 ibias   vbias  ibias 20u
 
 * differential input through 50 ohm per side
+* Sampling edge n lies at (n + 0.5) tclk. The input jumps only at falling
+* edges, and the ramps rise 3.125 mV a clock, four samples an LSB.
+*   edges 0 to 5     -600 mV
+*   edges 6 and 7    -425 mV
+*   edges 8 to 37    -421.875 to -331.25 mV
+*   edges 38 to 67   331.25 to 421.875 mV
+*   edges 68 and 69  425 mV
+*   edges 70 and 71  600 mV
 vinp    srcp   0 pwl(0 {vcm-far/2} {tnear} {vcm-far/2} {tnear+100p} {vcm-near/2}
 + {t7} {vcm-near/2} {tjump} {vcm+(-near+step*(tjump-t7)/tclk)/2}
 + {tjump+100p} {vcm+(vhighstart+step*(tjump+100p-t38)/tclk)/2}
