@@ -8,7 +8,7 @@ module logic_tb;
   localparam real STEP_MV             = 0.75;
   localparam int  WAKE_CLOCKS         = 20;
   localparam int  START_CLOCKS        = 4;
-  localparam int  FIRST_WAIT_CLOCKS   = 9;
+  localparam int  FIRST_WAIT_CLOCKS   = 13;
   localparam int  PASSES              = 24;
   localparam int  SEARCH_CLOCKS       = FIRST_WAIT_CLOCKS + 10 + (PASSES - 1) * 12;
   localparam int  NOISY_SEARCH_CLOCKS = SEARCH_CLOCKS + PASSES * 5;

@@ -37,7 +37,7 @@ RING = [f"r{n}" for n in (0, 16, 4, 20, 8, 24, 12, 28)]
 OUTER = {0: 1, 3: -1}
 OUTER_LEAST = 0.3875       # transition 63, which any outer crossing lies beyond
 NAMES = ["vtp", "vtn"] + RING + [f"t{t}" for t in TAPS] + ["busy", "clk"]
-FIRST_WAIT = 9             # clocks before the first decision
+FIRST_WAIT = 13            # clocks before the first decision
 FIRST_PREAMP = 1           # the search starts with the odd preamplifiers
 FIRST_DECISIONS = 10       # least decisions on the first preamplifier
 

@@ -3,7 +3,7 @@
 // ============================================================================
 module edefa_search #(
   parameter bit       FOLD_NEGATIVE = 1'b0,
-  parameter bit [3:0] FIRST_WAIT    = 4'd8
+  parameter bit [3:0] FIRST_WAIT    = 4'd12
 ) (
   input  logic        clk,
   input  logic        rst_n,
