@@ -40,6 +40,8 @@ NAMES = ["vtp", "vtn"] + RING + [f"t{t}" for t in TAPS] + ["busy", "clk"]
 FIRST_WAIT = 13            # clocks before the first decision
 FIRST_PREAMP = 1           # the search starts with the odd preamplifiers
 FIRST_DECISIONS = 10       # least decisions on the first preamplifier
+# end of those decisions: CAL at 3 clocks, 20 of wake count, the request
+BUS_WINDOW_END = CLOCK_ON + (30 + FIRST_WAIT + FIRST_DECISIONS) * PERIOD
 
 
 def ramp_points(start):
@@ -91,7 +93,7 @@ xdut vinp vinn vrefh vrefl ibias clk rst_n pd cal code5 code4 code3 code2 code1 
 + valid busy vdda vddd 0 edefa
 cbusy   busy   0 10f
 
-.options method=gear klu xtrtol=7
+.options method=gear klu
 .save {saves}
 .control
 {f"stop after {timepoints}" if timepoints else ""}
@@ -194,13 +196,15 @@ def main():
                                    "ended the transient inside the first ramp")
     before = crossing_errors(record, RAMP1)
     print(f"error_before_lsb = {np.max(np.abs(before)):.4g}")
-    if reached < STOP * (1 - 1e-6):
+    complete = reached >= STOP * (1 - 1e-6)
+    if complete or reached > BUS_WINDOW_END:
+        print(f"search_bus_error_mv = {search_bus_error(record, vdd) * 1e3:.4g}")
+    if not complete:
         print(f"trim: the transient stopped at its budget of {arguments.timepoints} timepoints, "
               f"{reached * 1e9:.0f} ns of {STOP * 1e9:.0f} ns", file=sys.stderr)
         return
     after = crossing_errors(record, RAMP2)
     print(f"error_after_lsb = {np.max(np.abs(after)):.4g}")
-    print(f"search_bus_error_mv = {search_bus_error(record, vdd) * 1e3:.4g}")
     print("preamp  before_lsb  after_lsb", file=sys.stderr)
     for j in range(PREAMPS):
         print(f"{j:6d}  {before[j]:+10.3f}  {after[j]:+9.3f}", file=sys.stderr)
