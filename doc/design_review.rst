@@ -158,3 +158,78 @@ project's configuration where it held.
        wake count asynchronously. Release is taken at a clock edge.
      - Row ``powerdown_stopped_clock`` and the stopped-clock run of the
        wake-up bench (``wakeup_valid_codes``).
+
+3. Findings on the first landing
+================================
+
+The first landing was reviewed by reading its netlists and runs and by runs
+of the landed converter outside its own benches. Each finding was fixed in
+the plan with no limit eased, and the table gives the bench or row that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - critical
+     - No crossing lay beyond either end of the range, so transition 1 sat
+       1.5 LSB off at tt and code 63 was out of reach at +420 mV.
+     - Out-of-range preamplifiers PL and PH on tap pairs (0, 32) and
+       (32, 0), their DACs tied to the end codes, as fifth pairs of folders
+       3 and 0 in place of the balancing tails.
+     - ``transfer`` bench at every corner, rows ``transfer_end_error``,
+       ``transfer_missing_codes``, ``transfer_wrong_codes`` and
+       ``transfer_overrange_errors``.
+   * - R14
+     - critical
+     - About 15 CPU seconds a clock, so no trim sample could finish in CI.
+     - KLU and xtrtol=7 in the sine, wake-up, power-down and transfer
+       decks, KLU alone in the trim deck, and the unread comparators held
+       in reset during the search.
+     - CPU time of every whole-converter bench in the README. The 24 trim
+       samples of CI still stop at a budget (``zero_crossing_after_trim``
+       pending).
+   * - R15
+     - critical
+     - The tail of the tap-1 pair sat in triode, so the crossings of
+       preamplifiers 0 and 15 moved with the level shift.
+     - Every tail and input device saturated with 50 mV to spare over each
+       corner's bus common mode.
+     - ``preamp_headroom`` bench and row at ss_cold and ff_hot, and the
+       ``preamp_shift`` row.
+   * - R16
+     - major
+     - At ss_cold the bus stood 19.6 mV from its tap pair at the first
+       decisions of the search.
+     - The first wait lasts 13 clocks, which the bus needs at ss_cold
+       (failure note 1.4).
+     - Row ``search_bus_settled`` at ss_cold and ff_hot over 8 seeds.
+   * - R17
+     - major
+     - The crossing budget assumed a 3 mV comparator, 0.2% pair mismatch
+       and an exact DAC step, and had no half step.
+     - Budget table from the block limits, a half step during the search,
+       and 0.5 mV of comparator offset at the folder input.
+     - ``dac_step`` bench (half step), ``comparator_offset_sigma`` and
+       ``fold_gain`` rows, and the trim row.
+   * - R18
+     - critical
+     - A search at zero level shift left Vos (1 - A(0)/A(L)) in conversion,
+       0.17 LSB for a 10 mV offset at ff_hot.
+     - The trimmed crossing of a three-sigma offset moves at most 0.04 LSB
+       between zero shift and the corner's shift.
+     - ``preamp_shift`` bench and row at every corner.
+   * - R19
+     - critical
+     - One pass from preamplifier 0 to 15 left each trimmed crossing moved
+       by the later trim of its ring neighbour.
+     - The search trims the odd preamplifiers, the even ones and the odd
+       ones again (24 passes).
+     - ``logic`` bench (pass order and trims), and the per-preamplifier
+       crossings printed by every trim run.
