@@ -54,14 +54,19 @@ in other model bins than the unit. Each merged source is now one device of
 W = 2 um fingers (nf), which keeps the unit's bin, and the least step is
 1.42 mV at tt.
 
-1.4 Bus off its tap pair at the first decisions at ss_cold (open)
------------------------------------------------------------------
+1.4 Bus off its tap pair at the first decisions at ss_cold
+----------------------------------------------------------
 
 In the full nominal trim run at ss_cold the bus stood up to 19.6 mV from
-tap pair 0 at the first ten decisions of the search, against 0.6 mV, while
-tt and ff_hot gave 0.53 and 0.08 mV and the calibration mux alone settles
-within 0.09 mV at ss_cold. The search still trimmed every crossing to
-0.148 LSB there. The cause is not yet isolated.
+its tap pair at the first ten decisions of the search, against 0.6 mV,
+while the calibration mux alone settles within 0.09 mV there. The bus
+record of a nominal trim run at ss_cold shows the cause. When BUSY rises
+the followers turn off and the bus first jumps, then creeps onto the tap
+pair with a time constant of about 13 ns, the switch resistance of the mux
+at 1.62 V and -20 C into the gates of the eighteen preamplifiers. From
+3 clocks it took about 80 ns to come within 0.6 mV. The first wait of the
+search is now 13 clocks, and the nominal trim run at ss_cold puts the bus
+0.032 mV from its tap pair at the first decisions.
 
 1.5 Trim registers never reset in the testbenches
 -------------------------------------------------
@@ -72,6 +77,33 @@ in the trim bench CLK was stopped, so the asynchronous reset never saw a
 falling edge and every trim register kept its start value of zero, which is
 the DAC's far end. Every bench now raises RST_N at time zero and pulls it
 low once.
+
+1.6 Strobe gating did not shorten the search
+---------------------------------------------
+
+The twelve interpolating and three coarse comparators are held in reset
+while BUSY is high, because the search reads only comparators 0, 4, 8 and
+12. A nominal trim run at tt took 118,935 iterations with the gating and
+118,528 without it. ``rusage`` shows why: 75% of the analysis time is
+spent loading the device models, about 6.3 ms an iteration for every
+transistor of the converter, and the idle comparators cost no more to load
+than the active ones. The gating was kept because it removes the kickback
+of fifteen comparators from the ring during the search.
+
+1.7 Solver options move decisions that sit at a tie
+----------------------------------------------------
+
+With ``.options klu xtrtol=7`` the nominal trim run at tt gave 0.139 LSB
+after trim, against 0.196 LSB with the sparse solver and the default
+truncation tolerance. Every crossing before trim was equal to 0.001 LSB,
+and preamplifiers 2 and 3 each ended one DAC code lower, so two decisions
+of the search lay within the simulator's truncation error of their
+threshold. KLU alone reproduced 0.4457, 0.196 LSB and 0.53 mV exactly in
+1,642 CPU s against 2,309 s, so the trim deck uses KLU alone. The sine at
+tt with KLU and xtrtol=7 kept its code error (1 LSB) and power
+(11.06 mW), moved the SNDR from 35.79 to 35.75 dB and two of 128 codes by
+one, and took 843 CPU s against 2,096 s, so the sine, wake-up, power-down
+and transfer decks use both options.
 
 2 Track-and-hold, clock generator and bias
 ==========================================
@@ -198,18 +230,68 @@ A DC sweep of the folders fell back to gmin stepping at every one of its
 1,581 points and took 9 CPU minutes. A slow transient ramp takes 13 s and
 lags the ring by about 0.1 mV.
 
-4.5 Open at the end of the first cut
-------------------------------------
+4.5 Folder gain at ff_hot (open)
+--------------------------------
 
-The items below miss their budgets and are not fixed yet.
+Preamplifier times folder gain is 6.46 at tt and 8.33 at ss_cold but 4.60
+at ff_hot against 6. The folder pairs run near weak inversion, so their gm
+falls with temperature, and the load resistors sit at their low corner.
+Three attempts missed. Pairs of 8 um lost gain at tt (5.87). Loads of
+3.66 kohm dropped the ring common mode to 0.64 V at ss_cold, where the
+pairs went into triode (gain 5.72 at ss_cold, 4.51 at ff_hot). Pairs of
+32 um reached 4.76 at ff_hot but put the ring pole at 319 MHz at ss_cold. A
+tail bias whose current tracks the load resistance and the thermal voltage
+is the likely fix.
 
-- Folder gain at ff_hot is 1.31, so the preamplifier and folder together
-  reach 4.6 against 6. The folder pairs run near weak inversion and the load
-  resistors sit at their low corner, and the load cannot grow, because the
-  ring common mode at ss_cold is already 0.85 V.
-- The ring crossings lie up to 0.40 LSB from ideal (ff_hot), mostly at the
-  quarter taps where the folder curves flatten.
-- Fine comparator kickback through 2 kohm is 9.9 to 23.7 mV differential,
-  against about 5 mV. Neutralising dummies lowered it only from 14.1 to
-  13.6 mV and slowed the ring, so they were removed.
-- The fine comparator decides -1 mV at ss_cold in 0.55 ns against 0.5 ns.
+4.6 Balancing tails offset folders 1 and 2
+------------------------------------------
+
+At the preamplifier's saturated swing the folder pairs still leave a few
+percent of their current on the far side, so a full-unit balancing tail
+offset folders 1 and 2 by 0.14 LSB at ff_hot. PL and PH now make folders 0
+and 3 five-pair folders, which balance themselves, and the balancing tails
+of folders 1 and 2 run at 0.97 of a unit.
+
+4.7 Ring crossings pulled towards the folder crossings
+------------------------------------------------------
+
+With equal ring segments the folds flatten between crossings, and the
+quarter-tap crossings moved 0.2 to 0.25 LSB towards the folder crossings
+(0.40 LSB at ff_hot). Narrower folder pairs made it worse (0.31 and
+0.36 LSB at tt for 8 and 4 um), because the balancing offset of note 4.6
+grows as the pairs steer less completely. The ring segments are now
+weighted 1.5 : 1 : 1 : 1.5 at the same 14.4 kohm a step, and the worst
+ring crossing is 0.079, 0.152 and 0.117 LSB at tt, ss_cold and ff_hot.
+
+4.8 Comparator offset judged on eight seeds
+-------------------------------------------
+
+The eight fixed seeds of the offset row read 3.83 mV at ff_hot, while 16
+other draws (seed 100) gave 4.91 mV, because one seed dominated the small
+sample. The regenerative pair was widened from 2 to 6 um with 2 um reset
+switches and a tail of 8 um, which gives 2.36, 1.98 and 2.75 mV on the
+row's seeds and 4.32 mV (ff_hot) and 4.14 mV (ss_cold) on the 16 other
+draws. Nearly all of the remaining offset is the input pair. Twice its
+area gives 3.09 mV on 16 draws but puts the ring pole at 292 MHz at
+ss_cold, so the 4 mV limit and the 2.3 mV needed at the folder input are
+still missed on a fair sample. Regenerative pairs of 4 to 24 um, a narrower
+tail, a pre-charged tail and a regular-threshold regenerative pair were
+tried and removed.
+
+4.9 Comparator decision at ss_cold
+----------------------------------
+
+The NAND set-reset latch set q low one gate later than it set it high, so
+a -1 mV input took 0.555 ns at ss_cold against 0.5 ns. The buffered
+StrongARM outputs now drive q and qb directly with a weak keeper, and the
+decision takes 0.49 ns rising and 0.45 ns falling at ss_cold. With a
+regenerative pair of 16 um the 1 um reset switches no longer cleared the
+latch and left a -6 mV memory, hence the 2 um switches.
+
+4.10 Open items of the folders and comparators
+----------------------------------------------
+
+- Fine comparator kickback through 2 kohm is 11.8 to 31.7 mV differential
+  over corners, against about 5 mV. Neutralising dummies and an extra
+  pull-down on the winning latch node were tried and removed (slower ring
+  and slower decision).
