@@ -1,0 +1,476 @@
+#!/usr/bin/env python3
+# ============================================================================
+# fold_core_layout.py  layout of the folders and interpolation ring
+# ============================================================================
+"""Draw fold_core in SKY130 with gdstk.
+
+Usage: python3 scripts/fold_core_layout.py build/gds/fold_core.gds
+"""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+# ============================================================================
+# Devices
+# ============================================================================
+# Each folder is a list of slots. A slot holds one tail (cascode over unit
+# current source) and either an input pair above it or, for a balancing
+# tail, the output net that its drain feeds. A pair is
+# (positive gate, its drain, negative gate, its drain).
+
+PAIR_W        = 16.0    # nfet_01v8_lvt, drawn as two units of PAIR_W / 2
+PAIR_L        = 0.15
+CASCODE_W     = 19.0    # nfet_01v8, two fingers of CASCODE_W / 2
+CASCODE_L     = 0.5
+TAIL_W        = 19.0    # nfet_01v8, two fingers of TAIL_W / 2
+TAIL_L        = 1.0
+LOAD_L        = 11.1    # res_high_po_1p41
+RING_L        = 14.5    # res_high_po_1p41
+RING_SIZE     = 32
+
+
+def folder(k):
+    """Slots of folder k, polarity alternating."""
+    low, high = f"r{4 * k}", f"r{4 * k + 16}"
+    slots = []
+    for j in range(4):
+        preamp = k + 4 * j
+        if j % 2 == 0:
+            slots.append((f"p{preamp}p", high, f"p{preamp}n", low))
+        else:
+            slots.append((f"p{preamp}p", low, f"p{preamp}n", high))
+    slots.append(low)
+    return slots
+
+
+FOLDERS = [folder(k) for k in range(4)]
+
+# load resistors: (top terminal, bottom terminal), in row order
+LOADS = [("vdda", f"r{4 * k + half * 16}") for k in range(4) for half in (0, 1)]
+
+PORTS = ([f"p{j}{side}" for j in range(16) for side in "pn"]
+         + [f"r{n}" for n in range(RING_SIZE)] + ["vbn", "vcn_fold", "vdda", "vss"])
+
+# ============================================================================
+# Layers and rules
+# ============================================================================
+
+DIFF, TAP, POLY, LICON, LI, MCON = (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4 = (70, 44), (71, 20)
+NSDM, PSDM, LVTN, NPC, RPM, POLYRES = (93, 44), (94, 20), (125, 44), (95, 20), (86, 20), (66, 13)
+MET1_LABEL = (68, 5)
+
+GRID          = 0.005
+CONTACT       = 0.17    # licon and mcon
+CONTACT_PITCH = 0.34
+REGION        = 0.6     # source or drain strip between two gates
+SUPPLY_REGION = 1.2     # shared ground strip between tail slots
+STRAP         = 0.4     # met1 straps, met2 stubs
+TRACK         = 0.5     # met3 channel tracks
+TRACK_PITCH   = 1.0
+HEAD          = 0.33    # poly contact head
+RES_W         = 1.41
+RES_HEAD      = 2.08    # poly beyond the resistor body at each end
+RES_PITCH     = 2.4
+GUARD         = 0.5
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Layout:
+    """Shapes of the top cell, with the routed metal kept per net for a short check."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.routes = []
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        if net is not None:
+            self.routes.append((layer, (x0, y0, x1, y1), net))
+
+    def label(self, text, x, y, layer=MET1_LABEL):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+    def contacts(self, layer, x0, y0, x1, y1, size=CONTACT, pitch=CONTACT_PITCH):
+        """Fill a box with a centred array of square cuts."""
+        columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        left = (x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2
+        bottom = (y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via1(self, x, y, net):
+        self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.rect(MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
+        self.rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
+
+    def via2(self, x, y, net):
+        self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect(MET2, x - 0.2, y - 0.25, x + 0.2, y + 0.25, net)
+        self.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25, net)
+
+    def via3(self, x, y, net):
+        self.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25, net)
+        self.rect(MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25, net)
+
+    def mcon(self, x, y):
+        self.rect(MCON, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+
+    def check(self):
+        """Refuse touching or too close routed metal of two nets."""
+        spacing = {MET1: 0.14, MET2: 0.14, MET3: 0.3, MET4: 0.3}
+        by_layer = {}
+        for layer, box, net in self.routes:
+            by_layer.setdefault(layer, []).append((box, net))
+        for layer, shapes in by_layer.items():
+            gap = spacing[layer]
+            shapes.sort()
+            for i, (a, net_a) in enumerate(shapes):
+                for b, net_b in shapes[i + 1:]:
+                    if b[0] >= a[2] + gap:
+                        break
+                    if net_a == net_b:
+                        continue
+                    if b[1] < a[3] + gap and a[1] < b[3] + gap:
+                        raise SystemExit(f"{net_a} and {net_b} meet on {layer} at {a} {b}")
+
+
+# ============================================================================
+# Transistor rows
+# ============================================================================
+
+def mos_row(layout, x0, y0, width, regions, gates, lvt=False):
+    """One diffusion strip of gates and source/drain regions, left to right.
+
+    regions: list of (net, strip width); gates: list of (net, length, head
+    side "top" or "bottom"). Returns the centre x of every region and gate.
+    """
+    region_x, gate_x = [], []
+    x = x0
+    for index, (net, strip) in enumerate(regions):
+        region_x.append(x + strip / 2)
+        x += strip
+        if index < len(gates):
+            gate_x.append(x + gates[index][1] / 2)
+            x += gates[index][1]
+    x1 = x
+    y1 = y0 + width
+    layout.rect(DIFF, x0, y0, x1, y1)
+    layout.rect(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if lvt:
+        layout.rect(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    # source and drain strips
+    for cx in region_x:
+        layout.contacts(LICON, cx - CONTACT / 2, y0 + 0.12, cx + CONTACT / 2, y1 - 0.12)
+        layout.rect(LI, cx - CONTACT / 2, y0, cx + CONTACT / 2, y1)
+
+    # gates and their contact heads
+    heads = {}
+    for cx, (net, length, side) in zip(gate_x, gates):
+        head_width = max(length, HEAD)
+        if side == "top":
+            head_y = y1 + 0.15 + HEAD / 2
+            layout.rect(POLY, cx - length / 2, y0 - 0.13, cx + length / 2, head_y)
+        else:
+            head_y = y0 - 0.15 - HEAD / 2
+            layout.rect(POLY, cx - length / 2, head_y, cx + length / 2, y1 + 0.13)
+        layout.rect(POLY, cx - head_width / 2, head_y - HEAD / 2, cx + head_width / 2, head_y + HEAD / 2)
+        layout.rect(LICON, cx - CONTACT / 2, head_y - CONTACT / 2, cx + CONTACT / 2, head_y + CONTACT / 2)
+        layout.rect(NPC, cx - 0.185, head_y - 0.185, cx + 0.185, head_y + 0.185)
+        layout.rect(LI, cx - 0.165, head_y - CONTACT / 2, cx + 0.165, head_y + CONTACT / 2)
+        heads.setdefault((net, side), []).append((cx, head_y))
+
+    # gate bars in li1, end dummies tied apart
+    for (net, side), points in heads.items():
+        if len(points) > 1 and net != "dummy":
+            xs = [p[0] for p in points]
+            y = points[0][1]
+            layout.rect(LI, min(xs) - 0.165, y - CONTACT / 2, max(xs) + 0.165, y + CONTACT / 2)
+    return region_x, gate_x, heads
+
+
+def tie_dummy(layout, region_cx, head, y_edge):
+    """Join an end dummy's gate head to the outer strip in li1."""
+    gate_cx, head_y = head
+    layout.rect(LI, region_cx - CONTACT / 2, y_edge, region_cx + CONTACT / 2, head_y + CONTACT / 2)
+    layout.rect(LI, min(region_cx, gate_cx) - CONTACT / 2, head_y - CONTACT / 2,
+                max(region_cx, gate_cx) + CONTACT / 2, head_y + CONTACT / 2)
+
+
+def strap(layout, xs, y, net):
+    """Horizontal met1 strap over the strips at xs, with one mcon on each."""
+    layout.rect(MET1, min(xs) - 0.2, y - STRAP / 2, max(xs) + 0.2, y + STRAP / 2, net)
+    for x in xs:
+        layout.mcon(x, y)
+
+
+# ============================================================================
+# Resistors
+# ============================================================================
+
+def resistor(layout, cx, y0, length):
+    """res_high_po_1p41 body from y0 to y0 + length; returns its head centres."""
+    half = RES_W / 2
+    layout.rect(POLY, cx - half, y0 - RES_HEAD, cx + half, y0 + length + RES_HEAD)
+    layout.rect(POLYRES, cx - half, y0, cx + half, y0 + length)
+    heads = []
+    for bottom in (y0 - 2.0, y0 + length):
+        for offset in (-0.45, 0.26):
+            layout.rect(LICON, cx + offset, bottom, cx + offset + 0.19, bottom + 2.0)
+        layout.rect(LI, cx - half, bottom - 0.08, cx + half, bottom + 2.08)
+        layout.contacts(MCON, cx - half + 0.08, bottom + 0.01, cx + half - 0.08, bottom + 1.99,
+                        pitch=0.36)
+        heads.append((cx, bottom + 1.0))
+    return heads
+
+
+def resistor_row(layout, x0, y0, length, count):
+    """Row of resistors sharing one implant; returns centres and head centres."""
+    centres = [x0 + RES_W / 2 + i * RES_PITCH for i in range(count)]
+    x1 = centres[-1] + RES_W / 2
+    top = y0 + length + RES_HEAD
+    bottom = y0 - RES_HEAD
+    layout.rect(RPM, x0 - 0.2, bottom - 0.2, x1 + 0.2, top + 0.2)
+    layout.rect(PSDM, x0 - 0.11, bottom - 0.11, x1 + 0.11, top + 0.11)
+    layout.rect(NPC, x0 - 0.095, bottom - 0.095, x1 + 0.095, top + 0.095)
+    heads = [resistor(layout, cx, y0, length) for cx in centres]
+    return centres, heads
+
+
+def head_metal(layout, cx, cy, net, reach=None):
+    """met1 over one resistor head, stretched to x = reach when given."""
+    left, right = cx - 0.655, cx + 0.655
+    if reach is not None:
+        left, right = min(left, reach - 0.655), max(right, reach + 0.655)
+    layout.rect(MET1, left, cy - 1.05, right, cy + 1.05, net)
+
+
+# ============================================================================
+# Floor plan
+# ============================================================================
+
+def build(path):
+    layout = Layout("fold_core")
+    track_nets = [f"r{4 * k + half * 16}" for k in range(4) for half in (0, 1)]
+
+    # rows, bottom up
+    margin = 2.0
+    tail_y = GUARD + margin + 1.2
+    tail_w = TAIL_W / 2
+    pair_y = tail_y + tail_w + 4.5
+    pair_w = PAIR_W / 2
+    channel_y = pair_y + pair_w + 2.5
+    track_y = {net: channel_y + i * TRACK_PITCH for i, net in enumerate(track_nets)}
+    res_y = channel_y + len(track_nets) * TRACK_PITCH + 1.5 + RES_HEAD
+
+    stubs = {net: [] for net in track_nets}
+    tail_gate_y = {}
+    x = GUARD + margin
+
+    # folders
+    for index, slots in enumerate(FOLDERS):
+        regions = [("vss", REGION)]
+        gates = [("dummy", TAIL_L, "top")]
+        for slot in range(len(slots)):
+            regions += [("vss", SUPPLY_REGION if slot else REGION), (f"t{slot}", REGION),
+                        (f"s{slot}", REGION), (f"t{slot}", REGION)]
+            gates += [("vbn", TAIL_L, "bottom"), ("vcn_fold", CASCODE_L, "top"),
+                      ("vcn_fold", CASCODE_L, "top"), ("vbn", TAIL_L, "bottom")]
+        regions += [("vss", REGION), ("vss", REGION)]
+        gates.append(("dummy", TAIL_L, "top"))
+        region_x, gate_x, heads = mos_row(layout, x, tail_y, tail_w, regions, gates)
+        dummies = heads[("dummy", "top")]
+        tie_dummy(layout, region_x[0], dummies[0], tail_y + tail_w)
+        tie_dummy(layout, region_x[-1], dummies[1], tail_y + tail_w)
+        tail_gate_y["vcn_fold"] = heads[("vcn_fold", "top")][0][1]
+        tail_gate_y["vbn"] = heads[("vbn", "bottom")][0][1]
+        for net in ("vcn_fold", "vbn"):
+            side = "top" if net == "vcn_fold" else "bottom"
+            for cx, cy in heads[(net, side)]:
+                layout.mcon(cx, cy)
+
+        # ground, inner tail and source straps
+        ground_x = [cx for cx, (net, _) in zip(region_x, regions) if net == "vss"]
+        strap(layout, ground_x, tail_y + 1.0, "vss")
+        source_x = []
+        for slot in range(len(slots)):
+            left, source, right = (region_x[1 + 4 * slot + i] for i in (1, 2, 3))
+            strap(layout, [left, right], tail_y + 2.0, f"f{index}t{slot}")
+            source_x.append(source)
+
+        # pairs above their tails, balancing tails straight to the channel
+        for slot, (entry, source) in enumerate(zip(slots, source_x)):
+            net = entry if isinstance(entry, str) else f"f{index}s{slot}"
+            stub_x = source - 0.75
+            pad_y = tail_y + tail_w - 1.0
+            strap(layout, [source], pad_y, net)
+            layout.rect(MET1, stub_x - 0.2, pad_y - STRAP / 2, source, pad_y + STRAP / 2, net)
+            layout.via1(stub_x, pad_y, net)
+            if isinstance(entry, str):
+                top = track_y[entry]
+                layout.rect(MET2, stub_x - 0.2, pad_y, stub_x + 0.2, top, entry)
+                layout.via2(stub_x, top, entry)
+                stubs[entry].append(stub_x)
+                continue
+            positive, drain_p, negative, drain_n = entry
+            left = source - 2.55
+            quad_regions = [(drain_p, REGION), (drain_p, REGION), (net, REGION), (drain_n, REGION),
+                            (net, REGION), (drain_p, REGION), (drain_p, REGION)]
+            quad_gates = [("dummy", PAIR_L, "top"), (positive, PAIR_L, "top"),
+                          (negative, PAIR_L, "bottom"), (negative, PAIR_L, "bottom"),
+                          (positive, PAIR_L, "top"), ("dummy", PAIR_L, "top")]
+            qx, _, quad_heads = mos_row(layout, left, pair_y, pair_w, quad_regions, quad_gates, lvt=True)
+            dummies = quad_heads[("dummy", "top")]
+            tie_dummy(layout, qx[0], dummies[0], pair_y + pair_w)
+            tie_dummy(layout, qx[-1], dummies[1], pair_y + pair_w)
+
+            # input gates, labelled on met1
+            for gate_net, side in ((positive, "top"), (negative, "bottom")):
+                gx, gy = quad_heads[(gate_net, side)][0]
+                layout.mcon(gx, gy)
+                layout.rect(MET1, gx - 0.3, gy - 0.145, gx + 0.3, gy + 0.145, gate_net)
+                layout.label(gate_net, gx, gy)
+
+            # drains and source
+            strap(layout, [qx[0], qx[1], qx[5], qx[6]], pair_y + pair_w - 1.0, drain_p)
+            strap(layout, [qx[2], qx[4]], pair_y + pair_w / 2, net)
+            strap(layout, [qx[3]], pair_y + 1.0, drain_n)
+            layout.rect(MET1, qx[3] - 0.2, pair_y + 0.8, qx[3] + 0.2, pair_y + 1.2, drain_n)
+            layout.via1(qx[2], pair_y + pair_w / 2, net)
+            layout.rect(MET2, stub_x - 0.2, pad_y, stub_x + 0.2, pair_y + pair_w / 2, net)
+            for drain, dx, dy in ((drain_p, qx[5], pair_y + pair_w - 1.0), (drain_n, qx[3], pair_y + 1.0)):
+                layout.via1(dx, dy, drain)
+                layout.rect(MET2, dx - 0.2, dy, dx + 0.2, track_y[drain], drain)
+                layout.via2(dx, track_y[drain], drain)
+                stubs[drain].append(dx)
+        x = region_x[-1] + REGION / 2 + 2.0
+
+    width = x - 2.0 + margin + GUARD
+
+    # tail gate lines across every folder
+    for net, y in tail_gate_y.items():
+        layout.rect(MET1, GUARD + 0.5, y - 0.145, width - GUARD - 0.5, y + 0.145, net)
+        layout.label(net, GUARD + 1.0, y)
+    ground_y = tail_y + 1.0
+    layout.rect(MET1, 0, ground_y - STRAP / 2, width, ground_y + STRAP / 2, "vss")
+
+    # substrate tie between tails and pairs, every pair within reach of a tap
+    tie_y = tail_y + tail_w + 1.5
+    layout.rect(TAP, GUARD, tie_y, width - GUARD, tie_y + GUARD)
+    layout.rect(PSDM, GUARD, tie_y - 0.125, width - GUARD, tie_y + GUARD + 0.125)
+    layout.rect(LI, GUARD, tie_y, width - GUARD, tie_y + GUARD)
+    layout.rect(MET1, 0, tie_y, width, tie_y + GUARD, "vss")
+    layout.contacts(LICON, GUARD + 0.2, tie_y + 0.1, width - GUARD - 0.2, tie_y + GUARD - 0.1)
+    layout.contacts(MCON, GUARD + 0.2, tie_y + 0.1, width - GUARD - 0.2, tie_y + GUARD - 0.1, pitch=0.36)
+
+    # ring row: R15 .. R0 then R16 .. R31, each pair mirrored about the centre
+    order = list(range(RING_SIZE // 2 - 1, -1, -1)) + list(range(RING_SIZE // 2, RING_SIZE))
+    ring_x0 = GUARD + margin
+    centres, heads = resistor_row(layout, ring_x0, res_y, RING_L, RING_SIZE + 2)
+    ring_top = res_y + RING_L + RES_HEAD
+    drops = {}
+    for position in range(RING_SIZE - 1):
+        if position == RING_SIZE // 2 - 1:
+            continue
+        left, right = order[position], order[position + 1]
+        node = max(left, right) if abs(left - right) == 1 else None
+        side = 1 if position % 2 == 0 else 0
+        a, b = heads[position + 1][side], heads[position + 2][side]
+        head_metal(layout, a[0], a[1], f"r{node}", reach=b[0])
+        layout.label(f"r{node}", (a[0] + b[0]) / 2, a[1])
+        if f"r{node}" in track_nets:
+            drops[f"r{node}"] = [(a[0] + b[0]) / 2]
+    for position in (0, RING_SIZE // 2 - 1, RING_SIZE // 2, RING_SIZE - 1):
+        node = f"r{0 if order[position] in (0, RING_SIZE - 1) else RING_SIZE // 2}"
+        cx, cy = heads[position + 1][0]
+        head_metal(layout, cx, cy, node)
+        layout.label(node, cx, cy)
+        drops.setdefault(node, []).append(cx)
+    for position in (0, RING_SIZE + 1):
+        dummy(layout, heads[position], ring_top + margin + GUARD / 2)
+
+    # load row beside the ring, outputs at the bottom
+    load_x0 = centres[-1] + RES_W / 2 + 3.0
+    load_y = res_y + RING_L - LOAD_L
+    load_centres, load_heads = resistor_row(layout, load_x0, load_y, LOAD_L, len(LOADS) + 2)
+    for i, (top, bottom) in enumerate(LOADS):
+        cx, cy = load_heads[i + 1][0]
+        head_metal(layout, cx, cy, bottom)
+        drops[bottom].append(cx)
+    first, last = load_heads[1][1], load_heads[len(LOADS)][1]
+    head_metal(layout, first[0], first[1], "vdda", reach=last[0])
+    layout.label("vdda", first[0], first[1])
+    for position in (0, len(LOADS) + 1):
+        dummy(layout, load_heads[position], ring_top + margin + GUARD / 2)
+    width = max(width, load_centres[-1] + RES_W / 2 + margin + GUARD)
+
+    # ring taps and loads down to the channel in met4, clear of the met2 stubs
+    for net, xs in drops.items():
+        for dx in xs:
+            hy = res_y - 1.0 if dx < load_x0 else load_y - 1.0
+            layout.via1(dx, hy, net)
+            layout.via2(dx, hy, net)
+            layout.via3(dx, hy, net)
+            layout.rect(MET4, dx - 0.25, track_y[net], dx + 0.25, hy, net)
+            layout.via3(dx, track_y[net], net)
+            stubs[net].append(dx)
+    for net, xs in stubs.items():
+        y = track_y[net]
+        layout.rect(MET3, min(xs) - 0.25, y - TRACK / 2, max(xs) + 0.25, y + TRACK / 2, net)
+
+    height = ring_top + margin + GUARD
+    guard_ring(layout, width, height)
+    layout.label("vss", GUARD / 2, height / 2)
+    layout.check()
+
+    library = gdstk.Library("fold_core", unit=1e-6, precision=1e-9)
+    library.add(layout.cell)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    print(f"fold_core {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+
+
+def dummy(layout, heads, top):
+    """Short a dummy resistor over its length and tie it to the guard ring."""
+    (cx, bottom), _ = heads
+    layout.rect(MET1, cx - 0.655, bottom - 1.05, cx + 0.655, top, "vss")
+
+
+def guard_ring(layout, width, height):
+    """p+ tap ring on vss around the whole cell."""
+    sides = [(0, 0, width, GUARD), (0, height - GUARD, width, height),
+             (0, GUARD, GUARD, height - GUARD), (width - GUARD, GUARD, width, height - GUARD)]
+    for x0, y0, x1, y1 in sides:
+        layout.rect(TAP, x0, y0, x1, y1)
+        layout.rect(LI, x0, y0, x1, y1)
+        layout.rect(MET1, x0, y0, x1, y1, "vss")
+        inner = (x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+        if x1 - x0 > y1 - y0:
+            inner = (x0 + 0.6, y0 + 0.1, x1 - 0.6, y1 - 0.1)
+        else:
+            inner = (x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+        layout.contacts(LICON, *inner)
+        layout.contacts(MCON, *inner, pitch=0.36)
+    layout.rect(PSDM, -0.125, -0.125, width + 0.125, GUARD + 0.125)
+    layout.rect(PSDM, -0.125, height - GUARD - 0.125, width + 0.125, height + 0.125)
+    layout.rect(PSDM, -0.125, -0.125, GUARD + 0.125, height + 0.125)
+    layout.rect(PSDM, width - GUARD - 0.125, -0.125, width + 0.125, height + 0.125)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: fold_core_layout.py OUTPUT.gds")
+    build(sys.argv[1])
