@@ -20,7 +20,7 @@ import gdstk
 # tail, the output net that its drain feeds. A pair is
 # (positive gate, its drain, negative gate, its drain).
 
-PAIR_W        = 16.0    # nfet_01v8_lvt, drawn as two units of PAIR_W / 2
+PAIR_W        = 16.0    # nfet_01v8_lvt, four fingers of PAIR_W / 4 in two units
 PAIR_L        = 0.15
 CASCODE_W     = 19.0    # nfet_01v8, two fingers of CASCODE_W / 2
 CASCODE_L     = 0.5
@@ -30,28 +30,19 @@ LOAD_L        = 11.1    # res_high_po_1p41
 RING_L        = 14.5    # res_high_po_1p41
 RING_SIZE     = 32
 
-
-def folder(k):
-    """Slots of folder k, polarity alternating."""
-    low, high = f"r{4 * k}", f"r{4 * k + 16}"
-    slots = []
-    for j in range(4):
-        preamp = k + 4 * j
-        if j % 2 == 0:
-            slots.append((f"p{preamp}p", high, f"p{preamp}n", low))
-        else:
-            slots.append((f"p{preamp}p", low, f"p{preamp}n", high))
-    slots.append(low)
-    return slots
-
-
-FOLDERS = [folder(k) for k in range(4)]
+FOLDERS = [
+    [("p0p",  "r16", "p0n",  "r0"),  ("p4p",  "r0",  "p4n",  "r16"),
+     ("p8p",  "r16", "p8n",  "r0"),  ("p12p", "r0",  "p12n", "r16"), "r0"],
+    [("p1p",  "r20", "p1n",  "r4"),  ("p5p",  "r4",  "p5n",  "r20"),
+     ("p9p",  "r20", "p9n",  "r4"),  ("p13p", "r4",  "p13n", "r20"), "r4"],
+    [("p2p",  "r24", "p2n",  "r8"),  ("p6p",  "r8",  "p6n",  "r24"),
+     ("p10p", "r24", "p10n", "r8"),  ("p14p", "r8",  "p14n", "r24"), "r8"],
+    [("p3p",  "r28", "p3n",  "r12"), ("p7p",  "r12", "p7n",  "r28"),
+     ("p11p", "r28", "p11n", "r12"), ("p15p", "r12", "p15n", "r28"), "r12"],
+]
 
 # load resistors: (top terminal, bottom terminal), in row order
 LOADS = [("vdda", f"r{4 * k + half * 16}") for k in range(4) for half in (0, 1)]
-
-PORTS = ([f"p{j}{side}" for j in range(16) for side in "pn"]
-         + [f"r{n}" for n in range(RING_SIZE)] + ["vbn", "vcn_fold", "vdda", "vss"])
 
 # ============================================================================
 # Layers and rules
@@ -66,11 +57,12 @@ MET1_LABEL = (68, 5)
 GRID          = 0.005
 CONTACT       = 0.17    # licon and mcon
 CONTACT_PITCH = 0.34
-REGION        = 0.6     # source or drain strip between two gates
-SUPPLY_REGION = 1.2     # shared ground strip between tail slots
+REGION        = 0.6     # source or drain strip between two tail gates
+PAIR_REGION   = 0.45    # the same between two pair gates
+SUPPLY_REGION = 2.7     # shared ground strip, sets the slot pitch of 7.5
 STRAP         = 0.4     # met1 straps, met2 stubs
 TRACK         = 0.5     # met3 channel tracks
-TRACK_PITCH   = 1.0
+TRACK_PITCH   = 1.5
 HEAD          = 0.33    # poly contact head
 RES_W         = 1.41
 RES_HEAD      = 2.08    # poly beyond the resistor body at each end
@@ -189,9 +181,16 @@ def mos_row(layout, x0, y0, width, regions, gates, lvt=False):
             layout.rect(POLY, cx - length / 2, head_y, cx + length / 2, y1 + 0.13)
         layout.rect(POLY, cx - head_width / 2, head_y - HEAD / 2, cx + head_width / 2, head_y + HEAD / 2)
         layout.rect(LICON, cx - CONTACT / 2, head_y - CONTACT / 2, cx + CONTACT / 2, head_y + CONTACT / 2)
-        layout.rect(NPC, cx - 0.185, head_y - 0.185, cx + 0.185, head_y + 0.185)
         layout.rect(LI, cx - 0.165, head_y - CONTACT / 2, cx + 0.165, head_y + CONTACT / 2)
         heads.setdefault((net, side), []).append((cx, head_y))
+
+    # one nitride cut over the heads of each side, close heads would leave slivers
+    for side in ("top", "bottom"):
+        points = [p for (net, edge), group in heads.items() if edge == side for p in group]
+        if points:
+            xs = [p[0] for p in points]
+            y = points[0][1]
+            layout.rect(NPC, min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
 
     # gate bars in li1, end dummies tied apart
     for (net, side), points in heads.items():
@@ -264,14 +263,14 @@ def head_metal(layout, cx, cy, net, reach=None):
 
 def build(path):
     layout = Layout("fold_core")
-    track_nets = [f"r{4 * k + half * 16}" for k in range(4) for half in (0, 1)]
+    track_nets = [f"r{4 * k}" for k in range(8)]
 
     # rows, bottom up
     margin = 2.0
     tail_y = GUARD + margin + 1.2
     tail_w = TAIL_W / 2
     pair_y = tail_y + tail_w + 4.5
-    pair_w = PAIR_W / 2
+    pair_w = PAIR_W / 4
     channel_y = pair_y + pair_w + 2.5
     track_y = {net: channel_y + i * TRACK_PITCH for i, net in enumerate(track_nets)}
     res_y = channel_y + len(track_nets) * TRACK_PITCH + 1.5 + RES_HEAD
@@ -312,26 +311,28 @@ def build(path):
             source_x.append(source)
 
         # pairs above their tails, balancing tails straight to the channel
+        pad_y = tail_y + tail_w - 1.0
         for slot, (entry, source) in enumerate(zip(slots, source_x)):
             net = entry if isinstance(entry, str) else f"f{index}s{slot}"
-            stub_x = source - 0.75
-            pad_y = tail_y + tail_w - 1.0
             strap(layout, [source], pad_y, net)
-            layout.rect(MET1, stub_x - 0.2, pad_y - STRAP / 2, source, pad_y + STRAP / 2, net)
-            layout.via1(stub_x, pad_y, net)
+            layout.via1(source, pad_y, net)
             if isinstance(entry, str):
                 top = track_y[entry]
-                layout.rect(MET2, stub_x - 0.2, pad_y, stub_x + 0.2, top, entry)
-                layout.via2(stub_x, top, entry)
-                stubs[entry].append(stub_x)
+                layout.rect(MET2, source - 0.2, pad_y, source + 0.2, top, entry)
+                layout.via2(source, top, entry)
+                stubs[entry].append(source)
                 continue
+
+            # two-finger units A B B A, drains inside, sources and dummies outside
             positive, drain_p, negative, drain_n = entry
-            left = source - 2.55
-            quad_regions = [(drain_p, REGION), (drain_p, REGION), (net, REGION), (drain_n, REGION),
-                            (net, REGION), (drain_p, REGION), (drain_p, REGION)]
-            quad_gates = [("dummy", PAIR_L, "top"), (positive, PAIR_L, "top"),
-                          (negative, PAIR_L, "bottom"), (negative, PAIR_L, "bottom"),
-                          (positive, PAIR_L, "top"), ("dummy", PAIR_L, "top")]
+            quad_regions = [(net, PAIR_REGION), (net, PAIR_REGION), (drain_p, PAIR_REGION),
+                            (net, PAIR_REGION), (drain_n, PAIR_REGION), (net, PAIR_REGION),
+                            (drain_n, PAIR_REGION), (net, PAIR_REGION), (drain_p, PAIR_REGION),
+                            (net, PAIR_REGION), (net, PAIR_REGION)]
+            quad_gates = ([("dummy", PAIR_L, "top")] + [(positive, PAIR_L, "top")] * 2
+                          + [(negative, PAIR_L, "bottom")] * 4 + [(positive, PAIR_L, "top")] * 2
+                          + [("dummy", PAIR_L, "top")])
+            left = source - 5.5 * PAIR_REGION - 5 * PAIR_L
             qx, _, quad_heads = mos_row(layout, left, pair_y, pair_w, quad_regions, quad_gates, lvt=True)
             dummies = quad_heads[("dummy", "top")]
             tie_dummy(layout, qx[0], dummies[0], pair_y + pair_w)
@@ -344,14 +345,14 @@ def build(path):
                 layout.rect(MET1, gx - 0.3, gy - 0.145, gx + 0.3, gy + 0.145, gate_net)
                 layout.label(gate_net, gx, gy)
 
-            # drains and source
-            strap(layout, [qx[0], qx[1], qx[5], qx[6]], pair_y + pair_w - 1.0, drain_p)
-            strap(layout, [qx[2], qx[4]], pair_y + pair_w / 2, net)
-            strap(layout, [qx[3]], pair_y + 1.0, drain_n)
-            layout.rect(MET1, qx[3] - 0.2, pair_y + 0.8, qx[3] + 0.2, pair_y + 1.2, drain_n)
-            layout.via1(qx[2], pair_y + pair_w / 2, net)
-            layout.rect(MET2, stub_x - 0.2, pad_y, stub_x + 0.2, pair_y + pair_w / 2, net)
-            for drain, dx, dy in ((drain_p, qx[5], pair_y + pair_w - 1.0), (drain_n, qx[3], pair_y + 1.0)):
+            # drains up to the channel, source down to its tail
+            top_y, middle_y, bottom_y = pair_y + pair_w - 0.6, pair_y + pair_w / 2, pair_y + 0.6
+            strap(layout, [qx[2], qx[8]], top_y, drain_p)
+            strap(layout, [qx[i] for i in (0, 1, 3, 5, 7, 9, 10)], middle_y, net)
+            strap(layout, [qx[4], qx[6]], bottom_y, drain_n)
+            layout.via1(source, middle_y, net)
+            layout.rect(MET2, source - 0.2, pad_y, source + 0.2, middle_y, net)
+            for drain, dx, dy in ((drain_p, qx[8], top_y), (drain_n, qx[6], bottom_y)):
                 layout.via1(dx, dy, drain)
                 layout.rect(MET2, dx - 0.2, dy, dx + 0.2, track_y[drain], drain)
                 layout.via2(dx, track_y[drain], drain)
