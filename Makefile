@@ -7,10 +7,11 @@ CORNER  ?= tt
 RTL     := rtl/edefa_cosim.sv rtl/edefa_logic.sv rtl/edefa_encoder.sv \
            rtl/edefa_search.sv rtl/edefa_wake.sv
 COSIM   := build/logic/edefa_cosim.so
+LAYOUT  := build/gds/fold_core.gds
 
-.PHONY: all logic test sine powerdown wakeup trim check clean
+.PHONY: all logic layout layout-picture test sine powerdown wakeup trim check clean
 
-all: logic
+all: logic layout
 
 # ----------------------------------------------------------------------------
 # Logic behind d_cosim
@@ -28,6 +29,20 @@ $(COSIM): $(RTL) scripts/cosim_ports.py
 	$(PYTHON) scripts/cosim_ports.py build/logic/_obj_dir/outputs.h build/logic/_obj_dir/inputs.h
 
 # ----------------------------------------------------------------------------
+# Layout of fold_core
+# ----------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+$(LAYOUT): scripts/fold_core_layout.py
+	$(PYTHON) -c "import gdstk" 2> /dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check gdstk
+	$(PYTHON) scripts/fold_core_layout.py $@
+
+layout-picture: doc/img/fold_core_layout.png
+
+doc/img/fold_core_layout.png: $(LAYOUT)
+	$(PYTHON) scripts/fold_core_layout.py --png $@ $<
+
+# ----------------------------------------------------------------------------
 # Tests and benches
 # ----------------------------------------------------------------------------
 test:
@@ -43,6 +58,7 @@ trim: all
 	  --out build/signoff/sim-trim-$(CORNER)
 
 check: all test
+	signoff run signoff/fold_core.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -5,12 +5,12 @@
 """Draw fold_core in SKY130 with gdstk.
 
 Usage: python3 scripts/fold_core_layout.py build/gds/fold_core.gds
+       python3 scripts/fold_core_layout.py --png doc/img/fold_core_layout.png build/gds/fold_core.gds
 """
 
+import os
 import sys
 from pathlib import Path
-
-import gdstk
 
 # ============================================================================
 # Devices
@@ -121,11 +121,16 @@ class Layout:
         self.rect(MCON, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
 
     def check(self):
-        """Refuse touching or too close routed metal of two nets."""
-        spacing = {MET1: 0.14, MET2: 0.14, MET3: 0.3, MET4: 0.3}
+        """Refuse stubs, drops and tracks of two nets that touch or come too close.
+
+        Only met2 to met4 are checked, where a moved row makes long wires
+        collide; local met1 is left to LVS.
+        """
+        spacing = {MET2: 0.14, MET3: 0.3, MET4: 0.3}
         by_layer = {}
         for layer, box, net in self.routes:
-            by_layer.setdefault(layer, []).append((box, net))
+            if layer in spacing:
+                by_layer.setdefault(layer, []).append((box, net))
         for layer, shapes in by_layer.items():
             gap = spacing[layer]
             shapes.sort()
@@ -262,6 +267,9 @@ def head_metal(layout, cx, cy, net, reach=None):
 # ============================================================================
 
 def build(path):
+    global gdstk
+    import gdstk
+
     layout = Layout("fold_core")
     track_nets = [f"r{4 * k}" for k in range(8)]
 
@@ -471,7 +479,28 @@ def guard_ring(layout, width, height):
     layout.rect(PSDM, width - GUARD - 0.125, -0.125, width + 0.125, height + 0.125)
 
 
+# ============================================================================
+# Picture
+# ============================================================================
+
+def picture(gds, png):
+    """Render the GDS with the kit's KLayout colours."""
+    import klayout.lay as lay
+
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), 1200, 440)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: fold_core_layout.py OUTPUT.gds")
-    build(sys.argv[1])
+    if len(sys.argv) == 4 and sys.argv[1] == "--png":
+        picture(sys.argv[3], sys.argv[2])
+    elif len(sys.argv) == 2:
+        build(sys.argv[1])
+    else:
+        raise SystemExit("usage: fold_core_layout.py [--png OUTPUT.png] OUTPUT.gds")
