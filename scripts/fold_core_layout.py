@@ -12,6 +12,8 @@ import os
 import sys
 from pathlib import Path
 
+import gdstk
+
 # ============================================================================
 # Devices
 # ============================================================================
@@ -41,8 +43,8 @@ FOLDERS = [
      ("p11p", "r28", "p11n", "r12"), ("p15p", "r12", "p15n", "r28"), "r12"],
 ]
 
-# load resistors: (top terminal, bottom terminal), in row order
-LOADS = [("vdda", f"r{4 * k + half * 16}") for k in range(4) for half in (0, 1)]
+# load resistors from vdda, in row order
+LOADS = ["r0", "r16", "r4", "r20", "r8", "r24", "r12", "r28"]
 
 # ============================================================================
 # Layers and rules
@@ -267,11 +269,8 @@ def head_metal(layout, cx, cy, net, reach=None):
 # ============================================================================
 
 def build(path):
-    global gdstk
-    import gdstk
-
     layout = Layout("fold_core")
-    track_nets = [f"r{4 * k}" for k in range(8)]
+    track_nets = sorted(LOADS, key=lambda net: int(net[1:]))
 
     # rows, bottom up
     margin = 2.0
@@ -415,7 +414,7 @@ def build(path):
     load_x0 = centres[-1] + RES_W / 2 + 3.0
     load_y = res_y + RING_L - LOAD_L
     load_centres, load_heads = resistor_row(layout, load_x0, load_y, LOAD_L, len(LOADS) + 2)
-    for i, (top, bottom) in enumerate(LOADS):
+    for i, bottom in enumerate(LOADS):
         cx, cy = load_heads[i + 1][0]
         head_metal(layout, cx, cy, bottom)
         drops[bottom].append(cx)
@@ -466,7 +465,6 @@ def guard_ring(layout, width, height):
         layout.rect(TAP, x0, y0, x1, y1)
         layout.rect(LI, x0, y0, x1, y1)
         layout.rect(MET1, x0, y0, x1, y1, "vss")
-        inner = (x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
         if x1 - x0 > y1 - y0:
             inner = (x0 + 0.6, y0 + 0.1, x1 - 0.6, y1 - 0.1)
         else:
