@@ -62,6 +62,7 @@ CONTACT_PITCH = 0.34
 REGION        = 0.6     # source or drain strip between two tail gates
 PAIR_REGION   = 0.4     # the same between two pair gates
 SUPPLY_REGION = 2.0     # shared ground strip, sets the slot pitch of 6.8
+DUMMY_GAP     = 0.2     # diffusion edge to the dummy poly at each row end
 STRAP         = 0.4     # met1 straps, met2 stubs
 TRACK         = 0.5     # met3 channel tracks
 TRACK_PITCH   = 1.5
@@ -154,7 +155,9 @@ def mos_row(layout, x0, y0, width, regions, gates, lvt=False):
     """One diffusion strip of gates and source/drain regions, left to right.
 
     regions: list of (net, strip width); gates: list of (net, length, head
-    side "top" or "bottom"). Returns the centre x of every region and gate.
+    side "top" or "bottom"). A dummy poly stripe of the end gate's length
+    is placed off each end. Returns the centre x of every region, the gates
+    and the heads by net and side.
     """
     region_x, gate_x = [], []
     x = x0
@@ -167,9 +170,17 @@ def mos_row(layout, x0, y0, width, regions, gates, lvt=False):
     x1 = x
     y1 = y0 + width
     layout.rect(DIFF, x0, y0, x1, y1)
-    layout.rect(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+    # Dummy gates stand on field poly, off the diffusion, so that Magic
+    # extracts no device from them and the simulated netlist stays short.
+    end_left, end_right = gates[0][1], gates[-1][1]
+    dummy_left = x0 - DUMMY_GAP - end_left
+    dummy_right = x1 + DUMMY_GAP + end_right
+    layout.rect(POLY, dummy_left, y0 - 0.13, dummy_left + end_left, y1 + 0.13)
+    layout.rect(POLY, dummy_right - end_right, y0 - 0.13, dummy_right, y1 + 0.13)
+    layout.rect(NSDM, dummy_left - 0.125, y0 - 0.125, dummy_right + 0.125, y1 + 0.125)
     if lvt:
-        layout.rect(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+        layout.rect(LVTN, dummy_left - 0.18, y0 - 0.18, dummy_right + 0.18, y1 + 0.18)
 
     # source and drain strips
     for cx in region_x:
@@ -201,19 +212,11 @@ def mos_row(layout, x0, y0, width, regions, gates, lvt=False):
 
     # gate bars in li1, end dummies tied apart
     for (net, side), points in heads.items():
-        if len(points) > 1 and net != "dummy":
+        if len(points) > 1:
             xs = [p[0] for p in points]
             y = points[0][1]
             layout.rect(LI, min(xs) - 0.165, y - CONTACT / 2, max(xs) + 0.165, y + CONTACT / 2)
     return region_x, gate_x, heads
-
-
-def tie_dummy(layout, region_cx, head, y_edge):
-    """Join an end dummy's gate head to the outer strip in li1."""
-    gate_cx, head_y = head
-    layout.rect(LI, region_cx - CONTACT / 2, y_edge, region_cx + CONTACT / 2, head_y + CONTACT / 2)
-    layout.rect(LI, min(region_cx, gate_cx) - CONTACT / 2, head_y - CONTACT / 2,
-                max(region_cx, gate_cx) + CONTACT / 2, head_y + CONTACT / 2)
 
 
 def strap(layout, xs, y, net):
@@ -288,19 +291,15 @@ def build(path):
 
     # folders
     for index, slots in enumerate(FOLDERS):
-        regions = [("vss", REGION)]
-        gates = [("dummy", TAIL_L, "top")]
+        regions = []
+        gates = []
         for slot in range(len(slots)):
             regions += [("vss", SUPPLY_REGION if slot else REGION), (f"t{slot}", REGION),
                         (f"s{slot}", REGION), (f"t{slot}", REGION)]
             gates += [("vbn", TAIL_L, "bottom"), ("vcn_fold", CASCODE_L, "top"),
                       ("vcn_fold", CASCODE_L, "top"), ("vbn", TAIL_L, "bottom")]
-        regions += [("vss", REGION), ("vss", REGION)]
-        gates.append(("dummy", TAIL_L, "top"))
-        region_x, gate_x, heads = mos_row(layout, x, tail_y, tail_w, regions, gates)
-        dummies = heads[("dummy", "top")]
-        tie_dummy(layout, region_x[0], dummies[0], tail_y + tail_w)
-        tie_dummy(layout, region_x[-1], dummies[1], tail_y + tail_w)
+        regions.append(("vss", REGION))
+        region_x, gate_x, heads = mos_row(layout, x + TAIL_L + DUMMY_GAP, tail_y, tail_w, regions, gates)
         tail_gate_y["vcn_fold"] = heads[("vcn_fold", "top")][0][1]
         tail_gate_y["vbn"] = heads[("vbn", "bottom")][0][1]
         for net in ("vcn_fold", "vbn"):
@@ -313,7 +312,7 @@ def build(path):
         strap(layout, ground_x, tail_y + 1.0, "vss")
         source_x = []
         for slot in range(len(slots)):
-            left, source, right = (region_x[1 + 4 * slot + i] for i in (1, 2, 3))
+            left, source, right = (region_x[4 * slot + i] for i in (1, 2, 3))
             strap(layout, [left, right], tail_y + 2.0, f"f{index}t{slot}")
             source_x.append(source)
 
@@ -330,20 +329,15 @@ def build(path):
                 stubs[entry].append(source)
                 continue
 
-            # two-finger units A B B A, drains inside, sources and dummies outside
+            # two-finger units A B B A, drains inside, sources outside
             positive, drain_p, negative, drain_n = entry
-            quad_regions = [(net, PAIR_REGION), (net, PAIR_REGION), (drain_p, PAIR_REGION),
-                            (net, PAIR_REGION), (drain_n, PAIR_REGION), (net, PAIR_REGION),
-                            (drain_n, PAIR_REGION), (net, PAIR_REGION), (drain_p, PAIR_REGION),
-                            (net, PAIR_REGION), (net, PAIR_REGION)]
-            quad_gates = ([("dummy", PAIR_L, "top")] + [(positive, PAIR_L, "top")] * 2
-                          + [(negative, PAIR_L, "bottom")] * 4 + [(positive, PAIR_L, "top")] * 2
-                          + [("dummy", PAIR_L, "top")])
-            left = source - 5.5 * PAIR_REGION - 5 * PAIR_L
+            quad_regions = [(net, PAIR_REGION), (drain_p, PAIR_REGION), (net, PAIR_REGION),
+                            (drain_n, PAIR_REGION), (net, PAIR_REGION), (drain_n, PAIR_REGION),
+                            (net, PAIR_REGION), (drain_p, PAIR_REGION), (net, PAIR_REGION)]
+            quad_gates = ([(positive, PAIR_L, "top")] * 2 + [(negative, PAIR_L, "bottom")] * 4
+                          + [(positive, PAIR_L, "top")] * 2)
+            left = source - 4.5 * PAIR_REGION - 4 * PAIR_L
             qx, _, quad_heads = mos_row(layout, left, pair_y, pair_w, quad_regions, quad_gates, lvt=True)
-            dummies = quad_heads[("dummy", "top")]
-            tie_dummy(layout, qx[0], dummies[0], pair_y + pair_w)
-            tie_dummy(layout, qx[-1], dummies[1], pair_y + pair_w)
 
             # input gates, labelled on met1
             for gate_net, side in ((positive, "top"), (negative, "bottom")):
@@ -354,17 +348,17 @@ def build(path):
 
             # drains up to the channel, source down to its tail
             top_y, middle_y, bottom_y = pair_y + pair_w - 0.6, pair_y + pair_w / 2, pair_y + 0.6
-            strap(layout, [qx[2], qx[8]], top_y, drain_p)
-            strap(layout, [qx[i] for i in (0, 1, 3, 5, 7, 9, 10)], middle_y, net)
-            strap(layout, [qx[4], qx[6]], bottom_y, drain_n)
+            strap(layout, [qx[1], qx[7]], top_y, drain_p)
+            strap(layout, [qx[i] for i in (0, 2, 4, 6, 8)], middle_y, net)
+            strap(layout, [qx[3], qx[5]], bottom_y, drain_n)
             layout.via1(source, middle_y, net)
             layout.rect(MET2, source - 0.2, pad_y, source + 0.2, middle_y, net)
-            for drain, dx, dy in ((drain_p, qx[8], top_y), (drain_n, qx[6], bottom_y)):
+            for drain, dx, dy in ((drain_p, qx[7], top_y), (drain_n, qx[5], bottom_y)):
                 layout.via1(dx, dy, drain)
                 layout.rect(MET2, dx - 0.2, dy, dx + 0.2, track_y[drain], drain)
                 layout.via2(dx, track_y[drain], drain)
                 stubs[drain].append(dx)
-        x = region_x[-1] + REGION / 2 + 2.0
+        x = region_x[-1] + REGION / 2 + DUMMY_GAP + TAIL_L + 2.0
 
     width = x - 2.0 + margin + GUARD
 
