@@ -28,9 +28,10 @@ CASCODE_W     = 19.0    # nfet_01v8, two fingers of CASCODE_W / 2
 CASCODE_L     = 0.5
 TAIL_W        = 19.0    # nfet_01v8, two fingers of TAIL_W / 2
 TAIL_L        = 1.0
+BALANCE_W     = 19.0    # cascode and source of a balancing tail
 LOAD_L        = 11.1    # res_high_po_1p41
-RING_L        = 14.5    # res_high_po_1p41
 RING_SIZE     = 32
+RING_L        = [14.5] * RING_SIZE    # res_high_po_1p41, ring resistor n from tap n to n + 1
 
 FOLDERS = [
     [("p0p",  "r16", "p0n",  "r0"),  ("p4p",  "r0",  "p4n",  "r16"),
@@ -61,7 +62,7 @@ CONTACT       = 0.17    # licon and mcon
 CONTACT_PITCH = 0.34
 REGION        = 0.6     # source or drain strip between two tail gates
 PAIR_REGION   = 0.4     # the same between two pair gates
-SUPPLY_REGION = 2.0     # shared ground strip, sets the slot pitch of 6.8
+SLOT_GAP      = 0.8     # between tail islands, sets the slot pitch of 6.8
 DUMMY_GAP     = 0.2     # diffusion edge to the dummy poly at each row end
 STRAP         = 0.4     # met1 straps, met2 stubs
 TRACK         = 0.5     # met3 channel tracks
@@ -151,13 +152,15 @@ class Layout:
 # Transistor rows
 # ============================================================================
 
-def mos_row(layout, x0, y0, width, regions, gates, lvt=False):
+def mos_row(layout, x0, y0, width, regions, gates, lvt=False, dummies=(True, True), span=None):
     """One diffusion strip of gates and source/drain regions, left to right.
 
     regions: list of (net, strip width); gates: list of (net, length, head
     side "top" or "bottom"). A dummy poly stripe of the end gate's length
-    is placed off each end. Returns the centre x of every region, the gates
-    and the heads by net and side.
+    is placed off each end that dummies asks for. Top heads sit above a
+    strip of height span, so that rows of unequal width share one gate line.
+    Returns the centre x of every region, the gates and the heads by net and
+    side.
     """
     region_x, gate_x = [], []
     x = x0
@@ -174,10 +177,13 @@ def mos_row(layout, x0, y0, width, regions, gates, lvt=False):
     # Dummy gates stand on field poly, off the diffusion, so that Magic
     # extracts no device from them and the simulated netlist stays short.
     end_left, end_right = gates[0][1], gates[-1][1]
-    dummy_left = x0 - DUMMY_GAP - end_left
-    dummy_right = x1 + DUMMY_GAP + end_right
-    layout.rect(POLY, dummy_left, y0 - 0.13, dummy_left + end_left, y1 + 0.13)
-    layout.rect(POLY, dummy_right - end_right, y0 - 0.13, dummy_right, y1 + 0.13)
+    dummy_left, dummy_right = x0, x1
+    if dummies[0]:
+        dummy_left = x0 - DUMMY_GAP - end_left
+        layout.rect(POLY, dummy_left, y0 - 0.13, dummy_left + end_left, y1 + 0.13)
+    if dummies[1]:
+        dummy_right = x1 + DUMMY_GAP + end_right
+        layout.rect(POLY, dummy_right - end_right, y0 - 0.13, dummy_right, y1 + 0.13)
     layout.rect(NSDM, dummy_left - 0.125, y0 - 0.125, dummy_right + 0.125, y1 + 0.125)
     if lvt:
         layout.rect(LVTN, dummy_left - 0.18, y0 - 0.18, dummy_right + 0.18, y1 + 0.18)
@@ -192,7 +198,7 @@ def mos_row(layout, x0, y0, width, regions, gates, lvt=False):
     for cx, (net, length, side) in zip(gate_x, gates):
         head_width = max(length, HEAD)
         if side == "top":
-            head_y = y1 + 0.15 + HEAD / 2
+            head_y = y0 + (span or width) + 0.15 + HEAD / 2
             layout.rect(POLY, cx - length / 2, y0 - 0.13, cx + length / 2, head_y)
         else:
             head_y = y0 - 0.15 - HEAD / 2
@@ -246,25 +252,31 @@ def resistor(layout, cx, y0, length):
     return heads
 
 
-def resistor_row(layout, x0, y0, length, count):
-    """Row of resistors sharing one implant; returns centres and head centres."""
-    centres = [x0 + RES_W / 2 + i * RES_PITCH for i in range(count)]
+def resistor_row(layout, x0, y0, lengths):
+    """Row of resistors sharing one implant, bottoms aligned; returns centres and heads."""
+    centres = [x0 + RES_W / 2 + i * RES_PITCH for i in range(len(lengths))]
     x1 = centres[-1] + RES_W / 2
-    top = y0 + length + RES_HEAD
+    top = y0 + max(lengths) + RES_HEAD
     bottom = y0 - RES_HEAD
     layout.rect(RPM, x0 - 0.2, bottom - 0.2, x1 + 0.2, top + 0.2)
     layout.rect(PSDM, x0 - 0.11, bottom - 0.11, x1 + 0.11, top + 0.11)
     layout.rect(NPC, x0 - 0.095, bottom - 0.095, x1 + 0.095, top + 0.095)
-    heads = [resistor(layout, cx, y0, length) for cx in centres]
+    heads = [resistor(layout, cx, y0, length) for cx, length in zip(centres, lengths)]
     return centres, heads
 
 
 def head_metal(layout, cx, cy, net, reach=None):
-    """met1 over one resistor head, stretched to x = reach when given."""
-    left, right = cx - 0.655, cx + 0.655
-    if reach is not None:
-        left, right = min(left, reach - 0.655), max(right, reach + 0.655)
-    layout.rect(MET1, left, cy - 1.05, right, cy + 1.05, net)
+    """met1 over one resistor head, joined to the head at reach = (x, y) when given.
+
+    The lower head is carried up over its own column to the higher one, so
+    that no metal crosses a resistor body.
+    """
+    layout.rect(MET1, cx - 0.655, cy - 1.05, cx + 0.655, cy + 1.05, net)
+    if reach is None:
+        return
+    (low_x, low_y), (high_x, high_y) = sorted([(cx, cy), reach], key=lambda head: head[1])
+    layout.rect(MET1, low_x - 0.655, low_y - 1.05, low_x + 0.655, high_y + 1.05, net)
+    layout.rect(MET1, min(cx, reach[0]) - 0.655, high_y - 1.05, max(cx, reach[0]) + 0.655, high_y + 1.05, net)
 
 
 # ============================================================================
@@ -278,7 +290,7 @@ def build(path):
     # rows, bottom up
     margin = 2.0
     tail_y = GUARD + margin + 1.2
-    tail_w = TAIL_W / 2
+    tail_w = max(TAIL_W, BALANCE_W) / 2
     pair_y = tail_y + tail_w + 4.5
     pair_w = PAIR_W / 4
     channel_y = pair_y + pair_w + 2.5
@@ -289,35 +301,31 @@ def build(path):
     tail_gate_y = {}
     x = GUARD + margin
 
-    # folders
+    # folders, one tail island a slot
     for index, slots in enumerate(FOLDERS):
-        regions = []
-        gates = []
-        for slot in range(len(slots)):
-            regions += [("vss", SUPPLY_REGION if slot else REGION), (f"t{slot}", REGION),
-                        (f"s{slot}", REGION), (f"t{slot}", REGION)]
-            gates += [("vbn", TAIL_L, "bottom"), ("vcn_fold", CASCODE_L, "top"),
-                      ("vcn_fold", CASCODE_L, "top"), ("vbn", TAIL_L, "bottom")]
-        regions.append(("vss", REGION))
-        region_x, gate_x, heads = mos_row(layout, x + TAIL_L + DUMMY_GAP, tail_y, tail_w, regions, gates)
-        tail_gate_y["vcn_fold"] = heads[("vcn_fold", "top")][0][1]
-        tail_gate_y["vbn"] = heads[("vbn", "bottom")][0][1]
-        for net in ("vcn_fold", "vbn"):
-            side = "top" if net == "vcn_fold" else "bottom"
-            for cx, cy in heads[(net, side)]:
-                layout.mcon(cx, cy)
-
-        # ground, inner tail and source straps
-        ground_x = [cx for cx, (net, _) in zip(region_x, regions) if net == "vss"]
-        strap(layout, ground_x, tail_y + 1.0, "vss")
         source_x = []
-        for slot in range(len(slots)):
-            left, source, right = (region_x[4 * slot + i] for i in (1, 2, 3))
-            strap(layout, [left, right], tail_y + 2.0, f"f{index}t{slot}")
-            source_x.append(source)
+        x += TAIL_L + DUMMY_GAP
+        for slot, entry in enumerate(slots):
+            finger = (BALANCE_W if isinstance(entry, str) else TAIL_W) / 2
+            regions = [("vss", REGION), ("t", REGION), ("s", REGION), ("t", REGION), ("vss", REGION)]
+            gates = [("vbn", TAIL_L, "bottom"), ("vcn_fold", CASCODE_L, "top"),
+                     ("vcn_fold", CASCODE_L, "top"), ("vbn", TAIL_L, "bottom")]
+            ends = (slot == 0, slot == len(slots) - 1)
+            region_x, _, heads = mos_row(layout, x, tail_y, finger, regions, gates, dummies=ends, span=tail_w)
+            tail_gate_y["vcn_fold"] = heads[("vcn_fold", "top")][0][1]
+            tail_gate_y["vbn"] = heads[("vbn", "bottom")][0][1]
+            for net, side in (("vcn_fold", "top"), ("vbn", "bottom")):
+                for cx, cy in heads[(net, side)]:
+                    layout.mcon(cx, cy)
+
+            # ground and inner tail straps
+            strap(layout, [region_x[0], region_x[4]], tail_y + 1.0, "vss")
+            strap(layout, [region_x[1], region_x[3]], tail_y + 2.0, f"f{index}t{slot}")
+            source_x.append(region_x[2])
+            x = region_x[4] + REGION / 2 + SLOT_GAP
 
         # pairs above their tails, balancing tails straight to the channel
-        pad_y = tail_y + tail_w - 1.0
+        pad_y = tail_y + min(TAIL_W, BALANCE_W) / 2 - 1.0
         for slot, (entry, source) in enumerate(zip(slots, source_x)):
             net = entry if isinstance(entry, str) else f"f{index}s{slot}"
             strap(layout, [source], pad_y, net)
@@ -358,7 +366,7 @@ def build(path):
                 layout.rect(MET2, dx - 0.2, dy, dx + 0.2, track_y[drain], drain)
                 layout.via2(dx, track_y[drain], drain)
                 stubs[drain].append(dx)
-        x = region_x[-1] + REGION / 2 + DUMMY_GAP + TAIL_L + 2.0
+        x += DUMMY_GAP + TAIL_L + 2.0 - SLOT_GAP
 
     width = x - 2.0 + margin + GUARD
 
@@ -381,8 +389,10 @@ def build(path):
     # ring row: R15 .. R0 then R16 .. R31, each pair mirrored about the centre
     order = list(range(RING_SIZE // 2 - 1, -1, -1)) + list(range(RING_SIZE // 2, RING_SIZE))
     ring_x0 = GUARD + margin
-    centres, heads = resistor_row(layout, ring_x0, res_y, RING_L, RING_SIZE + 2)
-    ring_top = res_y + RING_L + RES_HEAD
+    lengths = [RING_L[n] for n in order]
+    lengths = [lengths[0]] + lengths + [lengths[-1]]
+    centres, heads = resistor_row(layout, ring_x0, res_y, lengths)
+    ring_top = res_y + max(lengths) + RES_HEAD
     drops = {}
     for position in range(RING_SIZE - 1):
         if position == RING_SIZE // 2 - 1:
@@ -391,8 +401,8 @@ def build(path):
         node = max(left, right) if abs(left - right) == 1 else None
         side = 1 if position % 2 == 0 else 0
         a, b = heads[position + 1][side], heads[position + 2][side]
-        head_metal(layout, a[0], a[1], f"r{node}", reach=b[0])
-        layout.label(f"r{node}", (a[0] + b[0]) / 2, a[1])
+        head_metal(layout, a[0], a[1], f"r{node}", reach=b)
+        layout.label(f"r{node}", a[0], a[1])
         if f"r{node}" in track_nets:
             drops[f"r{node}"] = [(a[0] + b[0]) / 2]
     for position in (0, RING_SIZE // 2 - 1, RING_SIZE // 2, RING_SIZE - 1):
@@ -406,14 +416,14 @@ def build(path):
 
     # load row beside the ring, outputs at the bottom
     load_x0 = centres[-1] + RES_W / 2 + 3.0
-    load_y = res_y + RING_L - LOAD_L
-    load_centres, load_heads = resistor_row(layout, load_x0, load_y, LOAD_L, len(LOADS) + 2)
+    load_y = ring_top - RES_HEAD - LOAD_L
+    load_centres, load_heads = resistor_row(layout, load_x0, load_y, [LOAD_L] * (len(LOADS) + 2))
     for i, bottom in enumerate(LOADS):
         cx, cy = load_heads[i + 1][0]
         head_metal(layout, cx, cy, bottom)
         drops[bottom].append(cx)
     first, last = load_heads[1][1], load_heads[len(LOADS)][1]
-    head_metal(layout, first[0], first[1], "vdda", reach=last[0])
+    head_metal(layout, first[0], first[1], "vdda", reach=last)
     layout.label("vdda", first[0], first[1])
     for position in (0, len(LOADS) + 1):
         dummy(layout, load_heads[position], ring_top + margin + GUARD / 2)
