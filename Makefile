@@ -57,9 +57,10 @@ trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 -D trim_timepoints=0 \
 	  --out build/signoff/sim-trim-$(CORNER)
 
+# Every configuration runs, and the target fails if any of them does.
 check: all test
-	signoff run signoff/fold_core.toml
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIG) signoff/fold_core.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
