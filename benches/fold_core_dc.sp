@@ -12,8 +12,8 @@ vcn    vcn_fold vbn   0.3
 * ============================================================================
 * preamplifier outputs at the crossing of preamplifier 0
 * ============================================================================
-* Every other preamplifier sits below its reference, 0.2 V negative, each
-* line through the 1.5 kohm of a preamplifier load.
+* Every other preamplifier sits 0.2 V off its crossing, each line through
+* the 1.5 kohm of a preamplifier load.
 vcm    cm    0        {vdd - 0.3}
 vlow   low   0        {vdd - 0.4}
 vhigh  high  0        {vdd - 0.2}
@@ -50,14 +50,19 @@ rp14   low   p14p     1.5k
 rn14   high  p14n     1.5k
 rp15   low   p15p     1.5k
 rn15   high  p15n     1.5k
+* PL sits above its reference, PH below
+rpl    high  plp      1.5k
+rnl    low   pln      1.5k
+rph    low   php      1.5k
+rnh    high  phn      1.5k
 
 * ============================================================================
 * fold_core
 * ============================================================================
 xfold p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n
-+ p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n r0 r1 r2 r3 r4 r5 r6 r7
-+ r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28
-+ r29 r30 r31 vbn vcn_fold vdda 0 fold_core
++ p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n plp pln php phn r0 r1 r2 r3
++ r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24 r25 r26
++ r27 r28 r29 r30 r31 vbn vcn_fold vdda 0 fold_core
 
 .control
 set num_threads=1

@@ -28,20 +28,22 @@ CASCODE_W     = 19.0    # nfet_01v8, two fingers of CASCODE_W / 2
 CASCODE_L     = 0.5
 TAIL_W        = 19.0    # nfet_01v8, two fingers of TAIL_W / 2
 TAIL_L        = 1.0
-BALANCE_W     = 19.0    # cascode and source of a balancing tail
+BALANCE_W     = 18.5    # cascode and source of a balancing tail
 LOAD_L        = 11.1    # res_high_po_1p41
 RING_SIZE     = 32
-RING_L        = [14.5] * RING_SIZE    # res_high_po_1p41, ring resistor n from tap n to n + 1
+RING_L        = [17.4, 11.6, 11.6, 17.4] * (RING_SIZE // 4)    # res_high_po_1p41, ring resistor n from tap n to n + 1
 
 FOLDERS = [
     [("p0p",  "r16", "p0n",  "r0"),  ("p4p",  "r0",  "p4n",  "r16"),
-     ("p8p",  "r16", "p8n",  "r0"),  ("p12p", "r0",  "p12n", "r16"), "r0"],
+     ("p8p",  "r16", "p8n",  "r0"),  ("p12p", "r0",  "p12n", "r16"),
+     ("php",  "r16", "phn",  "r0")],
     [("p1p",  "r20", "p1n",  "r4"),  ("p5p",  "r4",  "p5n",  "r20"),
      ("p9p",  "r20", "p9n",  "r4"),  ("p13p", "r4",  "p13n", "r20"), "r4"],
     [("p2p",  "r24", "p2n",  "r8"),  ("p6p",  "r8",  "p6n",  "r24"),
      ("p10p", "r24", "p10n", "r8"),  ("p14p", "r8",  "p14n", "r24"), "r8"],
     [("p3p",  "r28", "p3n",  "r12"), ("p7p",  "r12", "p7n",  "r28"),
-     ("p11p", "r28", "p11n", "r12"), ("p15p", "r12", "p15n", "r28"), "r12"],
+     ("p11p", "r28", "p11n", "r12"), ("p15p", "r12", "p15n", "r28"),
+     ("plp",  "r12", "pln",  "r28")],
 ]
 
 # load resistors from vdda, in row order
