@@ -24,14 +24,18 @@ import gdstk
 
 PAIR_W        = 16.0    # nfet_01v8_lvt, four fingers of PAIR_W / 4 in two units
 PAIR_L        = 0.15
-CASCODE_W     = 19.0    # nfet_01v8, two fingers of CASCODE_W / 2
+CASCODE_W     = 19.0    # nfet_01v8, shares its strip with the source below
 CASCODE_L     = 0.5
 TAIL_W        = 19.0    # nfet_01v8, two fingers of TAIL_W / 2
 TAIL_L        = 1.0
 BALANCE_W     = 18.5    # cascode and source of a balancing tail
 LOAD_L        = 11.1    # res_high_po_1p41
 RING_SIZE     = 32
-RING_L        = [17.4, 11.6, 11.6, 17.4] * (RING_SIZE // 4)    # res_high_po_1p41, ring resistor n from tap n to n + 1
+
+# res_high_po_1p41 lengths, ring resistor n from tap n to tap n + 1
+RING_L = [17.4, 11.6, 11.6, 17.4] * (RING_SIZE // 4)
+
+# slots of each folder, polarity alternating
 
 FOLDERS = [
     [("p0p",  "r16", "p0n",  "r0"),  ("p4p",  "r0",  "p4n",  "r16"),
@@ -276,7 +280,7 @@ def head_metal(layout, cx, cy, net, reach=None):
     layout.rect(MET1, cx - 0.655, cy - 1.05, cx + 0.655, cy + 1.05, net)
     if reach is None:
         return
-    (low_x, low_y), (high_x, high_y) = sorted([(cx, cy), reach], key=lambda head: head[1])
+    (low_x, low_y), (_, high_y) = sorted([(cx, cy), reach], key=lambda head: head[1])
     layout.rect(MET1, low_x - 0.655, low_y - 1.05, low_x + 0.655, high_y + 1.05, net)
     layout.rect(MET1, min(cx, reach[0]) - 0.655, high_y - 1.05, max(cx, reach[0]) + 0.655, high_y + 1.05, net)
 
@@ -286,6 +290,8 @@ def head_metal(layout, cx, cy, net, reach=None):
 # ============================================================================
 
 def build(path):
+    if CASCODE_W != TAIL_W:
+        raise SystemExit("a cascode and its source share one strip, so CASCODE_W must equal TAIL_W")
     layout = Layout("fold_core")
     track_nets = sorted(LOADS, key=lambda net: int(net[1:]))
 
