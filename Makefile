@@ -7,10 +7,11 @@ CORNER  ?= tt
 RTL     := rtl/edefa_cosim.sv rtl/edefa_logic.sv rtl/edefa_encoder.sv \
            rtl/edefa_search.sv rtl/edefa_wake.sv
 COSIM   := build/logic/edefa_cosim.so
+LAYOUT  := build/gds/fold_core.gds
 
-.PHONY: all logic test sine powerdown wakeup trim crossed check clean
+.PHONY: all logic layout layout-picture test sine powerdown wakeup trim crossed check clean
 
-all: logic
+all: logic layout
 
 # ----------------------------------------------------------------------------
 # Logic behind d_cosim
@@ -26,6 +27,19 @@ $(COSIM): $(RTL) scripts/cosim_ports.py
 	test -f build/logic/.so || (cat build/logic/vlnggen.log; exit 1)
 	mv build/logic/.so $@
 	$(PYTHON) scripts/cosim_ports.py build/logic/_obj_dir/outputs.h build/logic/_obj_dir/inputs.h
+
+# ----------------------------------------------------------------------------
+# Layout of fold_core
+# ----------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+$(LAYOUT): scripts/fold_core_layout.py
+	$(PYTHON) scripts/fold_core_layout.py $@
+
+layout-picture: doc/img/fold_core_layout.png
+
+doc/img/fold_core_layout.png: $(LAYOUT)
+	$(PYTHON) scripts/fold_core_layout.py --png $@ $<
 
 # ----------------------------------------------------------------------------
 # Tests and benches
@@ -59,8 +73,13 @@ build/crossed/%.log:
 	signoff sim benches/crossed.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
 	  --out build/crossed/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@
 
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+# Every configuration runs, and the target fails if any of them does.
 check: all test
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIG) signoff/fold_core.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

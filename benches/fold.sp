@@ -152,6 +152,40 @@ xc13  r13  r29  stb q13  qb13  vdda_cmp 0 comparator
 xc14  r14  r30  stb q14  qb14  vdda_cmp 0 comparator
 xc15  r15  r31  stb q15  qb15  vdda_cmp 0 comparator
 
+* ring taps run to the comparator row, as at the top level
+cw_r0   r0   0 5f
+cw_r1   r1   0 5f
+cw_r2   r2   0 5f
+cw_r3   r3   0 5f
+cw_r4   r4   0 5f
+cw_r5   r5   0 5f
+cw_r6   r6   0 5f
+cw_r7   r7   0 5f
+cw_r8   r8   0 5f
+cw_r9   r9   0 5f
+cw_r10  r10  0 5f
+cw_r11  r11  0 5f
+cw_r12  r12  0 5f
+cw_r13  r13  0 5f
+cw_r14  r14  0 5f
+cw_r15  r15  0 5f
+cw_r16  r16  0 5f
+cw_r17  r17  0 5f
+cw_r18  r18  0 5f
+cw_r19  r19  0 5f
+cw_r20  r20  0 5f
+cw_r21  r21  0 5f
+cw_r22  r22  0 5f
+cw_r23  r23  0 5f
+cw_r24  r24  0 5f
+cw_r25  r25  0 5f
+cw_r26  r26  0 5f
+cw_r27  r27  0 5f
+cw_r28  r28  0 5f
+cw_r29  r29  0 5f
+cw_r30  r30  0 5f
+cw_r31  r31  0 5f
+
 .control
 set num_threads=1
 save v(x) i(vfold) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11)

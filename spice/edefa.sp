@@ -166,6 +166,39 @@ cw_t25 t25 vss 2e-14
 cw_t27 t27 vss 2e-14
 cw_t29 t29 vss 2e-14
 cw_t31 t31 vss 2e-14
+* ring taps run from fold_core to the comparator row
+cw_r0   r0   vss 5e-15
+cw_r1   r1   vss 5e-15
+cw_r2   r2   vss 5e-15
+cw_r3   r3   vss 5e-15
+cw_r4   r4   vss 5e-15
+cw_r5   r5   vss 5e-15
+cw_r6   r6   vss 5e-15
+cw_r7   r7   vss 5e-15
+cw_r8   r8   vss 5e-15
+cw_r9   r9   vss 5e-15
+cw_r10  r10  vss 5e-15
+cw_r11  r11  vss 5e-15
+cw_r12  r12  vss 5e-15
+cw_r13  r13  vss 5e-15
+cw_r14  r14  vss 5e-15
+cw_r15  r15  vss 5e-15
+cw_r16  r16  vss 5e-15
+cw_r17  r17  vss 5e-15
+cw_r18  r18  vss 5e-15
+cw_r19  r19  vss 5e-15
+cw_r20  r20  vss 5e-15
+cw_r21  r21  vss 5e-15
+cw_r22  r22  vss 5e-15
+cw_r23  r23  vss 5e-15
+cw_r24  r24  vss 5e-15
+cw_r25  r25  vss 5e-15
+cw_r26  r26  vss 5e-15
+cw_r27  r27  vss 5e-15
+cw_r28  r28  vss 5e-15
+cw_r29  r29  vss 5e-15
+cw_r30  r30  vss 5e-15
+cw_r31  r31  vss 5e-15
 cw_stb stb vss 3e-14
 cw_stbi stbi vss 9e-14
 cw_vbn vbn vss 5e-14

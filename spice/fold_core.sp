@@ -179,76 +179,4 @@ xrr29  r29  r30  vss sky130_fd_pr__res_high_po_1p41 l=11.6  $ 2.88 kohm between 
 xrr30  r30  r31  vss sky130_fd_pr__res_high_po_1p41 l=11.6  $ 2.88 kohm between interpolated taps
 xrr31  r31  r0   vss sky130_fd_pr__res_high_po_1p41 l=17.4  $ 4.32 kohm next to a folder output
 
-* estimated wire loads, ring taps run to the comparator row
-cw_r0   r0   vss 5f
-cw_r1   r1   vss 5f
-cw_r2   r2   vss 5f
-cw_r3   r3   vss 5f
-cw_r4   r4   vss 5f
-cw_r5   r5   vss 5f
-cw_r6   r6   vss 5f
-cw_r7   r7   vss 5f
-cw_r8   r8   vss 5f
-cw_r9   r9   vss 5f
-cw_r10  r10  vss 5f
-cw_r11  r11  vss 5f
-cw_r12  r12  vss 5f
-cw_r13  r13  vss 5f
-cw_r14  r14  vss 5f
-cw_r15  r15  vss 5f
-cw_r16  r16  vss 5f
-cw_r17  r17  vss 5f
-cw_r18  r18  vss 5f
-cw_r19  r19  vss 5f
-cw_r20  r20  vss 5f
-cw_r21  r21  vss 5f
-cw_r22  r22  vss 5f
-cw_r23  r23  vss 5f
-cw_r24  r24  vss 5f
-cw_r25  r25  vss 5f
-cw_r26  r26  vss 5f
-cw_r27  r27  vss 5f
-cw_r28  r28  vss 5f
-cw_r29  r29  vss 5f
-cw_r30  r30  vss 5f
-cw_r31  r31  vss 5f
-
-* estimated wire loads, preamplifier output lines
-cw_p0p   p0p   vss 5f
-cw_p0n   p0n   vss 5f
-cw_p1p   p1p   vss 5f
-cw_p1n   p1n   vss 5f
-cw_p2p   p2p   vss 5f
-cw_p2n   p2n   vss 5f
-cw_p3p   p3p   vss 5f
-cw_p3n   p3n   vss 5f
-cw_p4p   p4p   vss 5f
-cw_p4n   p4n   vss 5f
-cw_p5p   p5p   vss 5f
-cw_p5n   p5n   vss 5f
-cw_p6p   p6p   vss 5f
-cw_p6n   p6n   vss 5f
-cw_p7p   p7p   vss 5f
-cw_p7n   p7n   vss 5f
-cw_p8p   p8p   vss 5f
-cw_p8n   p8n   vss 5f
-cw_p9p   p9p   vss 5f
-cw_p9n   p9n   vss 5f
-cw_p10p  p10p  vss 5f
-cw_p10n  p10n  vss 5f
-cw_p11p  p11p  vss 5f
-cw_p11n  p11n  vss 5f
-cw_p12p  p12p  vss 5f
-cw_p12n  p12n  vss 5f
-cw_p13p  p13p  vss 5f
-cw_p13n  p13n  vss 5f
-cw_p14p  p14p  vss 5f
-cw_p14n  p14n  vss 5f
-cw_p15p  p15p  vss 5f
-cw_p15n  p15n  vss 5f
-cw_plp   plp   vss 5f
-cw_pln   pln   vss 5f
-cw_php   php   vss 5f
-cw_phn   phn   vss 5f
-
 .ends fold_core
