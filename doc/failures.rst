@@ -243,6 +243,20 @@ pairs went into triode (gain 5.72 at ss_cold, 4.51 at ff_hot). Pairs of
 tail bias whose current tracks the load resistance and the thermal voltage
 is the likely fix.
 
+4.5a Ring pole with the drawn fold_core (open)
+----------------------------------------------
+
+With the extracted fold_core, the comparator of note 4.9 and 5 fF of
+estimated top-level wire on each ring tap, the fold bench puts the ring
+pole at 357 MHz at ss_cold against 400 MHz (412 at tt, 480 at ff_hot). The
+ring resistance and the tap capacitance set it, and a lower ring
+resistance loads the folder outputs. Ring resistors at 0.8 of their length
+gave 387 MHz at ss_cold with a total gain of 6.10 at tt. At 0.7 of their
+length the pole reached 403 MHz, but the gain fell to 5.96 at tt. The
+resistors were kept at full length, because the gain row also divides the
+comparator offset in the trimmed crossings, and 357 MHz is still nine time
+constants within the 4 ns settling window.
+
 4.6 Balancing tails offset folders 1 and 2
 ------------------------------------------
 
