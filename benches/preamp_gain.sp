@@ -153,7 +153,7 @@ cw_on15_125 on15_125 0 10f
 .control
 set num_threads=1
 save v(vdd7_100) v(op0_75) v(on0_75) v(op0_100) v(on0_100) v(op0_125) v(on0_125) v(op7_75) v(on7_75) v(op7_100) v(on7_100) v(op7_125) v(on7_125) v(op15_75) v(on15_75) v(op15_100) v(on15_100) v(op15_125) v(on15_125) i(vs7_100)
-dc vx -0.03 0.03 0.001
+dc vx -0.08 0.08 0.001
 let dd0_75 = v(op0_75)-v(on0_75)
 let sl0_75 = deriv(dd0_75)
 meas dc g0_75 find sl0_75 when dd0_75=0
