@@ -53,10 +53,10 @@ xtrimdac15 p15s1a p15s1b p15s2a p15s2b dac15_4 dac15_3 dac15_2 dac15_1 dac15_0 b
 * out-of-range preamplifiers
 * Their DAC bits are tied to the end code, which moves each crossing
 * 23 mV outwards to about -423 and +423 mV. Neither is searched.
-xpreampl vtp vtn vrefl vrefh plp pln vbn vcn_pre vbp_bleed vdda vss preamp
-xtrimdacl plp pln vdda vdda vdda vdda vdda busy_a vbn vcn_dac vdda vss trimdac
-xpreamph vtp vtn vrefh vrefl php phn vbn vcn_pre vbp_bleed vdda vss preamp
-xtrimdach php phn vss vss vss vss vss busy_a vbn vcn_dac vdda vss trimdac
+xpreampl vtp vtn vrefl vrefh plp pln pls1a pls1b pls2a pls2b pd vbp_bleed vdda vss preamp
+xtrimdacl pls1a pls1b pls2a pls2b vdda vdda vdda vdda vdda busy_a vbn vcn_dac vdda vss trimdac
+xpreamph vtp vtn vrefh vrefl php phn phs1a phs1b phs2a phs2b pd vbp_bleed vdda vss preamp
+xtrimdach phs1a phs1b phs2a phs2b vss vss vss vss vss busy_a vbn vcn_dac vdda vss trimdac
 
 * folders and ring
 xfold p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n plp pln php phn
