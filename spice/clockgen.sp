@@ -19,14 +19,15 @@ xsn  stb clock_high vss  vss  sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.8
 cw_stb stb vss 20f  $ output wire to the comparator row
 
 * strobe of the comparators that the search does not read
-* stbi = not (clock_high or busy), one stage like stb, so both strobes fire
+* stbi = not (clock_high or hold_request), one stage like stb, so both strobes fire
 * together. Holding 12 fine and 3 coarse comparators in reset during the
 * search removes their kickback from the trimmed taps and most of the
-* regeneration that the simulator has to follow.
-xip1 i1   busy       vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=40 ps=40  $ two in series for 15 comparators
+* regeneration that the simulator has to follow. In power-down both PMOS
+* devices are off, which keeps their leakage out of the supply current.
+xip1 i1   hold_request vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=40 ps=40  $ two in series for 15 comparators
 xip2 stbi clock_high i1   vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=40 ps=40
 xin1 stbi clock_high vss  vss  sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=0.87 as=0.87 pd=7.5 ps=7.5  $ 15 of 19 of the strobe driver
-xin2 stbi busy       vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the strobe low, no speed needed
+xin2 stbi hold_request vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the strobe low, no speed needed
 cw_stbi stbi vss 20f
 
 * track delay line
