@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. datasheet.rst  EDEFA converter datasheet, first cut
+.. datasheet.rst  EDEFA converter datasheet
 .. ===========================================================================
 
 =============================================
@@ -15,11 +15,14 @@ transmission gates and PMOS source followers in source-tied wells drives a
 bus that sixteen differential-difference preamplifiers compare with a
 32-segment res_high_po ladder. Four folding amplifiers of factor 4 and a
 32-resistor ring interpolate by four for sixteen fine StrongARM comparators.
-Three coarse comparators on the summed outputs of preamplifiers 3+4, 7+8 and
-11+12 select the fold. A foreground search sets a 5-bit current DAC at each
-preamplifier output so that its folding zero crossing lands on its own tap
-pair. In power-down the tails and DAC sources are switched off at their
-cascode gates, and the trim registers keep their codes.
+Two out-of-range preamplifiers, on the ladder's ends, give transitions 1
+and 63 a real neighbour as fifth pairs of folders 3 and 0. Three coarse
+comparators on the summed outputs of preamplifiers 3+4, 7+8 and 11+12
+select the fold. A foreground search sets a 5-bit current DAC at the
+sources of each preamplifier's pairs so that its folding zero crossing
+lands on its own tap pair. In power-down the bias lines, tails and
+preamplifier loads are switched off, and the trim registers keep their
+codes.
 
 2 Pins
 ======
@@ -62,13 +65,19 @@ f + 2 + 32h within 16 LSB of its estimate, clipped to 0 and 63.
 ---------------
 
 A rising edge of CAL is latched, and the search starts once RST_N is high,
-PD is low and the wake count has expired. For each preamplifier in turn the
-calibration mux puts its tap pair on the bus, and a successive approximation
-from code 0 sets its DAC from the decisions of the fine comparator that reads
-its folder. A step ends on two agreeing decisions or a majority of three, and
-the result is written to the trim register only after the fifth step, so PD
-or RST_N during the search leave every register at its last complete result.
-Without comparator noise the search takes 193 clocks. The DAC step is
+PD is low and the wake count has expired. The search trims the odd
+preamplifiers, then the even ones, then the odd ones again, 24 passes in
+all, so that every final code is set with both ring neighbours trimmed. For
+each pass the calibration mux puts the preamplifier's tap pair on the bus,
+and a successive approximation from the mid code sets its DAC from the
+decisions of the fine comparator that reads its folder. The first pass waits
+13 clocks for the bus and every later one 2. A step ends on two agreeing
+decisions or a majority of three, and the result is written to the trim
+register only after the fifth step, so PD or RST_N during the search leave
+every register at its last complete result. While BUSY is high every DAC
+sits half a step low, which centres the residual in conversion, and the
+twelve interpolating and three coarse comparators are held in reset.
+Without comparator noise the search takes 299 clocks. The DAC step is
 1.5 mV input-referred and the range is 23.25 mV either side.
 
 3.3 Power-down and wake-up

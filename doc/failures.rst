@@ -167,32 +167,75 @@ near 0.9 V at ss_cold, and the bus stopped 160 mV short of tap 1 after 20 ns.
 Low-threshold switches (nfet_01v8_lvt 4 um, pfet_01v8_lvt 8 um by 0.35 um)
 settle within 0.1 mV at every corner.
 
-3.3 Preamplifier gain off the ladder common mode (open)
--------------------------------------------------------
+3.3 Preamplifier gain off the ladder common mode
+------------------------------------------------
 
-With 85 uA a pair and 2 kohm of degeneration a side, each pair is linear to
-only about 0.35 V, so at a level shift of 0.25 V the gain falls to about 0.7
-of its value at zero shift. At a bus common mode of 0.75 V the lower gate of
-preamplifiers 0 and 15 sits at 0.56 V and its tail drops into triode. Over
-corners the gain at zero shift runs from 2.5 (ff_hot) to 4.0 (ss_cold),
-because the device 1/gm and the output conductance of the bleed sources are
-a large share of the transfer. A fix needs about twice the tail current, a
-cascoded bleed, or a bus common mode held closer to 1.0 V.
+With 85 uA a pair and 2 kohm of degeneration a side, the first pairs were
+linear to only about 0.35 V, so at a level shift of 0.25 V the gain fell to
+about 0.7 of its value at zero shift, and at a 0.75 V bus the tail of the
+tap-1 pair dropped into triode. The preamplifier now uses lvt pairs of
+40 um by 0.3 um in source-tied wells, 3.96 kohm of degeneration a side and
+22 kohm loads, and its least gain over bus common modes of 0.75 to 1.25 V
+is 3.46, 3.51 and 3.30 at tt, ss_cold and ff_hot (preamp_gain bench).
 
-3.4 Tail headroom at tap 1 (open)
----------------------------------
+3.4 Tail headroom at tap 1
+--------------------------
 
-At the crossing of preamplifier 0 the sources of the pair on tap 1 sit at
-0.27 V at tt, while the unit tail needs about 0.18 V and its cascode about
-0.14 V, so no cascode gate voltage gives both 50 mV of margin. A tail unit
-at a lower current density or a higher ladder common mode is needed.
+A cascoded tail at 5 uA/um needs about 0.46 V, while the source of the
+tap-1 pair sits at 0.19 V at ff_hot. Each input device now has one tail of
+60 um by 1 um in weak inversion on a local gate line fed from the bleed
+line, and the least margin is 145, 136 and 67 mV at tt, ss_cold and ff_hot
+(preamp_headroom bench). Such tails have only 110 to 210 kohm of output
+resistance, so the crossing of a trimmed preamplifier moved 0.73 to 1.0 mV
+with the level shift at ff_hot. L = 2 um, wider inputs and L = 4 um gave
+0.98, 1.0 and 0.40 mV (the last too large an area). W = 60 um balances the
+two effects that move the crossing, and the move is 0.06, 0.45 and 0.40 mV
+(preamp_shift bench, 0.5 mV allowed).
 
-3.5 Preamplifier output pole (open)
------------------------------------
+3.5 Trim current at the preamplifier output
+-------------------------------------------
 
-The 21 kohm loads with about 55 fF on each output put the pole at 115 to
-185 MHz against 600 MHz. Gain, load drop and current fix the load, so the
-pole follows from the current budget.
+The first DAC injected at the preamplifier outputs, so a search at zero
+level shift left Vos (1 - A(0)/A(L)) in conversion. The DAC now steers its
+units between the sources of each pair, across the degeneration, where
+with split tails and source-tied wells it acts as an exact input offset
+whatever the gain. Each bit takes half its units from each pair, because a
+unit carries about 3% more at a source of 0.64 V than at 0.27 V and a bit
+on one pair broke the binary ratio. Fingers made with nf gave 18.5 units
+for 16 in these models, so every unit is its own instance. Steering against
+the fixed cascode line failed with the sources at 0.2 to 0.7 V, where both
+sides conduct in triode, so local inverters drive both sides.
+
+3.6 Preamplifier load drop and pole (open)
+------------------------------------------
+
+The bleed sources need about 0.4 V to stay saturated, and with a load drop
+of 0.24 V the gain fell to about 1.3. The load drop is therefore 0.54 to
+0.57 V against 0.35 V, and the output pole 130 to 150 MHz against 600 MHz.
+
+3.7 Power-down current of the new preamplifier
+----------------------------------------------
+
+With the new preamplifier the converter drew 42.6 uA in power-down at
+ff_hot against 10 uA. Probing each block's supply showed 1.2 uA a
+preamplifier 300 ns into power-down, flowing through the loads and the
+pairs into the trim DAC, whose unit gate line decays only through its own
+diodes. A thick-oxide footer under the tails and pull-ups on the pair
+sources were tried first and did not help, because the current did not
+pass through the tails. A PMOS header between VDDA and the two loads, off
+in power-down, brings the preamplifier to 9 nA and the converter to
+7.55 uA at ff_hot. The idle-strobe NOR of the clock generator also leaked
+about 1.5 uA through its 32 um PMOS devices, and now takes the clock
+generator's hold request, so both are off in power-down.
+
+3.8 DC sweeps under signoff
+---------------------------
+
+signoff runs ngspice in its HSPICE compatibility mode, where every DC point
+of a deck with the new preamplifier fell into gmin stepping, and the
+headroom bench took 117 s against 3 s run directly. The headroom bench uses
+a few operating points instead of sweeps. The gain and DAC sweeps are still
+slow (1 to 4 CPU minutes a corner).
 
 4 Folders, ring and comparators
 ===============================
@@ -243,10 +286,10 @@ pairs went into triode (gain 5.72 at ss_cold, 4.51 at ff_hot). Pairs of
 tail bias whose current tracks the load resistance and the thermal voltage
 is the likely fix.
 
-4.5a Ring pole with the drawn fold_core (open)
-----------------------------------------------
+4.6 Ring pole with the drawn fold_core (open)
+---------------------------------------------
 
-With the extracted fold_core, the comparator of note 4.9 and 5 fF of
+With the extracted fold_core, the comparator of note 4.10 and 5 fF of
 estimated top-level wire on each ring tap, the fold bench puts the ring
 pole at 357 MHz at ss_cold against 400 MHz (412 at tt, 480 at ff_hot). The
 ring resistance and the tap capacitance set it, and a lower ring
@@ -257,7 +300,7 @@ resistors were kept at full length, because the gain row also divides the
 comparator offset in the trimmed crossings, and 357 MHz is still nine time
 constants within the 4 ns settling window.
 
-4.6 Balancing tails offset folders 1 and 2
+4.7 Balancing tails offset folders 1 and 2
 ------------------------------------------
 
 At the preamplifier's saturated swing the folder pairs still leave a few
@@ -266,18 +309,18 @@ offset folders 1 and 2 by 0.14 LSB at ff_hot. PL and PH now make folders 0
 and 3 five-pair folders, which balance themselves, and the balancing tails
 of folders 1 and 2 run at 0.97 of a unit.
 
-4.7 Ring crossings pulled towards the folder crossings
+4.8 Ring crossings pulled towards the folder crossings
 ------------------------------------------------------
 
 With equal ring segments the folds flatten between crossings, and the
 quarter-tap crossings moved 0.2 to 0.25 LSB towards the folder crossings
 (0.40 LSB at ff_hot). Narrower folder pairs made it worse (0.31 and
-0.36 LSB at tt for 8 and 4 um), because the balancing offset of note 4.6
+0.36 LSB at tt for 8 and 4 um), because the balancing offset of note 4.7
 grows as the pairs steer less completely. The ring segments are now
 weighted 1.5 : 1 : 1 : 1.5 at the same 14.4 kohm a step, and the worst
 ring crossing is 0.079, 0.152 and 0.117 LSB at tt, ss_cold and ff_hot.
 
-4.8 Comparator offset judged on eight seeds
+4.9 Comparator offset judged on eight seeds
 -------------------------------------------
 
 The eight fixed seeds of the offset row read 3.83 mV at ff_hot, while 16
@@ -292,7 +335,7 @@ still missed on a fair sample. Regenerative pairs of 4 to 24 um, a narrower
 tail, a pre-charged tail and a regular-threshold regenerative pair were
 tried and removed.
 
-4.9 Comparator decision at ss_cold
+4.10 Comparator decision at ss_cold
 ----------------------------------
 
 The NAND set-reset latch set q low one gate later than it set it high, so
@@ -302,10 +345,47 @@ decision takes 0.49 ns rising and 0.45 ns falling at ss_cold. With a
 regenerative pair of 16 um the 1 um reset switches no longer cleared the
 latch and left a -6 mV memory, hence the 2 um switches.
 
-4.10 Open items of the folders and comparators
+4.11 Open items of the folders and comparators
 ----------------------------------------------
 
 - Fine comparator kickback through 2 kohm is 11.8 to 31.7 mV differential
   over corners, against about 5 mV. Neutralising dummies and an extra
   pull-down on the winning latch node were tried and removed (slower ring
   and slower decision).
+
+5 Layout of fold_core
+=====================
+
+5.1 Shorted dummy gates
+-----------------------
+
+The first layout joined both end dummies of every row with one li1 gate
+bar, which shorted input gates to drains and vcn_fold to VSS (LVS reported
+p0p shorted to p8p). The dummies are now separate and stand on field poly,
+so Magic extracts no dummy device.
+
+5.2 First DRC run
+-----------------
+
+KLayout reported li.5 (licons at the strip ends lacked 0.08 um of li1),
+ct.2 and mcon.2 (an mcon pitch of 0.34 um left 0.17 um of spacing against
+0.19 um) and LU.2 (pairs more than 15 um from a tap). The licons are held
+0.12 um from the diffusion ends, the mcon pitch is 0.36 um, and a p+ tie
+strip crosses the cell.
+
+5.3 Ring pole of the first extraction
+-------------------------------------
+
+The first extraction put the folder pole at 330 MHz against 508 MHz for
+the schematic at tt. The drains sat at the quad ends with dummies on them,
+54 um2 of junction on r0 against 24 um2, and the r0 and r16 tracks ran
+side by side with 11 fF between them. Drains are now buried inside the
+quads and opposite tracks run 6 um apart, which gave 526 MHz.
+
+5.4 Estimated wire loads in the drawn block
+-------------------------------------------
+
+LVS refused fold_core while its schematic still held 68 estimated wire
+capacitors, which signoff treats as ideal elements. The loads inside the
+block were removed, since the extraction now gives them, and the 5 fF of
+top-level wire on each ring tap moved to edefa.sp and the fold bench.

@@ -3,21 +3,23 @@
 EDEFA is a 6-bit, 100 MS/s folding-interpolating ADC hard macro in SKY130
 for the baseband receive path of a battery-powered radio. Sixteen
 differential-difference preamplifiers compare the held input with a resistor
-ladder, four folding amplifiers and a resistive ring interpolate their outputs
-by four, and sixteen fine and three coarse StrongARM comparators feed a
+ladder, and two more on the ladder's ends extend the fold beyond the range.
+Four folding amplifiers and a resistive ring interpolate their outputs by
+four, and sixteen fine and three coarse StrongARM comparators feed a
 SystemVerilog encoder. A foreground search trims the folding zero crossings
-with a 5-bit current DAC at each preamplifier. The macro powers down to
-microamps, keeps its trim codes, and returns valid codes a fixed 20 clocks
-after release.
+with a 5-bit current DAC at the sources of each preamplifier. The macro
+powers down to microamps, keeps its trim codes, and returns valid codes a
+fixed 20 clocks after release. The folders and ring (fold_core) are drawn,
+and every bench simulates their extracted netlist.
 
 ## 1 Block diagram
 
 ```
-VINP/VINN -> th (TG, PMOS followers) -> bus VTP/VTN -> 16 preamp --+--> fold_core (4 folders, ring x4) -> 16 comparator --+
+VINP/VINN -> th (TG, PMOS followers) -> bus VTP/VTN -> 18 preamp --+--> fold_core (4 folders, ring x4) -> 16 comparator --+
                                            ^            ^     ^     |                                                       |
 VREFH/VREFL -> ladder (32 segments) -------+-> calmux --+     |     +--> 3 coarse_comparator (preamps 3+4, 7+8, 11+12) ----+
                                                               |                                                             |
-                                            16 trimdac <------+---- TRIM ---- logic (d_cosim) <-----------------------------+
+                                            18 trimdac <------+---- TRIM ---- logic (d_cosim) <-----------------------------+
 IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic -> CODE[5:0], VALID, BUSY
 ```
 
@@ -74,17 +76,19 @@ with the search sign inverted the logic bench counts 200 failures.
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, and edefa.sp, the top level |
+| scripts/ | the gdstk layout script of fold_core, the gm/ID tables and the plots |
 | rtl/ | encoder, search, trim registers, wake timer and the d_cosim boundary |
-| benches/ | ngspice decks, their post scripts, the trim command and the logic testbench |
+| benches/ | ngspice decks, their post scripts, the trim command, the logic testbench and the crossed-corner configuration |
 | python/edefa/ | measurements shared by the benches |
 | tests/ | pytest tests of the measurements, test cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | datasheet, plan review and design failures |
+| signoff/ | the sign-off configurations (edefa.toml of kind models, fold_core.toml of kind analog), the locked limits and the open items |
+| doc/ | datasheet, plan review, design failures and the crossed-corner runs |
 
 ## 4 Building and checking
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog 13,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. signoff is a tool that
+Python 3 with NumPy, pytest and gdstk, KLayout's Python module for the layout
+picture, and `signoff`, the project's sign-off command. signoff is a tool that
 the project needs and does not contain. Its last line is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list in signoff/pending.
@@ -92,10 +96,12 @@ the list in signoff/pending.
 | command | what it does |
 |---|---|
 | `make logic` | builds the logic into build/logic/edefa_cosim.so with vlnggen |
+| `make layout` | draws fold_core into build/gds/fold_core.gds (`make layout-picture` writes doc/img/fold_core_layout.png) |
 | `make test` | runs the tests of the measurements (`python3 -m pytest -q tests`) |
 | `make sine` | runs the whole converter on the sine at typical and prints its figures |
-| `make trim`, `make wakeup`, `make powerdown` | the other whole-converter benches at typical |
-| `make check` | builds everything, runs the tests and `signoff run signoff/edefa.toml` |
+| `make trim`, `make wakeup`, `make powerdown` | the other whole-converter benches at typical; `make trim` runs one whole nominal sample with no budget |
+| `make crossed` | each block bench once at the six crossed corners of benches/crossed.toml, outside CI |
+| `make check` | builds everything, runs the tests and `signoff run` on signoff/edefa.toml and signoff/fold_core.toml |
 
 `bash .ci/run` installs the packages, prints the open items and runs
 `make check`.
