@@ -49,9 +49,10 @@ where that row is still open.
        0.55 LSB.
      - Source-tied p-wells, followers for a 1.0 V bus within 0.25 V,
        cascoded tails, and a trim bench that measures through the T/H.
-     - ``trim`` bench, locked row ``zero_crossing_after_trim``. One full
-       nominal sample by ``make trim`` gives 0.196 LSB at tt. The 24 seeded
-       samples of the signoff run stop at their timepoint budget (pending).
+     - ``trim`` bench, locked row ``zero_crossing_after_trim``, and the
+       ``preamp_shift`` row. The 24 seeded samples of the signoff run stop
+       after their first ramp (pending), and the whole runs are listed in
+       the README.
    * - R4
      - critical
      - Coarse comparators on the bus against ladder taps moved with the
@@ -93,9 +94,10 @@ where that row is still open.
      - The T/H kept tracking while its followers were forced off, and the
        first decisions came before the bus settled.
      - BUSY opens both halves of each T/H switch and turns the followers off.
-       Waits of 3 and 2 clocks.
-     - ``trim`` bench, which also records the bus against tap pair 0 at
-       each decision on preamplifier 0, row ``search_bus_settled``.
+       Waits of 13 and 2 clocks.
+     - ``trim`` bench, which also records the bus against its tap pair at
+       each of the first ten decisions of the search, row
+       ``search_bus_settled``.
    * - R10
      - major
      - The search was not interlocked with power-down.
@@ -148,9 +150,11 @@ project's configuration where it held.
    * - 3
      - Trimming at zero level shift misses the pair-to-pair transconductance
        mismatch that acts at the level shift in use.
-     - Not built yet. The half-step source during the search is on the
-       pending list, and the trim bench measures in conversion.
-     - ``trim`` bench over 8 seeds at every corner.
+     - The DAC injects at the pair sources, where it is an exact input
+       offset whatever the level shift, a half step during the search
+       centres the residual, and the trim bench measures in conversion.
+     - ``preamp_shift`` and ``dac_half_step_min``/``_max`` rows at every
+       corner, ``trim`` bench over 8 seeds at every corner.
    * - 4
      - A clock stopped before PD rises leaves power-down and the wake timer
        undefined.

@@ -1,0 +1,87 @@
+.. ===========================================================================
+.. crossed_corners.rst  block benches at the crossed corners
+.. ===========================================================================
+
+==============================
+EDEFA crossed-corner block runs
+==============================
+
+1 Corners
+=========
+
+Each block bench ran once, outside CI, at six corners that the
+specification's ranges allow beyond the three locked ones. They are defined
+in benches/crossed.toml and listed below.
+
+================= ======= ====== ====== ==========================
+Corner            Process Supply Temp   Resistors and capacitors
+================= ======= ====== ====== ==========================
+sf                sf      1.80 V 27 C   typical
+fs                fs      1.80 V 27 C   typical
+ff_hot_low        ff      1.62 V 85 C   low
+ss_cold_high      ss      1.98 V -20 C  high
+ss_passives_low   ss      1.62 V -20 C  low
+ff_passives_high  ff      1.98 V 85 C   high
+================= ======= ====== ====== ==========================
+
+2 Results
+=========
+
+The table gives the outcome of every run of `make crossed` on the final
+schematic of each block, with fold_core extracted from its layout. It was
+compiled from the log of each run in build/crossed. A cell reads met when
+every row of the bench held, gives each missed row with its figure, or, for
+a bench with no row of its own, its main figure. All runs are schematic
+simulations except fold_core.
+
+=============== ============= ============= ============= ============= ============= =============
+Bench           sf            fs            ff_hot_low    ss_cold_high  ss_passives   ff_passives
+                                                                        _low          _high
+=============== ============= ============= ============= ============= ============= =============
+th_track        settles to    0.043 mV      0.142 mV      0.0004 mV     0.063 mV      0.026 mV
+                0.0005 mV
+th_busy         0.0002 mV     0.0005 mV     0.0056 mV     0.00004 mV    0.00004 mV    0.0125 mV
+                feedthrough
+th_hold         met           met           met           met           met           met
+clockgen        met           met           met           met           met           track_after_
+                                                                                      strobe
+                                                                                      0.727 ns
+bias            0.00007 uA    0.0016 uA     0.022 uA      0.00003 uA    0.00002 uA    0.040 uA
+                in PD
+preamp_gain     met           met           j0 2.73,      met           j0 2.73,      met
+                                            j15 2.74                    j15 2.74
+preamp_headroom met           -3.5 mV       met           met           met           met
+preamp_shift    met           not measured  met           met           0.537 mV      not measured
+dac_step        met           met           met           met           step 1.05 mV, step 2.10 mV,
+                                                                        half 0.52 mV  half 1.06 mV
+ladder_kick     met           met           met           met           met           met
+calmux_settle   met           met           met           met           met           met
+fold            met           met           gain 4.71     pole 368 MHz  met           ring 0.215
+                                                                                      LSB, gain
+                                                                                      4.52
+comparator      met           met           met           met           met           met
+coarse          met           met           met           met           met           met
+=============== ============= ============= ============= ============= ============= =============
+
+3 What failed
+=============
+
+- Preamplifier 0's tap-1 pair loses its tail margin at fs (-3.5 mV against
+  50 mV), because the fast PMOS followers put the bus at 847 mV.
+- The preamplifier gain falls to 2.73 at ff_hot_low and ss_passives_low,
+  where the load resistors sit at their low corner against the transistors.
+- The DAC step follows the degeneration resistors against a unit current
+  set by the transistors, so it falls to 1.05 mV with low resistors and
+  rises to 2.10 mV with high ones (1.2 to 1.8 mV), and the half step with
+  it.
+- The shift bench found no crossing at fs and ff_passives_high (its search
+  for the trimmed crossing ran out of range), and the shift is 0.537 mV
+  against 0.5 mV at ss_passives_low.
+- The folder gain misses 6 at both fast corners, as it does at ff_hot, the
+  ring pole misses 400 MHz at ss_cold_high, as at ss_cold, and the worst
+  ring crossing is 0.215 LSB at ff_passives_high.
+- Tracking starts 0.727 ns after CLK falls at ff_passives_high. The
+  0.8 ns row is judged at ss_cold, where the comparators are slowest, and
+  they decide within 0.2 ns at this corner.
+
+None of these is mended yet. Each is listed in signoff/pending.
