@@ -108,17 +108,24 @@ the list in signoff/pending.
 
 ## 5 Simulation cost
 
-The whole converter holds about 1,900 transistors of the kit's BSIM4 models,
-and one ngspice thread simulates it at about 15 CPU seconds a clock, ten
-times the rate that the CPU budgets assume (doc/failures.rst, note 1.2). The
-table gives the CPU time of each whole-converter run, measured here with
-several runs sharing the machine.
+The whole converter now holds about 3,000 transistors of the kit's BSIM4
+models (the trim DACs alone about 1,500, one instance a unit), and
+75% of its analysis time is spent loading those models. Each
+whole-converter deck sets the fastest solver options that left its figures
+unchanged (doc/failures.rst, note 1.7). The sine, wake-up, power-down and
+transfer decks use `method=gear klu xtrtol=7`, and the trim deck KLU alone.
+Each whole-converter ngspice run takes about 2.2 GB, so eight at once fill
+most of a 24 GB machine. The table gives the CPU time of each
+whole-converter run, measured here with six to nine runs sharing the
+8-core machine.
 
-| run | clocks | CPU minutes | budget |
-|---|---|---|---|
-| sine, ss_cold and ff_hot | 135 | 35 and 32 | 5 |
-| wake-up, three releases and a stopped-clock run | about 110 active | 23 to 26 | 3 |
-| power-down | 66, mostly powered down | about 5 | 1 |
-| trim sample in `signoff run`, stopped at 6000 timepoints | first ramp and about 27 | 4.5 | 8 |
-| full trim sample, `make trim` (43,540 to 48,248 timepoints) | 194 in the search | 43 at tt, 56 at ss_cold, 47 at ff_hot | 8 |
-| whole `bash .ci/run` on 8 cores, wall time | | 53 minutes, with other runs sharing the machine | 45 |
+| run | clocks | CPU minutes |
+|---|---|---|
+| sine at tt, first-landing netlist, sparse solver | 135 | 34.9 |
+| sine at tt, first-landing netlist, KLU and xtrtol=7 | 135 | 14.1 |
+| sine at tt, present netlist | 135 | 31.9 |
+| wake-up at tt and ss_cold, present netlist | about 110 active | 27.4 and 29.3 |
+| transfer at tt, present netlist | 75 | 15.6 |
+| power-down at ff_hot, present netlist | 66, mostly powered down | 4.6 |
+| whole trim sample at tt, first-landing netlist, sparse solver / KLU / KLU and xtrtol=7 | 194 in the search | 38.5 / 27.4 / 17.9 |
+| trim sample in CI, present netlist, stopped at 3000 timepoints | first ramp | about 4 |
