@@ -26,50 +26,65 @@ IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic ->
 ## 2 Results
 
 The table gives each row of signoff/edefa.toml with its limit and its figure
-at each corner, from the `signoff run` of `bash .ci/run` on a fresh clone.
-The after-trim figures come instead from `make trim`, one nominal sample with
-no timepoint budget, because the samples of the signoff run stop at their
-budget after the first ramp. Every figure comes from the schematic, simulated
-with junction areas and estimated wire loads. No block is drawn yet, and the
-behavioural model and the logic flow are not built, so their rows are open.
-A figure in parentheses was printed at a corner that its row does not judge.
+at each corner, from the `signoff run` of `bash .ci/run` in a fresh clone.
+Every figure comes from the schematic with junction areas and estimated wire
+loads, except that fold_core is simulated from the capacitance-only
+extraction of its layout in every bench that holds it (sine, wake-up,
+power-down, transfer, trim and fold). A figure in parentheses was printed at
+a corner that its row does not judge. The crossed-corner runs are in
+doc/crossed_corners.rst.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_typical, code error (LSB) | at most 1 | 1 | | | met |
 | function, code error (LSB) | at most 1 | 1 | 1 | 1 | met |
-| sine SNDR (dB), printed | | 35.8 | 35.4 | 35.1 | transistors, before trim |
-| analog_power (mW) | at most 16 | 11.06 | (9.74) | (12.44) | met at tt |
-| powerdown_current (uA) | at most 10 | 1.63 | 1.23 | 7.55 | met |
-| wakeup (ns) | at most 300 | 206.3 | 206.4 | 206.2 | met |
-| zero_crossing_before_trim (LSB), printed, worst of 8 seeds | | 1.58 | 1.79 | 1.65 | printed |
-| zero_crossing_after_trim (LSB), nominal sample by `make trim` | at most 0.3 | 0.196 | 0.148 | 0.290 | open: the 8 seeds stop at their budget |
-| search_bus_settled (mV), nominal sample | at most 0.625 | (0.53) | 19.6 | 0.08 | open: missed at ss_cold |
+| sine SNDR before trim (dB), printed | | 35.85 | 34.79 | 36.63 | printed |
+| analog_power (mW) | at most 16 | 12.13 | (10.49) | (13.85) | met at tt |
+| powerdown_current (uA) | at most 10 | 1.48 | 1.72 | 7.55 | met |
+| powerdown_stopped_clock (uA) | at most 10 | 0.18 | 0.14 | 6.29 | met |
+| wakeup (ns) | at most 300 | 206.3 | 206.4 | 206.3 | met |
+| wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
+| sine_fit_gain (%) | at most 5 | 2.50 | 3.40 | 1.86 | met |
+| sine_fit_offset (LSB) | at most 1 | 0.04 | 0.03 | 0.09 | met |
+| sine_fit_phase (deg) | at most 30 | 1.6 | 3.0 | 0.4 | met |
+| transfer_end_error (LSB) | at most 0.5 | 0.286 | 0.449 | 0.237 | met |
+| transfer_missing_codes, _wrong_codes, _overrange_errors | 0 | 0 | 0 | 0 | met |
+| zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.047 | 1.133 | 0.965 | printed |
+| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5) |
+| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; 0.032 at ss_cold in a whole nominal run |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
-| sine_fit_gain (%) | at most 5 | 2.10 | 3.33 | 0.98 | met |
-| sine_fit_offset (LSB) | at most 1 | 0.07 | 0.02 | 0.09 | met |
-| sine_fit_phase (deg) | at most 30 | 0.7 | 2.3 | 1.0 | met |
-| wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
-| powerdown_stopped_clock (uA) | at most 10 | 0.57 | 0.41 | 5.92 | met |
+| track_after_strobe (ns) | at least 0.8 | | 1.39 | | met at ss_cold |
+| idle_strobe_held (V) | -0.1 to 0.1 | 0.014 | 0.012 | 0.017 | met |
 | th_hold_drift (mV) | at most 1.25 | 0.24 | 0.08 | 0.63 | met |
-| track_after_strobe (ns) | at least 0.8 | | 1.34 | | met at ss_cold |
-| preamp_gain_j0 | 3 to 4 | 1.24 | 1.02 | 1.18 | open |
-| preamp_gain_j7 | 3 to 4 | 2.35 | 2.95 | 1.62 | open |
-| preamp_gain_j15 | 3 to 4 | 1.25 | 1.03 | 1.18 | open |
-| preamp_headroom (mV) | at least 50 | | -125 | -116 | open |
-| dac_step (mV) | 1.2 to 1.8 | 1.52 | 1.30 | 1.75 | met |
-| dac_monotonic, least step (mV) | above 0 | 1.42 | 1.25 | 1.49 | met |
+| fold_ring_crossing (LSB) | at most 0.2 | 0.074 | 0.139 | 0.104 | met |
+| fold_gain, preamplifier times folder | at least 6 | 6.33 | 8.01 | 4.71 | open at ff_hot, three attempts |
+| fold_pole (MHz) | at least 400 | 412 | 357 | 480 | open at ss_cold, three attempts |
+| comparator_offset_sigma, 8 seeds (mV) | at most 4 | 2.36 | 1.98 | 2.75 | met (16 other draws: 4.32 at ff_hot, listed) |
+| comparator_decision_rising / _falling (ns) | at most 0.5 | 0.25 / 0.23 | 0.49 / 0.45 | 0.18 / 0.16 | met |
+| coarse_threshold, 8 seeds (mV) | within 100 | 13.1 | 11.9 | 13.1 | met |
+| preamp_gain_j0 / _j7 / _j15 | 3 to 4 | 3.46 / 3.48 / 3.46 | 3.51 / 3.56 / 3.51 | 3.30 / 3.29 / 3.30 | met |
+| preamp_headroom (mV) | at least 50 | | 135.6 | 66.5 | met |
+| preamp_shift (mV) | at most 0.5 | 0.064 | 0.446 | 0.398 | met |
+| dac_step (mV) | 1.2 to 1.8 | 1.52 | 1.39 | 1.58 | met |
+| dac_monotonic, least step (mV) | above 0.01 | 1.51 | 1.36 | 1.58 | met |
+| dac_half_step_min / _max (mV) | 0.6 to 0.9 | 0.75 / 0.77 | 0.69 / 0.72 | 0.78 / 0.80 | met |
 | calmux_settle (mV) | at most 0.625 | 0.040 | 0.088 | 0.073 | met |
 | ladder_kick (mV) | at most 1.25 | 0.88 | 0.87 | 0.85 | met |
-| comparator_offset_sigma, 8 seeds (mV) | at most 4 | 3.20 | 2.24 | 3.83 | met |
-| coarse_threshold, 8 seeds (mV) | within 100 | 13.1 | 11.9 | 13.1 | met |
-| inl, sndr, model_agreement | model | | | | open, model not built |
+| fold_core configuration (DRC, LVS, extraction, folder_tail_current) | | | | | SIGNOFF PASS, area 9,528 um2 |
+| inl, sndr, model_agreement, dnl, sfdr | model | | | | open, model not built |
 | route_violations, slack_slow, slack_fast | flow | | | | open, flow not built |
 
-The planted faults are caught: without the pull-down of the preamplifier
-cascode line the power-down current at tt rises from 1.63 to 89.8 uA, and
-with the search sign inverted the logic bench counts 200 failures.
+The planted faults are caught in that run. Without the power-down pull-down
+of the folder cascode line the power-down current rises from 7.55 to
+13.9 uA at ff_hot (6.06 and 5.56 uA at tt and ss_cold), with the search
+sign inverted the logic bench counts 188 failures, and with one ring
+resistor drawn shorted to its neighbour LVS of fold_core finds ports r3 and
+r5 shorted.
+
+Whole trim runs outside CI, each one nominal sample with no budget:
+
+TRIMS_PLACEHOLDER
 
 ## 3 Layout of the repository
 
@@ -129,3 +144,4 @@ whole-converter run, measured here with six to nine runs sharing the
 | power-down at ff_hot, present netlist | 66, mostly powered down | 4.6 |
 | whole trim sample at tt, first-landing netlist, sparse solver / KLU / KLU and xtrtol=7 | 194 in the search | 38.5 / 27.4 / 17.9 |
 | trim sample in CI, present netlist, stopped at 3000 timepoints | first ramp | about 4 |
+| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores | | 346 CPU minutes, 51 minutes of wall time, with one other whole-converter run sharing the machine for its last 17 minutes |
