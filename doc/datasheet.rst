@@ -93,34 +93,35 @@ are kept through power-down.
 
 The table gives the main characteristics at the three corners: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). Every
-figure comes from a schematic simulation with estimated wire loads, since no
-block is drawn yet.
+figure comes from a schematic simulation with junction areas and estimated
+wire loads, with fold_core extracted from its layout, in the signoff run of
+the CI script.
 
 ==================================== ========== ======= ====== ============
 Parameter                            tt         ss_cold ff_hot Limit
 ==================================== ========== ======= ====== ============
 Code error, 128-sample sine (LSB)    1          1       1      at most 1
-SNDR of that sine, untrimmed (dB)    35.8       35.4    35.1   printed
-Analog supply power (mW)             11.06      9.74    12.44  16 at tt
-Power-down current, CLK running (uA) 1.63       1.23    7.55   at most 10
-Power-down current, CLK stopped (uA) 0.57       0.41    5.92   at most 10
-Wake-up to valid codes (ns)          206.3      206.4   206.2  at most 300
-T/H bus common mode (mV)             973        1114    818    1000 +- 250
-T/H gain                             0.970      0.969   0.969  budget 0.985
-Trim DAC step (mV)                   1.52       1.30    1.75   1.2 to 1.8
-Comparator offset sigma (mV)         3.20       2.24    3.83   at most 4
-Crossings before trim, 8 seeds (LSB) 1.58       1.79    1.65   printed
-Crossings after trim, nominal (LSB)  0.196      0.148   0.290  at most 0.3
+SNDR of that sine, untrimmed (dB)    35.85      34.79   36.63  printed
+Analog supply power (mW)             12.13      10.49   13.85  16 at tt
+Power-down current, CLK running (uA) 1.48       1.72    7.55   at most 10
+Power-down current, CLK stopped (uA) 0.18       0.14    6.29   at most 10
+Wake-up to valid codes (ns)          206.3      206.4   206.3  at most 300
+End transitions 1 to 4, 60 to 63     0.29       0.45    0.24   0.5
+(LSB from the ideal line)
+Trim DAC step (mV)                   1.52       1.39    1.58   1.2 to 1.8
+Half step during the search (mV)     0.75       0.69    0.78   0.6 to 0.9
+Comparator offset sigma, 8 seeds     2.36       1.98    2.75   at most 4
+(mV)
+Crossings before trim, 8 seeds (LSB) 1.05       1.13    0.97   printed
 ==================================== ========== ======= ====== ============
 
-The sine, power-down and wake-up figures come from the whole converter
-(sine, powerdown and wakeup benches, in the signoff run of the CI script),
-the others from the block benches (th_track, dac_step, comparator_offset over
-eight seeds), the crossings before trim from the eight trim samples of that
-run, which stop at their budget after the first ramp, and the crossings after
-trim from one nominal trim sample at each corner (make trim). A dash marks a figure
-not yet run. INL, DNL, SFDR and SNDR after calibration wait for the behavioural
-model.
+The sine, power-down, wake-up and transfer figures come from the whole
+converter (sine, powerdown, wakeup and transfer benches), the others from
+the block benches (dac_step, comparator_offset over eight seeds) and from
+the eight trim samples of each corner, which stop after the first ramp.
+The crossings after trim, INL, DNL, SFDR and SNDR after calibration are not
+in this table: the trim samples of CI stop before the search, and the
+behavioural model is not built.
 
 5 Curves
 ========

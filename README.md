@@ -144,4 +144,4 @@ whole-converter run, measured here with six to nine runs sharing the
 | power-down at ff_hot, present netlist | 66, mostly powered down | 4.6 |
 | whole trim sample at tt, first-landing netlist, sparse solver / KLU / KLU and xtrtol=7 | 194 in the search | 38.5 / 27.4 / 17.9 |
 | trim sample in CI, present netlist, stopped at 3000 timepoints | first ramp | about 4 |
-| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores | | 346 CPU minutes, 51 minutes of wall time, with one other whole-converter run sharing the machine for its last 17 minutes |
+| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores | | 346 CPU minutes, 51 minutes of wall time, with up to three other simulations sharing the machine at its start and end |
