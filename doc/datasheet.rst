@@ -126,10 +126,13 @@ behavioural model is not built.
 5 Curves
 ========
 
-The curves below come from the schematic at tt.
+The first three curves come from schematic runs at tt of the first netlist,
+before the present preamplifier, search order and drawn fold_core, and are
+not yet remade. The last is the layout of fold_core.
 
 .. image:: img/sine_tt.png
 
 .. image:: img/wakeup_tt.png
 
 .. image:: img/trim_tt.png
+.. image:: img/fold_core_layout.png
