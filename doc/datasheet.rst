@@ -135,4 +135,5 @@ not yet remade. The last is the layout of fold_core.
 .. image:: img/wakeup_tt.png
 
 .. image:: img/trim_tt.png
+
 .. image:: img/fold_core_layout.png
