@@ -84,7 +84,18 @@ r5 shorted.
 
 Whole trim runs outside CI, each one nominal sample with no budget:
 
-TRIMS_PLACEHOLDER
+| netlist | corner | solver | before (LSB) | after (LSB) | bus at first decisions (mV) |
+|---|---|---|---|---|---|
+| first landing, one pass 0 to 15 | tt | sparse | 0.446 | 0.196 | 0.53 |
+| first landing, one pass 0 to 15 | tt | KLU | 0.446 | 0.196 | 0.53 |
+| first landing, one pass 0 to 15 | tt | KLU, xtrtol=7 | 0.446 | 0.139 | 0.50 |
+| odd-even-odd search, 13-clock wait, PL and PH, first-cut preamplifier and DAC | tt | KLU, xtrtol=7 | 0.225 | 0.219 | 0.015 |
+| the same | ss_cold | KLU, xtrtol=7 | 0.247 | 0.112 | 0.032 |
+
+The present netlist, with the trim at the pair sources and the half step,
+has no whole trim run with mismatch yet. Two seeded samples at tt (seed
+4242) were started and stopped, one by the machine's memory limit when CI
+started beside it and the other by hand to protect the CI run.
 
 ## 3 Layout of the repository
 
