@@ -91,11 +91,10 @@ Whole trim runs outside CI, each one nominal sample with no budget:
 | first landing, one pass 0 to 15 | tt | KLU, xtrtol=7 | 0.446 | 0.139 | 0.50 |
 | odd-even-odd search, 13-clock wait, PL and PH, first-cut preamplifier and DAC | tt | KLU, xtrtol=7 | 0.225 | 0.219 | 0.015 |
 | the same | ss_cold | KLU, xtrtol=7 | 0.247 | 0.112 | 0.032 |
+| present netlist (trim at the pair sources, half step, header, extracted fold_core) | tt | KLU | 0.118 | 0.126 | 0.033 |
 
-The present netlist, with the trim at the pair sources and the half step,
-has no whole trim run with mismatch yet. Two seeded samples at tt (seed
-4242) were started and stopped, one by the machine's memory limit when CI
-started beside it and the other by hand to protect the CI run.
+The run of the present netlist took 4,598 CPU seconds (64,033 timepoints).
+No whole trim run with mismatch has finished on the present netlist yet.
 
 ## 3 Layout of the repository
 
