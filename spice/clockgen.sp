@@ -21,8 +21,8 @@ cw_stb stb vss 20f  $ output wire to the comparator row
 * strobe of the comparators that the search does not read
 * stbi = not (clock_high or hold_request), one stage like stb, so both strobes fire
 * together. Holding 12 fine and 3 coarse comparators in reset during the
-* search removes their kickback from the trimmed taps and most of the
-* regeneration that the simulator has to follow. In power-down both PMOS
+* search removes their kickback from the trimmed taps. It saved no
+* simulation time, which device loading dominates. In power-down both PMOS
 * devices are off, which keeps their leakage out of the supply current.
 xip1 i1   hold_request vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=40 ps=40  $ two in series for 15 comparators
 xip2 stbi clock_high i1   vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=40 ps=40

@@ -5,15 +5,15 @@
 
 * loads
 * The bleeders need about 0.4 V across them to stay saturated on the bleed
-* line, so the load drop is 0.45 to 0.5 V rather than 0.35 V.
+* line, so the load drop is about 0.55 V rather than 0.35 V.
 xrlp vtop outp vss sky130_fd_pr__res_high_po_0p69 l=48   $ gain 3.5 against the degeneration
 xrln vtop outn vss sky130_fd_pr__res_high_po_0p69 l=48
 xbp  outp vbp_bleed vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ most of the pair current
 xbn  outn vbp_bleed vdda vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * power-down header
-* In power-down the tails and DAC sources still pull the pair sources down
-* while their gate lines decay, and about 1.2 uA a preamplifier flowed
+* In power-down the DAC sources still pull the pair sources down while
+* their gate line decays, and about 1.2 uA a preamplifier flowed
 * through the loads at ff_hot 300 ns into power-down. The header cuts the
 * loads from VDDA, and drops a few millivolts, common to both outputs.
 xhdr vtop pd vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
