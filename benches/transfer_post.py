@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# transfer_post.py  end transitions and over-range codes
+# transfer_post.py  end transitions, middle codes and over-range codes
 # ============================================================================
 import os
 import sys
@@ -19,15 +19,15 @@ LATENCY = 2
 HELD = [
     (range(4, 6), -0.600, 0),
     (range(6, 8), -0.425, 0),
-    (range(68, 70), 0.425, 63),
-    (range(70, 72), 0.600, 63),
+    (range(122, 124), 0.425, 63),
+    (range(124, 126), 0.600, 63),
 ]
 LOW_RAMP = range(8, 38)
-HIGH_RAMP = range(38, 68)
+MIDDLE = range(38, 92)
+HIGH_RAMP = range(92, 122)
+FIRST_MIDDLE_CODE = 5
 LOW_TRANSITIONS = [1, 2, 3, 4]
 HIGH_TRANSITIONS = [60, 61, 62, 63]
-LOW_CODES = range(0, 5)
-HIGH_CODES = range(59, 64)
 HELD_TOLERANCE_V = 0.002
 
 
@@ -93,6 +93,27 @@ def wrong_codes(volts, codes, gain):
     return int(np.sum(np.abs(np.asarray(codes) - ideal) > 1))
 
 
+def middle_codes(volts, codes, gain, first):
+    """Expected codes of the middle walk, its wrong codes and worst offset.
+
+    Every sample must fall inside its own code of the ideal line scaled by
+    the T/H gain, one code a sample from first upwards, so that its expected
+    code is exact. The offset is the farthest any sample sits from the
+    centre of its code, in LSB.
+    """
+    volts = np.asarray(volts, dtype=float)
+    codes = np.asarray(codes)
+    if len(volts) == 0 or len(volts) != len(codes):
+        raise measure.MeasureError("the middle walk needs one code for each sample")
+    position = measure.code_of_volts(gain * volts)
+    expected = np.floor(position + 0.5).astype(int)
+    if not np.array_equal(expected, np.arange(first, first + len(volts))):
+        raise measure.MeasureError(
+            f"the middle samples do not walk codes {first} to {first + len(volts) - 1} one by one")
+    wrong = int(np.sum(codes != expected))
+    return wrong, float(np.max(np.abs(position - expected)))
+
+
 def missing(codes, expected):
     return sum(1 for code in expected if code not in set(int(c) for c in codes))
 
@@ -108,9 +129,7 @@ def figures(inputs, bus, codes):
     values = {"th_gain": gain}
     worst = 0.0
     wrong = 0
-    absent = 0
-    for ramp, indices, expected in ((LOW_RAMP, LOW_TRANSITIONS, LOW_CODES),
-                                    (HIGH_RAMP, HIGH_TRANSITIONS, HIGH_CODES)):
+    for ramp, indices in ((LOW_RAMP, LOW_TRANSITIONS), (HIGH_RAMP, HIGH_TRANSITIONS)):
         volts = inputs[list(ramp)]
         ramp_codes = codes[list(ramp)]
         found = ramp_transitions(volts, ramp_codes, indices)
@@ -119,15 +138,20 @@ def figures(inputs, bus, codes):
             values[f"transition_{index}_lsb"] = error
             worst = max(worst, abs(error))
         wrong += wrong_codes(volts, ramp_codes, gain)
-        absent += missing(ramp_codes, expected)
+
+    middle_wrong, offset = middle_codes(inputs[list(MIDDLE)], codes[list(MIDDLE)], gain,
+                                        FIRST_MIDDLE_CODE)
 
     overrange = 0
     for edges, _, code in HELD:
         overrange += sum(1 for edge in edges if codes[edge] != code)
 
     values["end_error_lsb"] = worst
-    values["missing_codes"] = absent
+    swept = list(LOW_RAMP) + list(MIDDLE) + list(HIGH_RAMP)
+    values["missing_codes"] = missing(codes[swept], range(measure.CODES))
     values["wrong_codes"] = wrong
+    values["middle_errors"] = middle_wrong
+    values["middle_offset_lsb"] = offset
     values["overrange_errors"] = overrange
     return values
 
