@@ -93,7 +93,9 @@ xdut vinp vinn vrefh vrefl ibias clk rst_n pd cal code5 code4 code3 code2 code1 
 + valid busy vdda vddd 0 edefa
 cbusy   busy   0 10f
 
-.options method=gear klu
+* bypass=1 cut the device load time by a third but flattened the folder outputs
+* on the slow ramps at ss_cold, so it stays off
+.options method=gear klu xtrtol=7
 .save {saves}
 .control
 {f"stop after {timepoints}" if timepoints else ""}

@@ -353,6 +353,38 @@ latch and left a -6 mV memory, hence the 2 um switches.
   pull-down on the winning latch node were tried and removed (slower ring
   and slower decision).
 
+4.12 Comparator offset at the folder input (open)
+-------------------------------------------------
+
+The comparator offset over the preamplifier and folder gain must stay
+within 0.5 mV sigma, which asks about 3.1, 4.0 and 2.3 mV of the comparator
+at tt, ss_cold and ff_hot on a fair sample, with its kickback within 0.1 LSB
+at the input and no more input capacitance on the ring. The kit's matching
+constant is 5.456 mV um for the lvt input device and 3.356 mV um for the
+regular one, and the present 12/0.3 lvt pair alone gives about 4.1 mV. The
+capacitance on the ring holds a regular-threshold pair to about 8/0.6
+(2.2 mV). Three redesigns were simulated at the three corners on the
+comparator and comparator_offset benches (schematic) and removed:
+
+- The present StrongARM with an 8/0.6 regular-threshold pair decided in
+  0.90 ns at ss_cold, with 25 to 67 mV of kickback.
+- A double-tail comparator with that pair met kickback (1.4 to 1.5 mV) and
+  decided in 0.44 ns at ss_cold, but its latch PMOS pair gave offsets of
+  -17.4 to +18.6 mV over 16 draws at ff_hot. With a current-limited input
+  tail the ff_hot estimate fell to 2.4 to 2.8 mV, and ss_cold took 0.72 to
+  0.99 ns.
+- A double-tail comparator with its input tail mirrored from vbn (100 uA),
+  a stronger latch and buffered outputs gave 3.16, 2.72 and 3.23 mV over
+  24 draws (8 row seeds and 16 of seed 100), kickback of 5.6, 4.2 and
+  6.3 mV, a ring pole of 358 MHz at ss_cold, and 0.64 ns at ss_cold.
+
+A strobe-switched boost of the input tail, weaker or gated latches, a tail
+pre-charged in reset and wider pairs of the same area were tried within the
+last two. At ss_cold the input pair carries only about 50 uA at the 0.85 V
+ring common mode, and an earlier latch release, the only change that reached
+0.5 ns, cuts the first stage's gain at ff_hot to 4 or 5, where the latch
+offset is no longer divided. The comparator stays as it was.
+
 5 Layout of fold_core
 =====================
 
