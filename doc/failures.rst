@@ -105,6 +105,25 @@ tt with KLU and xtrtol=7 kept its code error (1 LSB) and power
 one, and took 843 CPU s against 2,096 s, so the sine, wake-up, power-down
 and transfer decks use both options.
 
+The present netlist, with each DAC bit one instance, was compared again on
+the nominal trim run at tt, both runs side by side with about nine runs
+sharing the machine. KLU and xtrtol=7 gave 0.1181 LSB before and 0.126 LSB
+after trim and 0.036 mV on the bus in 34,632 timepoints and 4,585 CPU s.
+KLU alone gave 0.1181 LSB, 0.126 LSB and 0.033 mV in 64,026 timepoints and
+7,780 CPU s, with every one of the 16 trimmed crossings equal to 0.001 LSB.
+The trim deck now uses both options as well.
+
+1.8 Device bypass flattened the slow ramps
+------------------------------------------
+
+With ``bypass=1`` added, the nominal trim run at tt kept its figures
+(0.1183 and 0.1278 LSB, preamplifier 7 one code lower) and cut the device
+load time from 3,478 to 2,308 s. At ss_cold the same options left folder 0
+within 0.1 mV of zero over tens of millivolts of the first ramp, so the
+bench found six crossings where four exist. Bypass skips devices whose
+terminal voltages move less than the tolerance between time points, which
+is exactly what a slow ramp does. It is off in every deck.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 
