@@ -188,17 +188,19 @@ covers it.
        (32, 0), their DACs tied to the end codes, as fifth pairs of folders
        3 and 0 in place of the balancing tails.
      - ``transfer`` bench at every corner, rows ``transfer_end_error``,
-       ``transfer_missing_codes``, ``transfer_wrong_codes`` and
-       ``transfer_overrange_errors``.
+       ``transfer_missing_codes`` (codes 0 to 63, with one held sample at
+       the centre of each code 5 to 58), ``transfer_middle_codes``,
+       ``transfer_wrong_codes`` and ``transfer_overrange_errors``.
    * - R14
      - critical
      - About 15 CPU seconds a clock, so no trim sample could finish in CI.
-     - KLU and xtrtol=7 in the sine, wake-up, power-down and transfer
-       decks, KLU alone in the trim deck, and the unread comparators held
-       in reset during the search.
+     - KLU and xtrtol=7 in every whole-converter deck, each DAC bit one
+       instance with m and mult, and the unread comparators held in reset
+       during the search. A whole trim sample still takes about 35,000
+       timepoints and about an hour of CPU.
      - CPU time of every whole-converter bench in the README. The 24 trim
-       samples of CI still stop at a budget (``zero_crossing_after_trim``
-       pending).
+       samples of CI still stop at a budget after the first ramp
+       (``zero_crossing_after_trim`` and ``search_bus_settled`` pending).
    * - R15
      - critical
      - The tail of the tap-1 pair sat in triode, so the crossings of
@@ -213,7 +215,9 @@ covers it.
        decisions of the search.
      - The first wait lasts 13 clocks, which the bus needs at ss_cold
        (failure note 1.4).
-     - Row ``search_bus_settled`` at ss_cold and ff_hot over 8 seeds.
+     - Row ``search_bus_settled`` at ss_cold and ff_hot over 8 seeds,
+       pending past the CI budget. Nominal runs outside CI gave 0.091 mV
+       (ss_cold) and 0.022 mV (ff_hot).
    * - R17
      - major
      - The crossing budget assumed a 3 mV comparator, 0.2% pair mismatch
@@ -221,7 +225,8 @@ covers it.
      - Budget table from the block limits, a half step during the search,
        and 0.5 mV of comparator offset at the folder input.
      - ``dac_step`` bench (half step), ``comparator_offset_sigma`` and
-       ``fold_gain`` rows, and the trim row.
+       ``fold_gain`` rows, and the trim row. The comparator offset at the
+       folder input stays open after three redesigns (failure note 4.12).
    * - R18
      - critical
      - A search at zero level shift left Vos (1 - A(0)/A(L)) in conversion,
