@@ -404,6 +404,31 @@ ring common mode, and an earlier latch release, the only change that reached
 0.5 ns, cuts the first stage's gain at ff_hot to 4 or 5, where the latch
 offset is no longer divided. The comparator stays as it was.
 
+4.13 Trimmed crossings of folders 1 and 2 one step off (open)
+---------------------------------------------------------------
+
+The nominal trim run at tt left preamplifiers 1, 5, 9 and 13 at +0.126,
+-0.123, +0.123 and -0.125 LSB and preamplifiers 2, 6, 10 and 14 at +0.124,
+-0.122, +0.121 and -0.126 LSB, while folders 0 and 3 stayed within
+0.065 LSB, half a DAC step. Before trim the same crossings of folder 1 sat
+at -0.114, -0.003, -0.118 and -0.005 LSB, the balancing-tail offset of
+note 4.7. The errors after trim alternate with the slope of the folder, so
+they come from an offset at the comparator input of ring taps 4 and 8, not
+from the preamplifiers or the DAC. The ramps after trim put ring tap 4 at
+-10.3 and -10.1 mV at the tap pairs of preamplifiers 1 and 5 (both
+directions averaged), and at the last decision on preamplifier 1 the tap
+stood at -5.4 mV, half a step from there, so comparator 4 acted as if it
+had an offset of 5 to 10 mV. The comparator bench gives 0.13 mV with no
+mismatch, and the fold bench with only comparator 4 strobing gave 0.32 mV
+(input-referred) at the crossing of preamplifier 1. The ring taps of
+folders 1 and 2 moved by 5 to 11 mV within 0.5 ns of each clock edge in the
+search, as the comparators decided and reset. The same fold bench with
+comparators 0, 4, 8 and 12 strobing together, as in the search, ran past
+its 60-minute limit, so the cause is not yet shown. The candidates are the
+kickback of the other three comparators that the search strobes, and a
+memory of the previous decision in the comparator. Strobing only the
+comparator of the folder under trim would remove the first.
+
 5 Layout of fold_core
 =====================
 
