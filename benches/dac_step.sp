@@ -7,6 +7,9 @@ vdd   vdda 0 {vdd}
 ibias vdda ibias 20u
 vpd   pd 0 0
 xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+vrh   vrefh 0 1.2
+vrl   vrefl 0 0.8
+xdref vrefh vrefl pd vbd vdda 0 dacref
 
 * trim code and BUSY, altered per step
 vb4   b4 0 0
@@ -30,7 +33,7 @@ btn0 tn0 0 v = 1.0 - (-0.3750 + v(vx))/2
 vra0 ra0 0 0.8125
 vrb0 rb0 0 1.1875
 xp0 tp0 tn0 ra0 rb0 op0 on0 sa0 sb0 sc0 sd0 pd vbp_bleed vdda 0 preamp
-xd0 sa0 sb0 sc0 sd0 b4 b3 b2 b1 b0 busy vbn vcn_dac vdda 0 trimdac
+xd0 sa0 sb0 sc0 sd0 b4 b3 b2 b1 b0 busy vbd vcn_dac vdda 0 trimdac
 xfop0 fdrn op0 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop0 fdrn op0 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op0 op0 0 10f
@@ -44,7 +47,7 @@ vra7 ra7 0 0.9875
 vrb7 rb7 0 1.0125
 xp7 tp7 tn7 ra7 rb7 op7 on7 sa7 sb7 sc7 sd7 pd vbp_bleed vdda 0 preamp
 vsd7 vss7 0 0
-xd7 sa7 sb7 sc7 sd7 b4 b3 b2 b1 b0 busy vbn vcn_dac vdda vss7 trimdac
+xd7 sa7 sb7 sc7 sd7 b4 b3 b2 b1 b0 busy vbd vcn_dac vdda vss7 trimdac
 xfop7 fdrn op7 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop7 fdrn op7 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op7 op7 0 10f
@@ -57,7 +60,7 @@ btn15 tn15 0 v = 1.0 - (0.3750 + v(vx))/2
 vra15 ra15 0 1.1875
 vrb15 rb15 0 0.8125
 xp15 tp15 tn15 ra15 rb15 op15 on15 sa15 sb15 sc15 sd15 pd vbp_bleed vdda 0 preamp
-xd15 sa15 sb15 sc15 sd15 b4 b3 b2 b1 b0 busy vbn vcn_dac vdda 0 trimdac
+xd15 sa15 sb15 sc15 sd15 b4 b3 b2 b1 b0 busy vbd vcn_dac vdda 0 trimdac
 xfop15 fdrn op15 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop15 fdrn op15 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op15 op15 0 10f

@@ -6,6 +6,7 @@
 
 * bias and clocks
 xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda vss bias
+xdacref vrefh vrefl pd vbd vdda vss dacref
 xclockgen clk pd busy_a trk trkb stb stbi vdda vss clockgen
 
 * track and hold
@@ -18,45 +19,45 @@ xcalmux vtp vtn t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31 sel0 
 
 * preamplifiers and trim DACs
 xpreamp0 vtp vtn t1 t31 p0p p0n p0s1a p0s1b p0s2a p0s2b pd vbp_bleed vdda vss preamp
-xtrimdac0 p0s1a p0s1b p0s2a p0s2b dac0_4 dac0_3 dac0_2 dac0_1 dac0_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac0 p0s1a p0s1b p0s2a p0s2b dac0_4 dac0_3 dac0_2 dac0_1 dac0_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp1 vtp vtn t3 t29 p1p p1n p1s1a p1s1b p1s2a p1s2b pd vbp_bleed vdda vss preamp
-xtrimdac1 p1s1a p1s1b p1s2a p1s2b dac1_4 dac1_3 dac1_2 dac1_1 dac1_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac1 p1s1a p1s1b p1s2a p1s2b dac1_4 dac1_3 dac1_2 dac1_1 dac1_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp2 vtp vtn t5 t27 p2p p2n p2s1a p2s1b p2s2a p2s2b pd vbp_bleed vdda vss preamp
-xtrimdac2 p2s1a p2s1b p2s2a p2s2b dac2_4 dac2_3 dac2_2 dac2_1 dac2_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac2 p2s1a p2s1b p2s2a p2s2b dac2_4 dac2_3 dac2_2 dac2_1 dac2_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp3 vtp vtn t7 t25 p3p p3n p3s1a p3s1b p3s2a p3s2b pd vbp_bleed vdda vss preamp
-xtrimdac3 p3s1a p3s1b p3s2a p3s2b dac3_4 dac3_3 dac3_2 dac3_1 dac3_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac3 p3s1a p3s1b p3s2a p3s2b dac3_4 dac3_3 dac3_2 dac3_1 dac3_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp4 vtp vtn t9 t23 p4p p4n p4s1a p4s1b p4s2a p4s2b pd vbp_bleed vdda vss preamp
-xtrimdac4 p4s1a p4s1b p4s2a p4s2b dac4_4 dac4_3 dac4_2 dac4_1 dac4_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac4 p4s1a p4s1b p4s2a p4s2b dac4_4 dac4_3 dac4_2 dac4_1 dac4_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp5 vtp vtn t11 t21 p5p p5n p5s1a p5s1b p5s2a p5s2b pd vbp_bleed vdda vss preamp
-xtrimdac5 p5s1a p5s1b p5s2a p5s2b dac5_4 dac5_3 dac5_2 dac5_1 dac5_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac5 p5s1a p5s1b p5s2a p5s2b dac5_4 dac5_3 dac5_2 dac5_1 dac5_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp6 vtp vtn t13 t19 p6p p6n p6s1a p6s1b p6s2a p6s2b pd vbp_bleed vdda vss preamp
-xtrimdac6 p6s1a p6s1b p6s2a p6s2b dac6_4 dac6_3 dac6_2 dac6_1 dac6_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac6 p6s1a p6s1b p6s2a p6s2b dac6_4 dac6_3 dac6_2 dac6_1 dac6_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp7 vtp vtn t15 t17 p7p p7n p7s1a p7s1b p7s2a p7s2b pd vbp_bleed vdda vss preamp
-xtrimdac7 p7s1a p7s1b p7s2a p7s2b dac7_4 dac7_3 dac7_2 dac7_1 dac7_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac7 p7s1a p7s1b p7s2a p7s2b dac7_4 dac7_3 dac7_2 dac7_1 dac7_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp8 vtp vtn t17 t15 p8p p8n p8s1a p8s1b p8s2a p8s2b pd vbp_bleed vdda vss preamp
-xtrimdac8 p8s1a p8s1b p8s2a p8s2b dac8_4 dac8_3 dac8_2 dac8_1 dac8_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac8 p8s1a p8s1b p8s2a p8s2b dac8_4 dac8_3 dac8_2 dac8_1 dac8_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp9 vtp vtn t19 t13 p9p p9n p9s1a p9s1b p9s2a p9s2b pd vbp_bleed vdda vss preamp
-xtrimdac9 p9s1a p9s1b p9s2a p9s2b dac9_4 dac9_3 dac9_2 dac9_1 dac9_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac9 p9s1a p9s1b p9s2a p9s2b dac9_4 dac9_3 dac9_2 dac9_1 dac9_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp10 vtp vtn t21 t11 p10p p10n p10s1a p10s1b p10s2a p10s2b pd vbp_bleed vdda vss preamp
-xtrimdac10 p10s1a p10s1b p10s2a p10s2b dac10_4 dac10_3 dac10_2 dac10_1 dac10_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac10 p10s1a p10s1b p10s2a p10s2b dac10_4 dac10_3 dac10_2 dac10_1 dac10_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp11 vtp vtn t23 t9 p11p p11n p11s1a p11s1b p11s2a p11s2b pd vbp_bleed vdda vss preamp
-xtrimdac11 p11s1a p11s1b p11s2a p11s2b dac11_4 dac11_3 dac11_2 dac11_1 dac11_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac11 p11s1a p11s1b p11s2a p11s2b dac11_4 dac11_3 dac11_2 dac11_1 dac11_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp12 vtp vtn t25 t7 p12p p12n p12s1a p12s1b p12s2a p12s2b pd vbp_bleed vdda vss preamp
-xtrimdac12 p12s1a p12s1b p12s2a p12s2b dac12_4 dac12_3 dac12_2 dac12_1 dac12_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac12 p12s1a p12s1b p12s2a p12s2b dac12_4 dac12_3 dac12_2 dac12_1 dac12_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp13 vtp vtn t27 t5 p13p p13n p13s1a p13s1b p13s2a p13s2b pd vbp_bleed vdda vss preamp
-xtrimdac13 p13s1a p13s1b p13s2a p13s2b dac13_4 dac13_3 dac13_2 dac13_1 dac13_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac13 p13s1a p13s1b p13s2a p13s2b dac13_4 dac13_3 dac13_2 dac13_1 dac13_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp14 vtp vtn t29 t3 p14p p14n p14s1a p14s1b p14s2a p14s2b pd vbp_bleed vdda vss preamp
-xtrimdac14 p14s1a p14s1b p14s2a p14s2b dac14_4 dac14_3 dac14_2 dac14_1 dac14_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac14 p14s1a p14s1b p14s2a p14s2b dac14_4 dac14_3 dac14_2 dac14_1 dac14_0 busy_a vbd vcn_dac vdda vss trimdac
 xpreamp15 vtp vtn t31 t1 p15p p15n p15s1a p15s1b p15s2a p15s2b pd vbp_bleed vdda vss preamp
-xtrimdac15 p15s1a p15s1b p15s2a p15s2b dac15_4 dac15_3 dac15_2 dac15_1 dac15_0 busy_a vbn vcn_dac vdda vss trimdac
+xtrimdac15 p15s1a p15s1b p15s2a p15s2b dac15_4 dac15_3 dac15_2 dac15_1 dac15_0 busy_a vbd vcn_dac vdda vss trimdac
 
 * out-of-range preamplifiers
 * Their DAC bits are tied to the end code, which moves each crossing
 * 23 mV outwards to about -423 and +423 mV. Neither is searched.
 xpreampl vtp vtn vrefl vrefh plp pln pls1a pls1b pls2a pls2b pd vbp_bleed vdda vss preamp
-xtrimdacl pls1a pls1b pls2a pls2b vdda vdda vdda vdda vdda busy_a vbn vcn_dac vdda vss trimdac
+xtrimdacl pls1a pls1b pls2a pls2b vdda vdda vdda vdda vdda busy_a vbd vcn_dac vdda vss trimdac
 xpreamph vtp vtn vrefh vrefl php phn phs1a phs1b phs2a phs2b pd vbp_bleed vdda vss preamp
-xtrimdach phs1a phs1b phs2a phs2b vss vss vss vss vss busy_a vbn vcn_dac vdda vss trimdac
+xtrimdach phs1a phs1b phs2a phs2b vss vss vss vss vss busy_a vbd vcn_dac vdda vss trimdac
 
 * folders and ring
 xfold p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n plp pln php phn
@@ -204,6 +205,7 @@ cw_stbi stbi vss 9e-14
 cw_vbn vbn vss 5e-14
 cw_vcn_pre vcn_pre vss 5e-14
 cw_vcn_dac vcn_dac vss 5e-14
+cw_vbd vbd vss 5e-14
 cw_vcn_fold vcn_fold vss 5e-14
 cw_vbp_th vbp_th vss 5e-14
 cw_vbp_bleed vbp_bleed vss 5e-14

@@ -1,10 +1,10 @@
 * ============================================================================
 * trimdac.sp  5-bit trim current DAC into the preamplifier sources
 * ============================================================================
-.subckt trimdac s1a s1b s2a s2b b4 b3 b2 b1 b0 busy vbn vcn_dac vdda vss
+.subckt trimdac s1a s1b s2a s2b b4 b3 b2 b1 b0 busy vbd vcn_dac vdda vss
 
 * reference branch
-xr0      nr0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ 2.5 uA
+xr0      nr0 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ 2.5 uA
 xrc0     pg vcn_dac nr0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ power-down switch
 xpd      pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 2.5 uA diode
 xpm      ng pg vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18     $ 1.6 uA, eight units

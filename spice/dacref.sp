@@ -1,0 +1,63 @@
+* ============================================================================
+* dacref.sp  trim DAC reference current from the ladder ends
+* ============================================================================
+.subckt dacref vrefh vrefl pd vbd vdda vss
+
+* power-down inverter
+xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpdn pdb pd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* followers on the reference pins
+* The loop holds both followers at one current, so their sources sit exactly
+* VREFH - VREFL apart and the string carries 0.4 V over 25 segments. The
+* segments are those of the preamplifier degeneration, so the DAC step,
+* a current times that degeneration, follows neither the resistor corner
+* nor the temperature. Each follower sits in its own p-well tied to its
+* source, which keeps the two Vgs equal.
+xfh  pg  vrefh sa sa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 0.4 uA/um, drain 0.3 V clear at ss_cold
+xfl  x   vrefl sb sb sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* string, 25 degeneration segments
+xs1  sa  n1  vss sky130_fd_pr__res_high_po_1p41 l=16   $ 4 uA at 0.4 V
+xs2  n1  n2  vss sky130_fd_pr__res_high_po_1p41 l=16
+xs3  n2  n3  vss sky130_fd_pr__res_high_po_1p41 l=16
+xs4  n3  n4  vss sky130_fd_pr__res_high_po_1p41 l=16
+xs5  n4  n5  vss sky130_fd_pr__res_high_po_1p41 l=16
+xs6  n5  n6  vss sky130_fd_pr__res_high_po_1p41 l=16
+xs7  n6  n7  vss sky130_fd_pr__res_high_po_1p41 l=16
+xs8  n7  n8  vss sky130_fd_pr__res_high_po_1p41 l=16
+xs9  n8  n9  vss sky130_fd_pr__res_high_po_1p41 l=16
+xs10 n9  n10 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs11 n10 n11 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs12 n11 n12 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs13 n12 n13 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs14 n13 n14 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs15 n14 n15 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs16 n15 n16 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs17 n16 n17 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs18 n17 n18 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs19 n18 n19 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs20 n19 n20 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs21 n20 n21 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs22 n21 n22 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs23 n22 n23 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs24 n23 n24 vss sky130_fd_pr__res_high_po_1p41 l=16
+xs25 n24 sb  vss sky130_fd_pr__res_high_po_1p41 l=16
+
+* loop
+* The high follower's current is mirrored onto the drain of the low one,
+* and the sink below the low follower closes the loop on that drain.
+xmp1 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 0.25 uA/um, lvt for the drain room of the high follower
+xmp2 x  pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsnk sb x vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA, gate 0.3 V above the low source at ff_hot
+xcx  x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ loop pole, 200 fF
+
+* output diode
+xmp3 vbd pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 4 uA
+xnd  vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 4 uA/um, near the density of vbn
+
+* power-down
+xopg pg pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xox  x pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xobd vbd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends dacref
