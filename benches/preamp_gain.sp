@@ -6,10 +6,10 @@ EDEFA preamplifier gain at the crossing, preamps 0, 7 and 15 at three bus common
 vdd   vdda 0 {vdd}
 ibias vdda ibias 20u
 vpd   pd 0 0
-xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
 vrh   vrefh 0 1.2
 vrl   vrefl 0 0.8
-xdref vrefh vrefl pd vbd vdda 0 dacref
+xdref vrefh vrefl pd vbn vbd vdda 0 dacref
 
 * trim code b = 16 (code zero) and load terminals
 vhi   hi 0 {vdd}

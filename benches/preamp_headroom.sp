@@ -6,10 +6,10 @@ EDEFA preamplifier headroom at the crossings of preamps 0 and 15 on the corner's
 vdd   vdda 0 {vdd}
 ibias vdda ibias 20u
 vpd   pd 0 0
-xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
 vrh   vrefh 0 1.2
 vrl   vrefl 0 0.8
-xdref vrefh vrefl pd vbd vdda 0 dacref
+xdref vrefh vrefl pd vbn vbd vdda 0 dacref
 
 * The bus common mode is that of the T/H tracking a 0.3 V input, so the level
 * shift is the one of this corner.

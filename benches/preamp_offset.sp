@@ -6,10 +6,10 @@ EDEFA preamplifier offset and tail mismatch, preamp 0 at the ladder common mode
 vdd   vdda 0 {vdd}
 ibias vdda ibias 20u
 vpd   pd 0 0
-xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
 vrh   vrefh 0 1.2
 vrl   vrefl 0 0.8
-xdref vrefh vrefl pd vbd vdda 0 dacref
+xdref vrefh vrefl pd vbn vbd vdda 0 dacref
 
 * trim code b = 16 and folder load terminals
 vhi   hi 0 {vdd}
@@ -40,8 +40,9 @@ cw_on on 0 10f
 * Offset and tail currents
 * ============================================================================
 * The offset is the crossing less the DAC's own +0.75 mV at code 16. The
-* tail mismatch is that of the two split tails of each pair at the crossing,
-* signed, and the larger of the two pairs is printed.
+* tail mismatch is that of the current of pair 1 against pair 2, which turns
+* the level shift into a move of the trimmed crossing. A mismatch within a
+* pair is a fixed offset and is printed only.
 .control
 set num_threads=1
 save v(op) v(on)
@@ -59,11 +60,8 @@ let t2b = @m.xp.xt2b.msky130_fd_pr__nfet_01v8[id]
 let m1 = 200*(t1a - t1b)/(t1a + t1b)
 let m2 = 200*(t2a - t2b)/(t2a + t2b)
 let itail = 0.25e6*(t1a + t1b + t2a + t2b)
-echo tail current in uA and mismatch of pairs 1 and 2 in percent: $&itail $&m1 $&m2
-let tail = m1
-if abs(m2) > abs(m1)
-  let tail = m2
-end
+echo tail current in uA and split-tail mismatch within pairs 1 and 2 in percent: $&itail $&m1 $&m2
+let tail = 200*(t1a + t1b - t2a - t2b)/(t1a + t1b + t2a + t2b)
 echo tail_mismatch_pct = $&tail
 .endc
 .end

@@ -6,10 +6,10 @@ EDEFA preamplifier crossing shift between the search and the corner's bus
 vdd   vdda 0 {vdd}
 ibias vdda ibias 20u
 vpd   pd 0 0
-xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
 vrh   vrefh 0 1.2
 vrl   vrefl 0 0.8
-xdref vrefh vrefl pd vbd vdda 0 dacref
+xdref vrefh vrefl pd vbn vbd vdda 0 dacref
 
 * The T/H tracks a 0.3 V input and sets the bus common mode of this corner.
 vcm   cm 0 0.3

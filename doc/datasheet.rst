@@ -78,7 +78,10 @@ every register at its last complete result. While BUSY is high every DAC
 sits half a step low, which centres the residual in conversion, and the
 twelve interpolating and three coarse comparators are held in reset.
 Without comparator noise the search takes 299 clocks. The DAC step is
-1.5 mV input-referred and the range is 23.25 mV either side.
+1.5 mV input-referred and the range is 23.25 mV either side. The DAC unit
+current is set by VREFH - VREFL across a string of the preamplifier's own
+degeneration segments, so the step follows neither the resistor corner nor
+the temperature.
 
 3.3 Power-down and wake-up
 --------------------------

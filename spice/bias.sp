@@ -1,7 +1,7 @@
 * ============================================================================
 * bias.sp  reference diode, cascode and PMOS bias lines
 * ============================================================================
-.subckt bias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda vss
+.subckt bias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda vss
 
 * power-down inverter
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -23,12 +23,6 @@ xmoff vbp_master pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 * cascode lines
 * Each line has its own stack: a diode at the cascode's density on a device
 * in triode whose drop sits about 20 mV above the unit source's Vdsat.
-xfpre vcn_pre vbp_master vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 60 uA for the largest load
-xtpre vcn_pre vcn_pre spre vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 5 uA/um as the cascode
-xbpre spre vcn_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.2 V drop
-xopre vcn_pre pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static pull-down
-xcpre vcn_pre vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF
-
 xffold vcn_fold vbp_master vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 50 uA
 xtfold vcn_fold vcn_fold sfold vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbfold sfold vcn_fold vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18

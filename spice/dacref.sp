@@ -1,7 +1,7 @@
 * ============================================================================
 * dacref.sp  trim DAC reference current from the ladder ends
 * ============================================================================
-.subckt dacref vrefh vrefl pd vbd vdda vss
+.subckt dacref vrefh vrefl pd vbn vbd vdda vss
 
 * power-down inverter
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -9,7 +9,7 @@ xpdn pdb pd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * followers on the reference pins
 * The loop holds both followers at one current, so their sources sit exactly
-* VREFH - VREFL apart and the string carries 0.4 V over 25 segments. The
+* VREFH - VREFL apart and the string carries 0.4 V over 24 segments. The
 * segments are those of the preamplifier degeneration, so the DAC step,
 * a current times that degeneration, follows neither the resistor corner
 * nor the temperature. Each follower sits in its own p-well tied to its
@@ -17,7 +17,7 @@ xpdn pdb pd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xfh  pg  vrefh sa sa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 0.4 uA/um, drain 0.3 V clear at ss_cold
 xfl  x   vrefl sb sb sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* string, 25 degeneration segments
+* string, 24 degeneration segments
 xs1  sa  n1  vss sky130_fd_pr__res_high_po_1p41 l=16   $ 4 uA at 0.4 V
 xs2  n1  n2  vss sky130_fd_pr__res_high_po_1p41 l=16
 xs3  n2  n3  vss sky130_fd_pr__res_high_po_1p41 l=16
@@ -41,23 +41,34 @@ xs20 n19 n20 vss sky130_fd_pr__res_high_po_1p41 l=16
 xs21 n20 n21 vss sky130_fd_pr__res_high_po_1p41 l=16
 xs22 n21 n22 vss sky130_fd_pr__res_high_po_1p41 l=16
 xs23 n22 n23 vss sky130_fd_pr__res_high_po_1p41 l=16
-xs24 n23 n24 vss sky130_fd_pr__res_high_po_1p41 l=16
-xs25 n24 sb  vss sky130_fd_pr__res_high_po_1p41 l=16
+xs24 n23 sb  vss sky130_fd_pr__res_high_po_1p41 l=16
 
 * loop
 * The high follower's current is mirrored onto the drain of the low one,
 * and the sink below the low follower closes the loop on that drain.
-xmp1 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 0.25 uA/um, lvt for the drain room of the high follower
-xmp2 x  pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsnk sb x vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA, gate 0.3 V above the low source at ff_hot
-xcx  x vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ loop pole, 200 fF
+xmp1 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ lvt for the drain room of the high follower, long for the supply
+xmp2 x  pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnk sb x ft vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA, gate 0.3 V above the low source at ff_hot
+xcx  x vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ loop pole, 100 fF
+
+* start-up sink
+* The loop holds the two follower currents equal whatever the sink below the
+* low end draws, so a constant sink on vbn costs no accuracy. At release it
+* carries the string current before the loop node has moved.
+xsst sb vbn ft vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ 2 uA
 
 * output diode
-xmp3 vbd pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 4 uA
+xmp3 vbd pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 4 uA
 xnd  vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 4 uA/um, near the density of vbn
 
 * power-down
-xopg pg pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xox  x pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The sinks sit on a footer, and the loop node is pulled up rather than down,
+* because a low loop node let the low follower conduct backwards and leak
+* about 6 uA through the string. With the footer open the string floats up
+* to the follower thresholds and carries nothing. At release the loop node
+* starts high, so the sink pulls the string down at once. From a low start
+* the loop took over a microsecond at tt.
+xft  ft pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xox  x pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xobd vbd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends dacref

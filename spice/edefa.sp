@@ -5,8 +5,8 @@
 + vdda vddd vss
 
 * bias and clocks
-xbias ibias pd vbn vcn_pre vcn_dac vcn_fold vbp_th vbp_bleed vdda vss bias
-xdacref vrefh vrefl pd vbd vdda vss dacref
+xbias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda vss bias
+xdacref vrefh vrefl pd vbn vbd vdda vss dacref
 xclockgen clk pd busy_a trk trkb stb stbi vdda vss clockgen
 
 * track and hold
@@ -203,7 +203,6 @@ cw_r31  r31  vss 5e-15
 cw_stb stb vss 3e-14
 cw_stbi stbi vss 9e-14
 cw_vbn vbn vss 5e-14
-cw_vcn_pre vcn_pre vss 5e-14
 cw_vcn_dac vcn_dac vss 5e-14
 cw_vbd vbd vss 5e-14
 cw_vcn_fold vcn_fold vss 5e-14
