@@ -48,12 +48,11 @@ clockgen        met           met           met           met           met     
                                                                                       0.727 ns
 bias            0.00007 uA    0.0016 uA     0.022 uA      0.00003 uA    0.00002 uA    0.040 uA
                 in PD
-preamp_gain     met           met           j0 2.73,      met           j0 2.73,      met
-                                            j15 2.74                    j15 2.74
+preamp_gain     met           met           j0 2.75,      met           j0 2.79,      met
+                                            j15 2.76                    j15 2.80
 preamp_headroom met           -3.5 mV       met           met           met           met
-preamp_shift    met           not measured  met           met           0.537 mV      not measured
-dac_step        met           met           met           met           step 1.05 mV, step 2.10 mV,
-                                                                        half 0.52 mV  half 1.06 mV
+preamp_shift    met           6.38 mV       met           met           0.504 mV      1.69 mV
+dac_step        met           met           met           met           met           met
 ladder_kick     met           met           met           met           met           met
 calmux_settle   met           met           met           met           met           met
 fold            met           met           gain 4.71     pole 368 MHz  met           ring 0.215
@@ -68,15 +67,15 @@ coarse          met           met           met           met           met     
 
 - Preamplifier 0's tap-1 pair loses its tail margin at fs (-3.5 mV against
   50 mV), because the fast PMOS followers put the bus at 847 mV.
-- The preamplifier gain falls to 2.73 at ff_hot_low and ss_passives_low,
-  where the load resistors sit at their low corner against the transistors.
-- The DAC step follows the degeneration resistors against a unit current
-  set by the transistors, so it falls to 1.05 mV with low resistors and
-  rises to 2.10 mV with high ones (1.2 to 1.8 mV), and the half step with
-  it.
-- The shift bench found no crossing at fs and ff_passives_high (its search
-  for the trimmed crossing ran out of range), and the shift is 0.537 mV
-  against 0.5 mV at ss_passives_low.
+- The preamplifier gain falls below 3 at ff_hot_low with the bus at
+  1.25 V, where the upper input device runs out of drain voltage, and at
+  ss_passives_low with the bus at 0.75 V, where the tail under the 0.56 V
+  gate runs out of room.
+- A trimmed crossing moves 6.38 mV with the level shift at fs, where the
+  tap-1 tail is out of saturation, 1.69 mV at ff_passives_high and
+  0.504 mV at ss_passives_low, against 0.5 mV. The shift bench first found
+  no crossing at fs and ff_passives_high because it searched only 2 mV
+  either side of the ideal one.
 - The folder gain misses 6 at both fast corners, as it does at ff_hot, the
   ring pole misses 400 MHz at ss_cold_high, as at ss_cold, and the worst
   ring crossing is 0.215 LSB at ff_passives_high.
@@ -84,4 +83,13 @@ coarse          met           met           met           met           met     
   0.8 ns row is judged at ss_cold, where the comparators are slowest, and
   they decide within 0.2 ns at this corner.
 
-None of these is mended yet. Each is listed in signoff/pending.
+The DAC step, which followed the degeneration resistors (1.05 mV at
+ss_passives_low and 2.10 mV at ff_passives_high), now lies within 1.30 to
+1.60 mV at every crossed corner, with its unit set from the ladder
+reference across degeneration segments. The bias, preamp_headroom,
+preamp_shift and dac_step rows above were rerun on that netlist with
+`signoff sim benches/crossed.toml` at all six corners, and preamp_gain at
+ff_hot_low, ss_passives_low, fs and ff_passives_high. The gain cells of sf
+and ss_cold_high are from the earlier netlist.
+None of the other failures is mended yet. Each is listed in
+signoff/pending.

@@ -237,6 +237,92 @@ headroom bench took 117 s against 3 s run directly. The headroom bench uses
 a few operating points instead of sweeps. The gain and DAC sweeps are still
 slow (1 to 4 CPU minutes a corner).
 
+3.9 DAC step against the resistor corner
+----------------------------------------
+
+The unit current was mirrored from IBIAS, while the step is that current
+times the degeneration, so the step followed the resistors: 1.05 mV at
+ss_passives_low and 2.10 mV at ff_passives_high against 1.2 to 1.8 mV, the
+half step with it (dac_step bench, crossed corners). The unit is now set by
+a new block, dacref, which holds VREFH - VREFL across a string of 24
+degeneration segments between two followers kept at equal current, so the
+step is a ratio of like resistors times the bench reference.
+
+3.10 DAC step against the supply
+--------------------------------
+
+With 1 um long PMOS mirrors in dacref the step rose about 10% from 1.62 V to
+1.98 V at ss and 7% at ff, and ff_passives_high read 1.809 mV against
+1.8 mV (dac_step bench, 25 segments). Mirrors of 4 um length cut the
+supply term to about 3.5% (operating points of dacref and one DAC at five
+corners), and 24 segments recentred the step.
+
+3.11 DAC reference start-up and power-down leakage
+--------------------------------------------------
+
+The first dacref pulled its loop node to VSS and its mirror gate to VDDA in
+power-down. The low follower then conducted backwards into the loop node,
+and 5.6 uA flowed through the string at tt (bias bench). After release the
+string had floated up to the follower thresholds, and the loop took over a
+microsecond to start at tt and ss_cold (vbd at 45 mV and 7 mV 300 ns after
+release). The sinks now sit on a footer, the loop node is pulled up, the
+mirror gate is left free, and a 2 uA sink on vbn below the low end carries
+the string current at release. The mirror gate area was cut four times
+because its slew at the string current set the start. The reference now
+leaks 38 nA at ff_hot and its line settles to 5 mV in 95 to 141 ns at the
+nine corners (bias bench), still slower than the other lines.
+
+3.12 Preamplifier gain at the crossed corners (open)
+----------------------------------------------------
+
+The least gain of preamplifiers 0 and 15 is 2.75 at ff_hot_low (bus at
+1.25 V) and 2.79 at ss_passives_low (bus at 0.75 V) against 3 to 4
+(preamp_gain bench). At
+1.62 V the outputs sit at about 1.03 V, so with the bus at 1.25 V the
+device on 1.44 V keeps only 0.12 V across it at ff_hot_low, while with the
+bus at 0.75 V the tail under the 0.56 V gate keeps 48 mV at ss_passives_low.
+The input Vgs would have to exceed 0.49 V at fast and hot and stay below
+0.44 V at slow and cold. Three changes were tried on preamplifier 0 at the
+three bus common modes (a deck of the gain bench's stimulus, least gain):
+
+==================================== =========== =============== ======
+Change                               ff_hot_low  ss_passives_low tt
+==================================== =========== =============== ======
+none                                 2.74        2.79            3.46
+bleeders 28 um (outputs higher)      2.96        1.76            3.22
+input devices 80 um                  2.35        3.09            3.47
+both                                 3.00        2.26            3.30
+==================================== =========== =============== ======
+
+None holds both ends, and the preamplifier is left as it was.
+
+3.13 Preamplifier offset and tail mismatch (open)
+-------------------------------------------------
+
+The new preamp_offset bench gives an offset sigma of 5.80, 6.19 and 5.44 mV
+at tt, ss_cold and ff_hot over eight seeds against 4 mV, and a mismatch of
+the tails of pair 1 against those of pair 2 of 0.96, 1.07 and 0.86% sigma
+against 0.3%, on a systematic -4.7% between the pairs of preamplifier 0.
+The same bench with the first dacref, whose extra devices changed the
+draws, gave 4.27, 4.64 and 3.93 mV and 0.70, 0.77 and 0.63%, which shows how
+loose a sigma of eight seeds is. The split tails run in weak inversion,
+where a 60 um by 1 um device mismatches by about 1.5% sigma, and each
+tail's error reaches the input as its current times the 3.96 kohm segment,
+about 2.5 mV. A 0.3% tail needs about 2000 um2 in weak inversion or some
+0.3 V of source degeneration, more than the 0.2 V of compliance. No change
+was tried yet.
+
+3.14 Shift bench found no crossing
+----------------------------------
+
+The shift bench looked for the trimmed crossings only within 2 mV of the
+ideal one, and at fs and ff_passives_high it printed no figure. The window
+is now 6 mV either side, and the bench reads 6.38 mV at fs and 1.69 mV at
+ff_passives_high against 0.5 mV (preamplifiers 0 and 15, opposite signs).
+At fs the tail of the tap-1 pair is out of saturation on the 847 mV bus
+(note 3.4 and the headroom bench), so these are design misses and not
+bench faults. ss_passives_low reads 0.504 mV.
+
 4 Folders, ring and comparators
 ===============================
 

@@ -14,7 +14,7 @@ xpdn pdb pd vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * a current times that degeneration, follows neither the resistor corner
 * nor the temperature. Each follower sits in its own p-well tied to its
 * source, which keeps the two Vgs equal.
-xfh  pg  vrefh sa sa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 0.4 uA/um, drain 0.3 V clear at ss_cold
+xfh  pg  vrefh sa sa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 0.4 uA/um, drain 0.18 V clear at ss_passives_low
 xfl  x   vrefl sb sb sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * string, 24 degeneration segments
