@@ -117,7 +117,7 @@ The trim deck now uses both options as well.
 ------------------------------------------
 
 With ``bypass=1`` added, the nominal trim run at tt kept its figures
-(0.1183 and 0.1278 LSB, preamplifier 7 one code lower) and cut the device
+(0.1183 and 0.1278 LSB, preamplifier 7 one code apart) and cut the device
 load time from 3,478 to 2,308 s. At ss_cold the same options left folder 0
 within 0.1 mV of zero over tens of millivolts of the first ramp, so the
 bench found six crossings where four exist. Bypass skips devices whose
@@ -509,11 +509,13 @@ mismatch, and the fold bench with only comparator 4 strobing gave 0.32 mV
 (input-referred) at the crossing of preamplifier 1. The ring taps of
 folders 1 and 2 moved by 5 to 11 mV within 0.5 ns of each clock edge in the
 search, as the comparators decided and reset. The same fold bench with
-comparators 0, 4, 8 and 12 strobing together, as in the search, ran past
-its 60-minute limit, so the cause is not yet shown. The candidates are the
-kickback of the other three comparators that the search strobes, and a
-memory of the previous decision in the comparator. Strobing only the
-comparator of the folder under trim would remove the first.
+comparators 0, 4, 8 and 12 strobing together, as in the search, gave
+0.16 mV, and the ring crossing itself moved 0.24 mV between the two runs,
+so the kickback of the other comparators on the ring is ruled out. Those
+benches drive fold_core from ideal tanh sources through 1.5 kohm, so the
+cause lies in what they leave out: the preamplifiers, their DACs and local
+tail lines, the calibration mux and the shared supplies and strobe line of
+the converter. It is not yet shown.
 
 5 Layout of fold_core
 =====================

@@ -82,7 +82,7 @@ sign inverted the logic bench counts 188 failures, and with one ring
 resistor drawn shorted to its neighbour LVS of fold_core finds ports r3 and
 r5 shorted.
 
-Whole trim runs outside CI, each one nominal sample with no budget:
+Trim runs outside CI, each one nominal sample with no budget unless the table says so:
 
 | netlist | corner | solver | before (LSB) | after (LSB) | bus at first decisions (mV) |
 |---|---|---|---|---|---|
@@ -91,10 +91,19 @@ Whole trim runs outside CI, each one nominal sample with no budget:
 | first landing, one pass 0 to 15 | tt | KLU, xtrtol=7 | 0.446 | 0.139 | 0.50 |
 | odd-even-odd search, 13-clock wait, PL and PH, first-cut preamplifier and DAC | tt | KLU, xtrtol=7 | 0.225 | 0.219 | 0.015 |
 | the same | ss_cold | KLU, xtrtol=7 | 0.247 | 0.112 | 0.032 |
-| present netlist (trim at the pair sources, half step, header, extracted fold_core) | tt | KLU | 0.118 | 0.126 | 0.033 |
+| trim at the pair sources, half step, header, extracted fold_core, one instance a DAC unit | tt | KLU | 0.118 | 0.126 | 0.033 |
+| the same with each DAC bit one instance, DAC mirrored from vbn | tt | KLU | 0.1181 | 0.126 | 0.033 |
+| the same | tt | KLU, xtrtol=7 | 0.1181 | 0.126 | 0.036 |
+| the same | tt | KLU, xtrtol=7, bypass | 0.1183 | 0.1278 | 0.103 |
+| the same, stopped at 7000 timepoints | ss_cold | KLU, xtrtol=7 | 0.1188 | | 0.091 |
+| the same, stopped at 7000 timepoints | ff_hot | KLU, xtrtol=7 | 0.168 | | 0.022 |
 
-The run of the present netlist took 4,598 CPU seconds (64,033 timepoints).
-No whole trim run with mismatch has finished on the present netlist yet.
+The three whole runs at tt left every one of the 16 trimmed crossings within
+0.001 LSB of each other, except preamplifier 7, one code apart with bypass.
+Bypass broke the first ramp at ss_cold (failure note 1.8) and is not used.
+After trim, the crossings of folders 1 and 2 stay one DAC step off
+(failure note 4.13). These runs were made before the DAC reference
+(dacref) was added, and no whole trim run with mismatch has finished.
 
 ## 3 Layout of the repository
 
