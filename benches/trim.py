@@ -121,12 +121,11 @@ def crossings_of_ramp(record, start):
             found = np.sort(np.concatenate((measure.zero_crossings(t, ring, 1),
                                             measure.zero_crossings(t, ring, -1))))
             levels = np.interp(found, time, bus)
-            if len(found) == 5 and folder in OUTER:
-                order = np.argsort(OUTER[folder] * levels)
-                if OUTER[folder] * levels[order[4]] < OUTER_LEAST:
-                    raise measure.MeasureError(
-                        f"folder {folder} has a fifth crossing inside the range")
-                found, levels = found[order[:4]], levels[order[:4]]
+            # An outer crossing near the top of the swing can fall twice in
+            # one window, as the lagging ring turns with the ramp.
+            if folder in OUTER:
+                within = OUTER[folder] * levels < OUTER_LEAST
+                found, levels = found[within], levels[within]
             if len(found) != 4:
                 raise measure.MeasureError(
                     f"folder {folder} crosses zero {len(found)} times on a ramp, 4 expected")

@@ -124,6 +124,19 @@ bench found six crossings where four exist. Bypass skips devices whose
 terminal voltages move less than the tolerance between time points, which
 is exactly what a slow ramp does. It is off in every deck.
 
+1.9 Outer crossing at the turn of the trim ramp
+----------------------------------------------
+
+With the DAC unit set from the ladder, the end code moves the crossings of
+PL and PH 22.7 mV outwards at tt instead of 23.5 mV. In three of the 24
+trim samples of CI (tt samples 1 and 3, ss_cold sample 3) the crossing of
+PH then lay within a few millivolts of the top of the bus swing, the
+lagging ring crossed it twice after the turn of the ramp, and the bench
+refused a sixth crossing of folder 0. The bench now drops every crossing
+beyond transition 63 on the outer side of folders 0 and 3. Rerun on the
+records of those three samples, it gives 0.72, 0.91 and 0.98 LSB before
+trim.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 

@@ -178,6 +178,17 @@ def test_trim_skips_outer_crossings():
     assert np.max(np.abs(np.delete(found, 15))) < 0.02
 
 
+def test_trim_skips_outer_crossing_at_the_turn_of_the_ramp():
+    # with the ring lagging, PH just below the top of the swing is crossed
+    # twice after the turn
+    errors = np.zeros(16)
+    errors[4] = 0.3 * 0.0125
+    record = trim_record(errors, delay=3e-9, outer={0: trim.SWING - 0.001})
+    found = trim.crossing_errors(record, trim.RAMP1)
+    assert found[4] == pytest.approx(0.3, abs=0.02)
+    assert np.max(np.abs(np.delete(found, 4))) < 0.02
+
+
 def test_trim_refuses_outer_crossing_on_the_wrong_side():
     # a fifth crossing at the bottom of folder 0 is no PH
     record = trim_record(np.zeros(16), outer={0: -0.415})

@@ -38,20 +38,20 @@ doc/crossed_corners.rst.
 |---|---|---|---|---|---|
 | function_typical, code error (LSB) | at most 1 | 1 | | | met |
 | function, code error (LSB) | at most 1 | 1 | 1 | 1 | met |
-| sine SNDR before trim (dB), printed | | 35.85 | 34.79 | 36.63 | printed |
-| analog_power (mW) | at most 16 | 12.13 | (10.49) | (13.85) | met at tt |
-| powerdown_current (uA) | at most 10 | 1.48 | 1.72 | 7.55 | met |
-| powerdown_stopped_clock (uA) | at most 10 | 0.18 | 0.14 | 6.29 | met |
+| sine SNDR before trim (dB), printed | | 35.85 | 34.85 | 36.61 | printed |
+| analog_power (mW) | at most 16 | 12.04 | (10.42) | (13.75) | met at tt |
+| powerdown_current (uA) | at most 10 | 1.80 | 1.96 | 7.96 | met |
+| powerdown_stopped_clock (uA) | at most 10 | 0.26 | 0.21 | 6.42 | met |
 | wakeup (ns) | at most 300 | 206.3 | 206.4 | 206.3 | met |
 | wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
-| sine_fit_gain (%) | at most 5 | 2.50 | 3.40 | 1.86 | met |
-| sine_fit_offset (LSB) | at most 1 | 0.04 | 0.03 | 0.09 | met |
+| sine_fit_gain (%) | at most 5 | 2.50 | 3.39 | 1.84 | met |
+| sine_fit_offset (LSB) | at most 1 | 0.04 | 0.02 | 0.08 | met |
 | sine_fit_phase (deg) | at most 30 | 1.6 | 3.0 | 0.4 | met |
 | transfer_end_error (LSB) | at most 0.5 | 0.286 | 0.449 | 0.237 | met |
 | transfer_missing_codes, _wrong_codes, _overrange_errors | 0 | 0 | 0 | 0 | met |
 | zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.047 | 1.133 | 0.965 | printed |
 | zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5) |
-| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; 0.032 at ss_cold in a whole nominal run |
+| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; 0.091 at ss_cold and 0.022 at ff_hot in nominal runs outside CI |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
 | track_after_strobe (ns) | at least 0.8 | | 1.39 | | met at ss_cold |
@@ -64,11 +64,11 @@ doc/crossed_corners.rst.
 | comparator_decision_rising / _falling (ns) | at most 0.5 | 0.25 / 0.23 | 0.49 / 0.45 | 0.18 / 0.16 | met |
 | coarse_threshold, 8 seeds (mV) | within 100 | 13.1 | 11.9 | 13.1 | met |
 | preamp_gain_j0 / _j7 / _j15 | 3 to 4 | 3.46 / 3.48 / 3.46 | 3.51 / 3.56 / 3.51 | 3.30 / 3.29 / 3.30 | met |
-| preamp_headroom (mV) | at least 50 | | 135.6 | 66.5 | met |
-| preamp_shift (mV) | at most 0.5 | 0.064 | 0.446 | 0.398 | met |
-| dac_step (mV) | 1.2 to 1.8 | 1.52 | 1.39 | 1.58 | met |
-| dac_monotonic, least step (mV) | above 0.01 | 1.51 | 1.36 | 1.58 | met |
-| dac_half_step_min / _max (mV) | 0.6 to 0.9 | 0.75 / 0.77 | 0.69 / 0.72 | 0.78 / 0.80 | met |
+| preamp_headroom (mV) | at least 50 | | 135.6 | 66.6 | met |
+| preamp_shift (mV) | at most 0.5 | 0.066 | 0.444 | 0.402 | met |
+| dac_step (mV) | 1.2 to 1.8 | 1.47 | 1.38 | 1.54 | met |
+| dac_monotonic, least step (mV) | above 0.01 | 1.45 | 1.35 | 1.54 | met |
+| dac_half_step_min / _max (mV) | 0.6 to 0.9 | 0.72 / 0.75 | 0.68 / 0.71 | 0.76 / 0.78 | met |
 | calmux_settle (mV) | at most 0.625 | 0.040 | 0.088 | 0.073 | met |
 | ladder_kick (mV) | at most 1.25 | 0.88 | 0.87 | 0.85 | met |
 | fold_core configuration (DRC, LVS, extraction, folder_tail_current) | | | | | SIGNOFF PASS, area 9,528 um2 |
@@ -142,16 +142,17 @@ the list in signoff/pending.
 
 ## 5 Simulation cost
 
-The whole converter now holds about 3,000 transistors of the kit's BSIM4
-models (the trim DACs alone about 1,500, one instance a unit), and
-75% of its analysis time is spent loading those models. Each
-whole-converter deck sets the fastest solver options that left its figures
-unchanged (doc/failures.rst, note 1.7). The sine, wake-up, power-down and
-transfer decks use `method=gear klu xtrtol=7`, and the trim deck KLU alone.
-Each whole-converter ngspice run takes about 2.2 GB, so eight at once fill
-most of a 24 GB machine. The table gives the CPU time of each
-whole-converter run, measured here with six to nine runs sharing the
-8-core machine.
+The whole converter holds about 2,000 transistors of the kit's BSIM4 models,
+and about three quarters of its analysis time is spent loading them. Each
+DAC bit is one instance with m and mult, which cut the DACs from 85 to 56
+transistors each with the same mismatch spread. Each whole-converter deck
+sets the fastest solver options that left its figures unchanged
+(doc/failures.rst, notes 1.7 and 1.8). Every whole-converter deck uses
+`method=gear klu xtrtol=7`, and device bypass is off because it broke the
+slow ramps at ss_cold. Each whole-converter ngspice run takes about
+2.2 GB, so eight at once fill most of a 24 GB machine. The table gives the
+CPU time of each whole-converter run, measured here with eight to ten runs
+sharing the 8-core machine.
 
 | run | clocks | CPU minutes |
 |---|---|---|
