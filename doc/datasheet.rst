@@ -104,24 +104,27 @@ the CI script.
 Parameter                            tt         ss_cold ff_hot Limit
 ==================================== ========== ======= ====== ============
 Code error, 128-sample sine (LSB)    1          1       1      at most 1
-SNDR of that sine, untrimmed (dB)    35.85      34.79   36.63  printed
-Analog supply power (mW)             12.13      10.49   13.85  16 at tt
-Power-down current, CLK running (uA) 1.48       1.72    7.55   at most 10
-Power-down current, CLK stopped (uA) 0.18       0.14    6.29   at most 10
+SNDR of that sine, untrimmed (dB)    35.85      34.85   36.61  printed
+Analog supply power (mW)             12.04      10.42   13.75  16 at tt
+Power-down current, CLK running (uA) 1.80       1.96    7.96   at most 10
+Power-down current, CLK stopped (uA) 0.26       0.21    6.42   at most 10
 Wake-up to valid codes (ns)          206.3      206.4   206.3  at most 300
-End transitions 1 to 4, 60 to 63     0.29       0.45    0.24   0.5
+End transitions 1 to 4, 60 to 63     0.29       0.44    0.23   0.5
 (LSB from the ideal line)
-Trim DAC step (mV)                   1.52       1.39    1.58   1.2 to 1.8
-Half step during the search (mV)     0.75       0.69    0.78   0.6 to 0.9
+Missing codes, 0 to 63               0          0       0      none
+Trim DAC step (mV)                   1.47       1.38    1.54   1.2 to 1.8
+Half step during the search (mV)     0.72       0.68    0.76   0.6 to 0.9
 Comparator offset sigma, 8 seeds     2.36       1.98    2.75   at most 4
 (mV)
-Crossings before trim, 8 seeds (LSB) 1.05       1.13    0.97   printed
+Crossings before trim, 8 seeds (LSB) 1.41       1.45    1.47   printed
 ==================================== ========== ======= ====== ============
 
 The sine, power-down, wake-up and transfer figures come from the whole
 converter (sine, powerdown, wakeup and transfer benches), the others from
 the block benches (dac_step, comparator_offset over eight seeds) and from
 the eight trim samples of each corner, which stop after the first ramp.
+Three of those samples gave no figure in CI (failure note 1.9), and their
+saved records give 0.72 to 0.98 LSB with the corrected bench.
 The crossings after trim, INL, DNL, SFDR and SNDR after calibration are not
 in this table: the trim samples of CI stop before the search, and the
 behavioural model is not built.

@@ -47,10 +47,10 @@ doc/crossed_corners.rst.
 | sine_fit_gain (%) | at most 5 | 2.50 | 3.39 | 1.84 | met |
 | sine_fit_offset (LSB) | at most 1 | 0.04 | 0.02 | 0.08 | met |
 | sine_fit_phase (deg) | at most 30 | 1.6 | 3.0 | 0.4 | met |
-| transfer_end_error (LSB) | at most 0.5 | 0.286 | 0.449 | 0.237 | met |
-| transfer_missing_codes, _wrong_codes, _overrange_errors | 0 | 0 | 0 | 0 | met |
-| zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.047 | 1.133 | 0.965 | printed |
-| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5) |
+| transfer_end_error (LSB) | at most 0.5 | 0.291 | 0.441 | 0.234 | met |
+| transfer_missing_codes (codes 0 to 63), _wrong_codes, _middle_codes, _overrange_errors | 0 | 0 | 0 | 0 | met |
+| zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.406 | 1.454 | 1.473 | printed; 3 samples without a figure in CI (failure note 1.9) |
+| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5); 0.126 at tt in a whole nominal run |
 | search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; 0.091 at ss_cold and 0.022 at ff_hot in nominal runs outside CI |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
@@ -66,6 +66,8 @@ doc/crossed_corners.rst.
 | preamp_gain_j0 / _j7 / _j15 | 3 to 4 | 3.46 / 3.48 / 3.46 | 3.51 / 3.56 / 3.51 | 3.30 / 3.29 / 3.30 | met |
 | preamp_headroom (mV) | at least 50 | | 135.6 | 66.6 | met |
 | preamp_shift (mV) | at most 0.5 | 0.066 | 0.444 | 0.402 | met |
+| preamp_offset_sigma, 8 seeds (mV) | at most 4 | 5.80 | 6.19 | 5.44 | open, failure note 3.13 |
+| preamp_tail_mismatch_sigma, 8 seeds (%) | at most 0.3 | 0.96 | 1.07 | 0.86 | open, failure note 3.13 |
 | dac_step (mV) | 1.2 to 1.8 | 1.47 | 1.38 | 1.54 | met |
 | dac_monotonic, least step (mV) | above 0.01 | 1.45 | 1.35 | 1.54 | met |
 | dac_half_step_min / _max (mV) | 0.6 to 0.9 | 0.72 / 0.75 | 0.68 / 0.71 | 0.76 / 0.78 | met |
@@ -76,11 +78,12 @@ doc/crossed_corners.rst.
 | route_violations, slack_slow, slack_fast | flow | | | | open, flow not built |
 
 The planted faults are caught in that run. Without the power-down pull-down
-of the folder cascode line the power-down current rises from 7.55 to
-13.9 uA at ff_hot (6.06 and 5.56 uA at tt and ss_cold), with the search
+of the folder cascode line the power-down current rises from 7.96 to
+14.3 uA at ff_hot (6.34 and 5.78 uA at tt and ss_cold), with the search
 sign inverted the logic bench counts 188 failures, and with one ring
-resistor drawn shorted to its neighbour LVS of fold_core finds ports r3 and
-r5 shorted.
+resistor drawn shorted to its neighbour LVS of fold_core fails. The run
+ended SIGNOFF OPEN for edefa, with every failing item on signoff/pending,
+and SIGNOFF PASS for fold_core.
 
 Trim runs outside CI, each one nominal sample with no budget unless the table says so:
 
@@ -151,17 +154,21 @@ sets the fastest solver options that left its figures unchanged
 `method=gear klu xtrtol=7`, and device bypass is off because it broke the
 slow ramps at ss_cold. Each whole-converter ngspice run takes about
 2.2 GB, so eight at once fill most of a 24 GB machine. The table gives the
-CPU time of each whole-converter run, measured here with eight to ten runs
-sharing the 8-core machine.
+time of each whole-converter run, as the wall time of its ngspice run or as
+the analysis time that ngspice reports.
 
-| run | clocks | CPU minutes |
+| run | clocks | minutes |
 |---|---|---|
-| sine at tt, first-landing netlist, sparse solver | 135 | 34.9 |
-| sine at tt, first-landing netlist, KLU and xtrtol=7 | 135 | 14.1 |
-| sine at tt, present netlist | 135 | 31.9 |
-| wake-up at tt and ss_cold, present netlist | about 110 active | 27.4 and 29.3 |
-| transfer at tt, present netlist | 75 | 15.6 |
-| power-down at ff_hot, present netlist | 66, mostly powered down | 4.6 |
-| whole trim sample at tt, first-landing netlist, sparse solver / KLU / KLU and xtrtol=7 | 194 in the search | 38.5 / 27.4 / 17.9 |
-| trim sample in CI, present netlist, stopped at 3000 timepoints | first ramp | about 4 |
-| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores | | 346 CPU minutes, 51 minutes of wall time, with up to three other simulations sharing the machine at its start and end |
+| sine at tt, ss_cold and ff_hot, in the CI run | 135 | 41, 43 and 40 of wall time |
+| wake-up at tt, ss_cold and ff_hot, in the CI run | about 110 active | 32, 34 and 31 of wall time |
+| power-down at tt, ss_cold and ff_hot, in the CI run | 66, mostly powered down | 6, 6 and 7 of wall time |
+| transfer at tt, ss_cold and ff_hot, in the CI run | 129 | 27.7, 31.4 and 30.7 of ngspice analysis time |
+| trim sample in the CI run, stopped at 1500 timepoints | first ramp | 2.8 to 3.5 of ngspice analysis time, 24 samples |
+| whole trim sample at tt, KLU alone, outside CI | about 340 in the search | 130 of analysis time (64,026 timepoints) |
+| whole trim sample at tt, KLU and xtrtol=7, outside CI | about 340 in the search | 76 of analysis time (34,632 timepoints), about 11.6 s a clock in the search |
+| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores | | 74.5 minutes of wall time, with one other simulation sharing the machine |
+
+The run times above were taken with eight to ten simulations sharing the
+8-core machine, so they are up to twice the quiet figure. A whole trim
+sample needs about an hour of CPU, so the 24 of CI would take about
+24 CPU hours, and they stop at their budget.
