@@ -135,7 +135,8 @@ lagging ring crossed it twice after the turn of the ramp, and the bench
 refused a sixth crossing of folder 0. The bench now drops every crossing
 beyond transition 63 on the outer side of folders 0 and 3. Rerun on the
 records of those three samples, it gives 0.72, 0.91 and 0.98 LSB before
-trim.
+trim, and a rerun of the eight tt samples gave every one a figure (0.52 to
+1.41 LSB).
 
 2 Track-and-hold, clock generator and bias
 ==========================================
