@@ -7,7 +7,8 @@ ladder, and two more on the ladder's ends extend the fold beyond the range.
 Four folding amplifiers and a resistive ring interpolate their outputs by
 four, and sixteen fine and three coarse StrongARM comparators feed a
 SystemVerilog encoder. A foreground search trims the folding zero crossings
-with a 5-bit current DAC at the sources of each preamplifier. The macro
+with a 5-bit current DAC at the sources of each preamplifier, whose unit
+current is set by the reference voltage across degeneration segments. The macro
 powers down to microamps, keeps its trim codes, and returns valid codes a
 fixed 20 clocks after release. The folders and ring (fold_core) are drawn,
 and every bench simulates their extracted netlist.
@@ -19,7 +20,7 @@ VINP/VINN -> th (TG, PMOS followers) -> bus VTP/VTN -> 18 preamp --+--> fold_cor
                                            ^            ^     ^     |                                                       |
 VREFH/VREFL -> ladder (32 segments) -------+-> calmux --+     |     +--> 3 coarse_comparator (preamps 3+4, 7+8, 11+12) ----+
                                                               |                                                             |
-                                            18 trimdac <------+---- TRIM ---- logic (d_cosim) <-----------------------------+
+             VREFH/VREFL -> dacref -> 18 trimdac <------+---- TRIM ---- logic (d_cosim) <-----------------------------+
 IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic -> CODE[5:0], VALID, BUSY
 ```
 
