@@ -20,7 +20,7 @@ VINP/VINN -> th (TG, PMOS followers) -> bus VTP/VTN -> 18 preamp --+--> fold_cor
                                            ^            ^     ^     |                                                       |
 VREFH/VREFL -> ladder (32 segments) -------+-> calmux --+     |     +--> 3 coarse_comparator (preamps 3+4, 7+8, 11+12) ----+
                                                               |                                                             |
-             VREFH/VREFL -> dacref -> 18 trimdac <------+---- TRIM ---- logic (d_cosim) <-----------------------------+
+             VREFH/VREFL -> dacref -> 18 trimdac <------------+---- TRIM ---- logic (d_cosim) <-----------------------------+
 IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic -> CODE[5:0], VALID, BUSY
 ```
 
