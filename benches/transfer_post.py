@@ -115,7 +115,8 @@ def middle_codes(volts, codes, gain, first):
 
 
 def missing(codes, expected):
-    return sum(1 for code in expected if code not in set(int(c) for c in codes))
+    given = set(int(c) for c in codes)
+    return sum(1 for code in expected if code not in given)
 
 
 def figures(inputs, bus, codes):

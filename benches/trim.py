@@ -121,8 +121,8 @@ def crossings_of_ramp(record, start):
             found = np.sort(np.concatenate((measure.zero_crossings(t, ring, 1),
                                             measure.zero_crossings(t, ring, -1))))
             levels = np.interp(found, time, bus)
-            # An outer crossing near the top of the swing can fall twice in
-            # one window, as the lagging ring turns with the ramp.
+            # An outer crossing near either end of the swing can fall twice
+            # in one window, as the lagging ring turns with the ramp.
             if folder in OUTER:
                 within = OUTER[folder] * levels < OUTER_LEAST
                 found, levels = found[within], levels[within]
