@@ -152,6 +152,10 @@ xc13  r13  r29  stb q13  qb13  vdda_cmp 0 comparator
 xc14  r14  r30  stb q14  qb14  vdda_cmp 0 comparator
 xc15  r15  r31  stb q15  qb15  vdda_cmp 0 comparator
 
+* balancing dummies on the taps opposite the balancing tails, as at the top level
+xbal20 r20 0 0 0 sky130_fd_pr__nfet_01v8 w=18.5 l=0.5 ad=5.55 as=5.55 pd=19.7 ps=19.7
+xbal24 r24 0 0 0 sky130_fd_pr__nfet_01v8 w=18.5 l=0.5 ad=5.55 as=5.55 pd=19.7 ps=19.7
+
 * ring taps run to the comparator row, as at the top level
 cw_r0   r0   0 5f
 cw_r1   r1   0 5f

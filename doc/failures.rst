@@ -504,32 +504,50 @@ ring common mode, and an earlier latch release, the only change that reached
 0.5 ns, cuts the first stage's gain at ff_hot to 4 or 5, where the latch
 offset is no longer divided. The comparator stays as it was.
 
-4.13 Trimmed crossings of folders 1 and 2 one step off (open)
----------------------------------------------------------------
+4.13 Trimmed crossings of folders 1 and 2 one step off
+-----------------------------------------------------
 
 The nominal trim run at tt left preamplifiers 1, 5, 9 and 13 at +0.126,
 -0.123, +0.123 and -0.125 LSB and preamplifiers 2, 6, 10 and 14 at +0.124,
 -0.122, +0.121 and -0.126 LSB, while folders 0 and 3 stayed within
-0.065 LSB, half a DAC step. Before trim the same crossings of folder 1 sat
-at -0.114, -0.003, -0.118 and -0.005 LSB, the balancing-tail offset of
-note 4.7. The errors after trim alternate with the slope of the folder, so
-they come from an offset at the comparator input of ring taps 4 and 8, not
-from the preamplifiers or the DAC. The ramps after trim put ring tap 4 at
--10.3 and -10.1 mV at the tap pairs of preamplifiers 1 and 5 (both
-directions averaged), and at the last decision on preamplifier 1 the tap
-stood at -5.4 mV, half a step from there, so comparator 4 acted as if it
-had an offset of 5 to 10 mV. The comparator bench gives 0.13 mV with no
-mismatch, and the fold bench with only comparator 4 strobing gave 0.32 mV
-(input-referred) at the crossing of preamplifier 1. The ring taps of
-folders 1 and 2 moved by 5 to 11 mV within 0.5 ns of each clock edge in the
-search, as the comparators decided and reset. The same fold bench with
-comparators 0, 4, 8 and 12 strobing together, as in the search, gave
-0.16 mV, and the ring crossing itself moved 0.24 mV between the two runs,
-so the kickback of the other comparators on the ring is ruled out. Those
-benches drive fold_core from ideal tanh sources through 1.5 kohm, so the
-cause lies in what they leave out: the preamplifiers, their DACs and local
-tail lines, the calibration mux and the shared supplies and strobe line of
-the converter. It is not yet shown.
+0.065 LSB, half a DAC step. The errors alternate with the slope of the
+folder, so they act as an offset at the input of comparators 4 and 8. The
+ramps after trim put ring tap 4 at -10.3 mV at the tap pair of
+preamplifier 1, and at its last decision the tap stood at -5.2 mV with
+code 15, so comparator 4 had chosen code 14 on a tap 5 mV below its
+threshold.
+
+The saved ring taps of that run show the cause. Within 0.3 ns of each
+strobe the tap comparator pulls both of its inputs down by about 120 mV,
+and r4 - r20 rose from -5.2 mV to +7.9 mV during the decision. The
+balancing tail of folders 1 and 2 hangs its cascode drain (18.5 um, two
+fingers) on r4 and r8 alone, so those taps fall more slowly than r20 and
+r24 under the same common-mode kick. Folders 0 and 3 carry a fifth pair
+with a drain on each side, and their taps moved by less than 3 mV before
+the decision. The fold bench, which drives fold_core from ideal sources
+through 1.5 kohm, had given only 0.32 mV at the input with comparator 4
+strobing, and why it shows so much less than the converter was not found.
+
+Two changes were measured on the first 6,000 timepoints of the nominal
+trim run at tt (the first pass on preamplifier 1), looking at r4 - r20 in
+the 0.3 ns after the strobe of its last decision:
+
+======================================================== ================
+Change                                                   r4 - r20 (mV)
+======================================================== ================
+none                                                     -5.2 to +7.9
+strobes of the other three tap comparators held in BUSY  -5.3 to +10.5
+off device of the balancing drain on r20 and r24, with   -5.0 to -3.3
+the strobes held
+the same device, all tap strobes running                 -4.9 to -4.2
+======================================================== ================
+
+Holding the other tap strobes removed their own kick from their taps but
+not the swing, and it saved no simulation time, so it was not kept. The
+off device on r20 and r24 (spice/edefa.sp, also in the fold bench) is kept.
+The wire capacitance of the drawn core still differs between the two taps
+of a folder by 1.7 to 7.7 fF (r12 against r28 the most), which the next
+drawing of fold_core should balance together with the dummy device.
 
 5 Layout of fold_core
 =====================

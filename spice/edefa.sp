@@ -81,6 +81,14 @@ xfine13 r13 r29 stbi q13 qb13 vdda vss comparator
 xfine14 r14 r30 stbi q14 qb14 vdda vss comparator
 xfine15 r15 r31 stbi q15 qb15 vdda vss comparator
 
+* balancing dummies
+* The balancing tail of folders 1 and 2 hangs its drain on r4 and r8 alone.
+* The common-mode kick of a tap comparator at its strobe then came back as
+* about 13 mV differential on its own inputs during the decision, so each
+* opposite tap carries an off device of the same drain and overlap.
+xbal20 r20 vss vss vss sky130_fd_pr__nfet_01v8 w=18.5 l=0.5 ad=5.55 as=5.55 pd=19.7 ps=19.7  $ as the extracted balancing cascode, two fingers
+xbal24 r24 vss vss vss sky130_fd_pr__nfet_01v8 w=18.5 l=0.5 ad=5.55 as=5.55 pd=19.7 ps=19.7
+
 * coarse comparators
 xcoarse1 p3p p3n p4p p4n stbi cq1 cqb1 vdda vss coarse_comparator
 xcoarse2 p7p p7n p8p p8n stbi cq2 cqb2 vdda vss coarse_comparator
