@@ -342,8 +342,40 @@ loose a sigma of eight seeds is. The split tails run in weak inversion,
 where a 60 um by 1 um device mismatches by about 1.5% sigma, and each
 tail's error reaches the input as its current times the 3.96 kohm segment,
 about 2.5 mV. A 0.3% tail needs about 2000 um2 in weak inversion or some
-0.3 V of source degeneration, more than the 0.2 V of compliance. No change
-was tried yet.
+0.3 V of source degeneration, more than the 0.2 V of compliance.
+
+A sensitivity run of the bench's operating point (1 mV on each gate in turn)
+splits the offset at tt into 3.72 mV from the two bleeders, 3.15 mV from the
+four input devices and 2.77 mV from the four tails, so the tails alone
+cannot bring it under 4 mV. Three changes were run on the preamp_offset,
+preamp_gain, preamp_headroom, preamp_shift and dac_step benches at tt,
+ss_cold and ff_hot, with the tail and input copies of the headroom bench
+resized to match. The table below gives the worst corner of each row.
+
+========================================== ======= ====== ===== ======== ===== =========
+Change                                     offset  tails  gain  headroom shift DAC step
+                                           (mV)    (%)          (mV)     (mV)  (mV)
+========================================== ======= ====== ===== ======== ===== =========
+none                                       6.19    1.07   3.28  66.6     0.44  1.38-1.54
+tails 240 um by 4 um, diode 28.24 um by 4  5.94    0.27   3.28  65.6     0.25  1.40-1.55
+as above, inputs 80 um, bleeders 57.9 by 2 3.68    0.27   3.40  100.6    0.39  1.41-1.56
+as above, feed 21.6 um, diode 319.4 by 4   (3.19)  (0.23) (3.70)
+========================================== ======= ====== ===== ======== ===== =========
+
+The second change meets every preamplifier row, but it breaks the wake-up.
+The tail line now carries about 10 pF, which its 5 uA feed charges at about
+0.5 V/us, and a transient of 18 preamplifiers released from power-down at tt
+left the line 0.36 V short of its value 600 ns after release (the first cut
+settles within 1 mV in 185 ns). The larger bleeders also slow the shared bleed
+line from 212 to 467 ns to within 1 mV. The third change was run only as
+operating points and that transient. Its figures in parentheses are sigmas
+from the sensitivities and the gain at the ladder common mode, not bench
+figures. A 16 times wider feed gives only 11 times
+the current because of the narrow-width shift of the 1.35 um device, the tail
+line still takes 560 ns, the bleed line 566 ns, and the output common mode
+moves by up to 47 mV across the corners. None of the three is kept. The
+preamplifier needs a tail line that wakes within the 60 ns budget while
+carrying about 1000 um2 a tail, or a tail that matches to 0.3% in less area.
 
 3.14 Shift bench found no crossing
 ----------------------------------
