@@ -31,10 +31,19 @@ def test_read_wrdata_columns():
     ("wrdata_nan.txt", "NaN"),
     ("wrdata_text.txt", "not a number"),
     ("wrdata_missing.txt", "cannot read"),
+    ("wrdata_backwards.txt", "goes back"),
+    ("wrdata_one_time.txt", "distinct"),
 ])
 def test_read_wrdata_refuses(name, words):
     with pytest.raises(measure.MeasureError, match=words):
         measure.read_wrdata(os.path.join(CASES, name), ["a", "b"])
+
+
+def test_read_wrdata_repeated_time():
+    record = measure.read_wrdata(os.path.join(CASES, "wrdata_repeated.txt"), ["a", "b"])
+    assert list(record["time"]) == [0, 1e-9, 2e-9]
+    assert list(record["a"]) == [0, 0.9, 1.8]
+    assert list(record["b"]) == [1.8, 0.9, 0]
 
 
 def test_read_wrdata_missing_column():
