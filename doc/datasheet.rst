@@ -98,13 +98,13 @@ The table gives the main characteristics at the three corners: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). Every
 figure comes from a schematic simulation with junction areas and estimated
 wire loads, with fold_core extracted from its layout, in the signoff run of
-the CI script.
+the CI script, except the crossings after trim (see below the table).
 
 ==================================== ========== ======= ====== ============
 Parameter                            tt         ss_cold ff_hot Limit
 ==================================== ========== ======= ====== ============
 Code error, 128-sample sine (LSB)    1          1       1      at most 1
-SNDR of that sine, untrimmed (dB)    35.85      34.85   36.61  printed
+SNDR of that sine, untrimmed (dB)    35.93      35.02   37.03  printed
 Analog supply power (mW)             12.04      10.42   13.75  16 at tt
 Power-down current, CLK running (uA) 1.80       1.96    7.96   at most 10
 Power-down current, CLK stopped (uA) 0.26       0.21    6.42   at most 10
@@ -117,17 +117,19 @@ Half step during the search (mV)     0.72       0.68    0.76   0.6 to 0.9
 Comparator offset sigma, 8 seeds     2.36       1.98    2.75   at most 4
 (mV)
 Crossings before trim, 8 seeds (LSB) 1.41       1.45    1.47   printed
+Crossings after trim, seeds 1 to 3   0.16       0.21    0.34   at most 0.3
+(LSB)
 ==================================== ========== ======= ====== ============
 
 The sine, power-down, wake-up and transfer figures come from the whole
 converter (sine, powerdown, wakeup and transfer benches), the others from
 the block benches (dac_step, comparator_offset over eight seeds) and from
 the eight trim samples of each corner, which stop after the first ramp.
-Three of those samples gave no figure in CI (failure note 1.9), and their
-saved records give 0.72 to 0.98 LSB with the corrected bench.
-The crossings after trim, INL, DNL, SFDR and SNDR after calibration are not
-in this table: the trim samples of CI stop before the search, and the
-behavioural model is not built.
+The crossings after trim come from whole trim samples 1 to 3 of the same
+seeds, run outside CI because a whole sample takes about 1.5 CPU hours
+(README, section 2), and the first sample at ff_hot misses the limit.
+INL, DNL, SFDR and SNDR after calibration are not in this table, because
+the behavioural model is not built.
 
 5 Curves
 ========

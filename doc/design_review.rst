@@ -241,4 +241,8 @@ covers it.
      - The search trims the odd preamplifiers, the even ones and the odd
        ones again (24 passes).
      - ``logic`` bench (pass order and trims), and the per-preamplifier
-       crossings printed by every trim run.
+       crossings printed by every trim run. The alternating one-step errors
+       of folders 1 and 2 came from the balancing tail's drain on one tap,
+       which turned the comparator's common-mode kick into a differential
+       one (failure note 4.13). An off device on the opposite taps removed
+       them in whole trim samples outside CI.

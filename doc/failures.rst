@@ -138,6 +138,16 @@ records of those three samples, it gives 0.72, 0.91 and 0.98 LSB before
 trim, and a rerun of the eight tt samples gave every one a figure (0.52 to
 1.41 LSB).
 
+1.10 Repeated times in a whole trim record
+------------------------------------------
+
+Whole trim sample 3 at ff_hot, run outside CI, printed no figure because
+the record's time did not increase. ngspice had taken steps below 10 fs
+near 1.746 us, and wrdata prints nine digits, so several points carried
+the same time. The reader now keeps the last point of each repeated time
+and still refuses a time that goes back. The saved record then gave
+0.884 LSB before trim and 0.196 LSB after.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 
@@ -580,6 +590,12 @@ off device on r20 and r24 (spice/edefa.sp, also in the fold bench) is kept.
 The wire capacitance of the drawn core still differs between the two taps
 of a folder by 1.7 to 7.7 fF (r12 against r28 the most), which the next
 drawing of fold_core should balance together with the dummy device.
+
+Whole trim samples 1 to 3 of the row's seeds at tt, ss_cold and ff_hot,
+run outside CI with the off devices in place, left the crossings of
+folders 1 and 2 at -0.020 LSB on average with the sign of the folder slope
+taken out (72 crossings, sigma 0.081 LSB), against +0.125 LSB before, and
+those of folders 0 and 3 at -0.031 LSB (sigma 0.096 LSB).
 
 5 Layout of fold_core
 =====================

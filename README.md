@@ -39,20 +39,20 @@ doc/crossed_corners.rst.
 |---|---|---|---|---|---|
 | function_typical, code error (LSB) | at most 1 | 1 | | | met |
 | function, code error (LSB) | at most 1 | 1 | 1 | 1 | met |
-| sine SNDR before trim (dB), printed | | 35.85 | 34.85 | 36.61 | printed |
+| sine SNDR before trim (dB), printed | | 35.93 | 35.02 | 37.03 | printed |
 | analog_power (mW) | at most 16 | 12.04 | (10.42) | (13.75) | met at tt |
 | powerdown_current (uA) | at most 10 | 1.80 | 1.96 | 7.96 | met |
 | powerdown_stopped_clock (uA) | at most 10 | 0.26 | 0.21 | 6.42 | met |
 | wakeup (ns) | at most 300 | 206.3 | 206.4 | 206.3 | met |
 | wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
-| sine_fit_gain (%) | at most 5 | 2.50 | 3.39 | 1.84 | met |
-| sine_fit_offset (LSB) | at most 1 | 0.04 | 0.02 | 0.08 | met |
-| sine_fit_phase (deg) | at most 30 | 1.6 | 3.0 | 0.4 | met |
+| sine_fit_gain (%) | at most 5 | 2.51 | 3.30 | 1.64 | met |
+| sine_fit_offset (LSB) | at most 1 | 0.05 | 0.03 | 0.06 | met |
+| sine_fit_phase (deg) | at most 30 | 1.5 | 2.9 | 0.3 | met |
 | transfer_end_error (LSB) | at most 0.5 | 0.291 | 0.441 | 0.234 | met |
 | transfer_missing_codes (codes 0 to 63), _wrong_codes, _middle_codes, _overrange_errors | 0 | 0 | 0 | 0 | met |
-| zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.406 | 1.454 | 1.473 | printed; 3 samples without a figure in CI (failure note 1.9) |
-| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5); 0.126 at tt in a whole nominal run |
-| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; 0.091 at ss_cold and 0.022 at ff_hot in nominal runs outside CI |
+| zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.406 | 1.454 | 1.473 | printed |
+| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5); whole samples 1 to 3 outside CI give at worst 0.164, 0.214 and 0.338 (table below) |
+| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; whole samples 1 to 3 outside CI give at worst 0.114 at ss_cold and 0.029 at ff_hot |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
 | track_after_strobe (ns) | at least 0.8 | | 1.39 | | met at ss_cold |
@@ -60,15 +60,15 @@ doc/crossed_corners.rst.
 | th_hold_drift (mV) | at most 1.25 | 0.24 | 0.08 | 0.63 | met |
 | fold_ring_crossing (LSB) | at most 0.2 | 0.074 | 0.139 | 0.104 | met |
 | fold_gain, preamplifier times folder | at least 6 | 6.33 | 8.01 | 4.71 | open at ff_hot, three attempts |
-| fold_pole (MHz) | at least 400 | 412 | 357 | 480 | open at ss_cold, three attempts |
+| fold_pole (MHz) | at least 400 | 409 | 354 | 476 | open at ss_cold, three attempts |
 | comparator_offset_sigma, 8 seeds (mV) | at most 4 | 2.36 | 1.98 | 2.75 | met (16 other draws: 4.32 at ff_hot, listed) |
 | comparator_decision_rising / _falling (ns) | at most 0.5 | 0.25 / 0.23 | 0.49 / 0.45 | 0.18 / 0.16 | met |
 | coarse_threshold, 8 seeds (mV) | within 100 | 13.1 | 11.9 | 13.1 | met |
 | preamp_gain_j0 / _j7 / _j15 | 3 to 4 | 3.46 / 3.48 / 3.46 | 3.51 / 3.56 / 3.51 | 3.30 / 3.29 / 3.30 | met |
 | preamp_headroom (mV) | at least 50 | | 135.6 | 66.6 | met |
 | preamp_shift (mV) | at most 0.5 | 0.066 | 0.444 | 0.402 | met |
-| preamp_offset_sigma, 8 seeds (mV) | at most 4 | 5.80 | 6.19 | 5.44 | open, failure note 3.13 |
-| preamp_tail_mismatch_sigma, 8 seeds (%) | at most 0.3 | 0.96 | 1.07 | 0.86 | open, failure note 3.13 |
+| preamp_offset_sigma, 8 seeds (mV) | at most 4 | 5.80 | 6.19 | 5.44 | open, three attempts in failure note 3.13 |
+| preamp_tail_mismatch_sigma, 8 seeds (%) | at most 0.3 | 0.96 | 1.07 | 0.86 | open, three attempts in failure note 3.13 |
 | dac_step (mV) | 1.2 to 1.8 | 1.47 | 1.38 | 1.54 | met |
 | dac_monotonic, least step (mV) | above 0.01 | 1.45 | 1.35 | 1.54 | met |
 | dac_half_step_min / _max (mV) | 0.6 to 0.9 | 0.72 / 0.75 | 0.68 / 0.71 | 0.76 / 0.78 | met |
@@ -105,9 +105,38 @@ Trim runs outside CI, each one nominal sample with no budget unless the table sa
 The three whole runs at tt left every one of the 16 trimmed crossings within
 0.001 LSB of each other, except preamplifier 7, one code apart with bypass.
 Bypass broke the first ramp at ss_cold (failure note 1.8) and is not used.
-After trim, the crossings of folders 1 and 2 stay one DAC step off
-(failure note 4.13). These runs were made before the DAC reference
-(dacref) was added, and no whole trim run with mismatch has finished.
+After trim, the crossings of folders 1 and 2 stayed one DAC step off,
+because the balancing tail's drain on one tap turned each comparator's
+common-mode kick into a differential one (failure note 4.13). These runs
+were made before the DAC reference (dacref) and the off devices that
+balance those taps were added.
+
+The present netlist (commit f736255, KLU and xtrtol=7, no budget) was run
+outside CI on samples 1 to 3 of the trim row's seeds at each corner, with
+`signoff sim signoff/edefa.toml trim --corner C --samples 3 -D
+trim_timepoints=0`. The table gives the worst trimmed crossing of each
+sample against the row's 0.3 LSB, and the bus against its tap pair at the
+first ten decisions against 0.625 mV.
+
+| corner | sample | before (LSB) | after (LSB) | bus at first decisions (mV) | analysis time (s) | timepoints |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.720 | 0.164 | 0.051 | 5,490 | 34,928 |
+| tt | 2 | 1.406 | 0.121 | 0.037 | 5,455 | 34,878 |
+| tt | 3 | 0.907 | 0.126 | 0.055 | 5,269 | 34,498 |
+| ss_cold | 1 | 0.742 | 0.214 | 0.104 | 5,378 | 34,793 |
+| ss_cold | 2 | 1.454 | 0.184 | 0.083 | 5,544 | 35,984 |
+| ss_cold | 3 | 0.980 | 0.153 | 0.114 | 5,660 | 36,232 |
+| ff_hot | 1 | 0.680 | 0.338 (preamplifier 3) | 0.027 | 5,223 | 34,087 |
+| ff_hot | 2 | 1.473 | 0.252 | 0.023 | 5,173 | 33,672 |
+| ff_hot | 3 | 0.884 | 0.196 | 0.029 | 5,155 | 33,902 |
+
+Sample 3 at ff_hot printed no figure in that run, because steps below the
+printed precision repeated a time in its record (failure note 1.10). Its
+figures come from the same record read again with the corrected reader.
+The nine runs shared the 8-core machine with two to four other
+simulations. Over the nine samples the trimmed crossings have a sigma of
+about 0.09 LSB, and those of folders 1 and 2 no longer lean with the
+folder slope (failure note 4.13). Samples 4 to 8 were not run.
 
 ## 3 Layout of the repository
 
@@ -160,16 +189,17 @@ the analysis time that ngspice reports.
 
 | run | clocks | minutes |
 |---|---|---|
-| sine at tt, ss_cold and ff_hot, in the CI run | 135 | 41, 43 and 40 of wall time |
-| wake-up at tt, ss_cold and ff_hot, in the CI run | about 110 active | 32, 34 and 31 of wall time |
-| power-down at tt, ss_cold and ff_hot, in the CI run | 66, mostly powered down | 6, 6 and 7 of wall time |
-| transfer at tt, ss_cold and ff_hot, in the CI run | 129 | 27.7, 31.4 and 30.7 of ngspice analysis time |
-| trim sample in the CI run, stopped at 1500 timepoints | first ramp | 2.8 to 3.5 of ngspice analysis time, 24 samples |
+| sine at tt, ss_cold and ff_hot, in the CI run | 135 | 41, 43 and 39 of wall time |
+| wake-up at tt, ss_cold and ff_hot, in the CI run | about 110 active | 34, 37 and 34 of wall time |
+| power-down at tt, ss_cold and ff_hot, in the CI run | 66, mostly powered down | 6, 6 and 5 of wall time |
+| transfer at tt, ss_cold and ff_hot, in the CI run | 129 | 33.7, 36.5 and 36.0 of ngspice analysis time |
+| trim sample in the CI run, stopped at 1500 timepoints | first ramp | 2.7 to 3.1 of ngspice analysis time, 24 samples |
 | whole trim sample at tt, KLU alone, outside CI | about 340 in the search | 130 of analysis time (64,026 timepoints) |
 | whole trim sample at tt, KLU and xtrtol=7, outside CI | about 340 in the search | 76 of analysis time (34,632 timepoints), about 11.6 s a clock in the search |
-| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores | | 74.5 minutes of wall time, with one other simulation sharing the machine |
+| whole trim samples 1 to 3 at each corner, outside CI, nine at once | about 340 in the search | 86 to 94 of analysis time (33,672 to 36,232 timepoints), about 14 s a clock |
+| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores | | 81 minutes of wall time |
 
 The run times above were taken with eight to ten simulations sharing the
 8-core machine, so they are up to twice the quiet figure. A whole trim
-sample needs about an hour of CPU, so the 24 of CI would take about
-24 CPU hours, and they stop at their budget.
+sample needs 1.3 to 1.5 CPU hours on the shared machine, so the 24 of CI
+would take over 30 CPU hours, and they stop at their budget.
