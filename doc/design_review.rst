@@ -216,8 +216,9 @@ covers it.
      - The first wait lasts 13 clocks, which the bus needs at ss_cold
        (failure note 1.4).
      - Row ``search_bus_settled`` at ss_cold and ff_hot over 8 seeds,
-       pending past the CI budget. Nominal runs outside CI gave 0.091 mV
-       (ss_cold) and 0.022 mV (ff_hot).
+       pending past the CI budget. Whole samples 1 to 3 of its seeds,
+       run outside CI, gave at most 0.114 mV (ss_cold) and 0.029 mV
+       (ff_hot).
    * - R17
      - major
      - The crossing budget assumed a 3 mV comparator, 0.2% pair mismatch
