@@ -59,12 +59,13 @@ def read_wrdata(path, names):
     for column in range(2, width, 2):
         if not np.array_equal(table[:, column], time):
             raise MeasureError(f"{path}: time columns differ")
-    if np.any(np.diff(time) < 0):
+    step = np.diff(time)
+    if np.any(step < 0):
         raise MeasureError(f"{path}: time goes back")
 
     # Steps shorter than the printed precision repeat a time. The last point
     # of each repeat is kept.
-    keep = np.append(np.diff(time) > 0, True)
+    keep = np.append(step > 0, True)
     if np.count_nonzero(keep) < 2:
         raise MeasureError(f"{path}: fewer than two distinct times")
     record = {"time": time[keep]}
