@@ -549,7 +549,8 @@ offset is no longer divided. The comparator stays as it was.
 4.13 Trimmed crossings of folders 1 and 2 one step off
 -----------------------------------------------------
 
-The nominal trim run at tt left preamplifiers 1, 5, 9 and 13 at +0.126,
+The nominal trim run at tt, made before the DAC reference was added (README,
+section 2), left preamplifiers 1, 5, 9 and 13 at +0.126,
 -0.123, +0.123 and -0.125 LSB and preamplifiers 2, 6, 10 and 14 at +0.124,
 -0.122, +0.121 and -0.126 LSB, while folders 0 and 3 stayed within
 0.065 LSB, half a DAC step. The errors alternate with the slope of the
@@ -571,13 +572,15 @@ through 1.5 kohm, had given only 0.32 mV at the input with comparator 4
 strobing, and why it shows so much less than the converter was not found.
 
 Two changes were measured on the first 6,000 timepoints of the nominal
-trim run at tt (the first pass on preamplifier 1), looking at r4 - r20 in
-the 0.3 ns after the strobe of its last decision:
+trim run at tt with the present DAC reference (the first pass on
+preamplifier 1), looking at r4 - r20 in the 0.3 ns after the strobe of its
+last decision. The first line of the table comes from the earlier whole run
+above, at the same decision.
 
 ======================================================== ================
 Change                                                   r4 - r20 (mV)
 ======================================================== ================
-none                                                     -5.2 to +7.9
+none (earlier whole run)                                 -5.2 to +7.9
 strobes of the other three tap comparators held in BUSY  -5.3 to +10.5
 off device of the balancing drain on r20 and r24, with   -5.0 to -3.3
 the strobes held
