@@ -191,6 +191,24 @@ about 40 ns. A wide, short link on vbn brought tt from 168 to 140 ns. A charge
 canceller and a switched helper diode were tried and removed. The whole
 converter still settles its codes well before VALID rises (wakeup bench).
 
+2.5 Track delay short at the fast corners
+----------------------------------------
+
+The three long-channel inverters of note 2.3 started tracking 0.727 ns after
+CLK fell at ff_hot and at ff_passives_high, against the 0.8 ns that the
+track_after_strobe row asks at ss_cold. An inverter chain spreads about 1.9
+times over the corners, and channels of 0.6 um gave 0.846 ns at ff_hot but
+1.609 ns at ss_cold, which takes the time from tracking. The line is now a
+4 um PMOS charging a 50 fF MIM capacitor through a 6.2 kohm poly resistor,
+read by an inverter with a strong PMOS and a weak 0.8 um NMOS that trips
+later in the charge at ff and 1.98 V. Tracking starts 0.873 to 1.553 ns
+after CLK falls over the three locked and six crossed corners (clockgen
+bench, schematic). The track window at ss_cold falls from 3.81 to 3.65 ns,
+where a full-scale step still settles to about 0.38 mV against 1 mV (a copy
+of the th_track bench with a window measurement). The resistor and
+capacitor corners follow the device corners at ss_cold and ff_hot, so the
+line saves only about 0.09 ns at ss_cold against a longer chain.
+
 3 Preamplifier, trim DAC, ladder and calibration mux
 ====================================================
 
@@ -599,6 +617,37 @@ run outside CI with the off devices in place, left the crossings of
 folders 1 and 2 at -0.020 LSB on average with the sign of the folder slope
 taken out (72 crossings, sigma 0.081 LSB), against +0.125 LSB before, and
 those of folders 0 and 3 at -0.031 LSB (sigma 0.096 LSB).
+
+4.14 Ring crossings at ff_passives_high (open)
+----------------------------------------------
+
+At ff, 1.98 V and 85 C with high resistors and capacitors the worst ring
+crossing is 0.215 LSB with the extracted fold_core and 0.236 LSB on the
+schematic, against 0.2 LSB (fold bench). Two effects add at taps 2, 3, 9
+and 10. The balancing tails of note 4.7 leave folders 1 and 2 an offset of
+about +0.08 LSB at the fast corners and -0.035 LSB at ss_cold, and at the
+1.19 V ring common mode the five-pair folders 0 and 3 have 5% less gain
+than folders 1 and 2, which pulls the taps between them towards the
+stronger folder. Three changes were run on copies of the schematic at
+ff_passives_high, tt, ss_cold and ff_hot. The table gives the worst ring
+crossing in LSB.
+
+============================================== ================ ===== ======= ======
+Change                                         ff_passives_high tt    ss_cold ff_hot
+============================================== ================ ===== ======= ======
+none (schematic)                               0.236            0.079 0.152   0.117
+balancing tails at 0.95 of a unit              0.197            0.141 0.218   0.051
+PH and PL also as fifth pairs of folders 1, 2  0.101            0.100 0.134   0.066
+the same, ring steps 1.7 : 1 : 1 : 1.7         0.043            0.043 0.076   0.072
+============================================== ================ ===== ======= ======
+
+With every folder balanced by a pair of its own the off devices on r20 and
+r24 are no longer needed, and the last change stays within 0.091 LSB at the
+other five crossed corners, with the total gain lower by 0.1 to 0.7%. It is
+not applied yet. It adds two pairs to fold_core and changes its ring, so
+the drawing, the extracted fold and transfer benches and every whole trim
+sample must be redone with it, and PH and PL then each drive two folders,
+whose effect on the end transitions has not been simulated.
 
 5 Layout of fold_core
 =====================
