@@ -2,9 +2,9 @@
 .. crossed_corners.rst  block benches at the crossed corners
 .. ===========================================================================
 
-==============================
+===============================
 EDEFA crossed-corner block runs
-==============================
+===============================
 
 1 Corners
 =========

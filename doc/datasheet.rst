@@ -2,9 +2,9 @@
 .. datasheet.rst  EDEFA converter datasheet
 .. ===========================================================================
 
-=============================================
+==============================================
 EDEFA 6-bit 100 MS/s folding-interpolating ADC
-=============================================
+==============================================
 
 1 Description
 =============

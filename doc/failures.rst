@@ -2,9 +2,9 @@
 .. failures.rst  design failures met in simulation, with cause and fix
 .. ===========================================================================
 
-=======================
+=====================
 EDEFA design failures
-=======================
+=====================
 
 Each note gives a failure that a simulation showed, its cause and its fix,
 or says that it is still open. The figures come from schematic simulations
@@ -79,7 +79,7 @@ the DAC's far end. Every bench now raises RST_N at time zero and pulls it
 low once.
 
 1.6 Strobe gating did not shorten the search
----------------------------------------------
+--------------------------------------------
 
 The twelve interpolating and three coarse comparators are held in reset
 while BUSY is high, because the search reads only comparators 0, 4, 8 and
@@ -91,7 +91,7 @@ than the active ones. The gating was kept because it removes the kickback
 of fifteen comparators from the ring during the search.
 
 1.7 Solver options move decisions that sit at a tie
-----------------------------------------------------
+---------------------------------------------------
 
 With ``.options klu xtrtol=7`` the nominal trim run at tt gave 0.139 LSB
 after trim, against 0.196 LSB with the sparse solver and the default
@@ -125,7 +125,7 @@ terminal voltages move less than the tolerance between time points, which
 is exactly what a slow ramp does. It is off in every deck.
 
 1.9 Outer crossing at the turn of the trim ramp
-----------------------------------------------
+-----------------------------------------------
 
 With the DAC unit set from the ladder, the end code moves the crossings of
 PL and PH 22.7 mV outwards at tt instead of 23.5 mV. In three of the 24
@@ -147,6 +147,33 @@ near 1.746 us, and wrdata prints nine digits, so several points carried
 the same time. The reader now keeps the last point of each repeated time
 and still refuses a time that goes back. The saved record then gave
 0.884 LSB before trim and 0.196 LSB after.
+
+1.11 Trimmed crossings at ff_hot (open)
+---------------------------------------
+
+Whole trim sample 1 at ff_hot, run outside CI, left preamplifier 3 at
+-0.337 LSB against the row's 0.3 LSB. The four crossings of folder 3
+(preamplifiers 3, 7, 11 and 15) sat at -0.337, +0.042, -0.150 and
++0.218 LSB, alternating with the folder slope, so they share an offset at
+the input of comparator 12. The ring difference r12 - r28 at the last
+decisions of those four preamplifiers averages +9.1, +13.9 and +11.2 mV at
+tt, ss_cold and ff_hot in the same draw. The search nulls the decision of
+comparator 12, while the row measures the zero crossing of the folder, so
+about 10 mV of comparator offset on the ring stays in the figure. Over the
+preamplifier and folder gain of 4.71 at ff_hot it gives 2.1 mV at the bus
+(0.17 LSB), against a mean of 0.187 LSB for the four crossings with the
+slope sign taken out. The same draw gives comparators 0, 4 and 8 about
+-8, -7 and +3.5 mV at ff_hot. 10 mV is about 2.4 sigma of the 4.3 mV that
+16 draws outside the row's seeds give the comparator at ff_hot (note 4.9),
+and the budget of plan section 8 allows 0.5 mV sigma at the folder input.
+
+The fixes of the search (odd, even and odd passes, the half step, the
+13-clock first wait), the saturated tails of note 3.4 and the off devices
+of note 4.13 removed every systematic term. Over the whole samples the
+trimmed crossings average within 0.02 LSB of zero at each corner, so the
+residual is centred. What remains is the comparator offset over the gain,
+whose three redesigns (note 4.12) and three attempts at the folder gain
+(note 4.5) are recorded, so the row stays open at ff_hot.
 
 2 Track-and-hold, clock generator and bias
 ==========================================
@@ -192,7 +219,7 @@ canceller and a switched helper diode were tried and removed. The whole
 converter still settles its codes well before VALID rises (wakeup bench).
 
 2.5 Track delay short at the fast corners
-----------------------------------------
+-----------------------------------------
 
 The three long-channel inverters of note 2.3 started tracking 0.727 ns after
 CLK fell at ff_hot and at ff_passives_high, against the 0.8 ns that the
@@ -380,15 +407,15 @@ preamp_gain, preamp_headroom, preamp_shift and dac_step benches at tt,
 ss_cold and ff_hot, with the tail and input copies of the headroom bench
 resized to match. The table below gives the worst corner of each row.
 
-========================================== ======= ====== ===== ======== ===== =========
-Change                                     offset  tails  gain  headroom shift DAC step
-                                           (mV)    (%)          (mV)     (mV)  (mV)
-========================================== ======= ====== ===== ======== ===== =========
-none                                       6.19    1.07   3.28  66.6     0.44  1.38-1.54
-tails 240 um by 4 um, diode 28.24 um by 4  5.94    0.27   3.28  65.6     0.25  1.40-1.55
-as above, inputs 80 um, bleeders 57.9 by 2 3.68    0.27   3.40  100.6    0.39  1.41-1.56
+========================================== ======= ====== ====== ======== ===== =========
+Change                                     offset  tails  gain   headroom shift DAC step
+                                           (mV)    (%)           (mV)     (mV)  (mV)
+========================================== ======= ====== ====== ======== ===== =========
+none                                       6.19    1.07   3.28   66.6     0.44  1.38-1.54
+tails 240 um by 4 um, diode 28.24 um by 4  5.94    0.27   3.28   65.6     0.25  1.40-1.55
+as above, inputs 80 um, bleeders 57.9 by 2 3.68    0.27   3.40   100.6    0.39  1.41-1.56
 as above, feed 21.6 um, diode 319.4 by 4   (3.19)  (0.23) (3.70)
-========================================== ======= ====== ===== ======== ===== =========
+========================================== ======= ====== ====== ======== ===== =========
 
 The second change meets every preamplifier row, but it breaks the wake-up.
 The tail line now carries about 10 pF, which its 5 uA feed charges at about
@@ -415,6 +442,77 @@ ff_passives_high against 0.5 mV (preamplifiers 0 and 15, opposite signs).
 At fs the tail of the tap-1 pair is out of saturation on the 847 mV bus
 (note 3.4 and the headroom bench), so these are design misses and not
 bench faults. ss_passives_low reads 0.504 mV.
+
+3.15 Preamplifier at the crossed corners (open)
+-----------------------------------------------
+
+At fs the lvt input devices run slow while the PMOS followers of the T/H run
+fast, so the bus sits at 847 mV and the tap-1 device of preamplifier 0 needs
+553 mV of Vgs at 46 uA. Its source is left at 106 mV against a tail Vdsat of
+110 mV (preamp_headroom bench). The trimmed crossings move with the level
+shift mainly because the tails of the low and the high pair sit 0.375 V
+apart in Vds, so the degenerated pairs differ in transconductance. The move
+grows faster than L, and at fs the tap-1 tail also leaves saturation. The load
+drop is set by the bleeders, which need about 0.4 V on the present bleed
+line, and the pole by the 22 kohm loads, whose 136 MHz at tt implies about 50 fF
+on each output.
+
+Six changes were run on the schematic with the preamplifier benches, at
+the crossed corners through benches/crossed.toml. The shifts of
+the unchanged design at tt, ss_cold and ff_hot are those of the CI run. The first
+three aim at the headroom and the shift, and the last three at the load
+drop and the pole. The table below gives the headroom margin and the
+crossing shift at the corners concerned.
+
+============================================ ======= ======== ======== ======= ======= ======= =======
+Change                                       margin  shift    shift    shift   shift   shift   shift
+                                             fs      fs       ff_pass. ss_pass tt      ss_cold ff_hot
+                                             (mV)    (mV)     high     low     (mV)    (mV)    (mV)
+============================================ ======= ======== ======== ======= ======= ======= =======
+none                                         -3.5    6.38     1.69     0.504   0.066   0.444   0.402
+tails 240 um by 1 um, diode 28.24 um         16.1    2.50     0.40     1.08    0.11    0.39    1.43
+T/H followers 120 um instead of 200 um       56.8    1.30     0.47     1.09    0.046   0.43    0.35
+both followers 120 um and tails 120 by 2 um  61.1    0.89     0.30     1.40    0.12    0.35    0.43
+============================================ ======= ======== ======== ======= ======= ======= =======
+
+Wider tails lower the tail Vdsat from 110 to 91 mV at fs, which is not
+enough, and they lose the balance of note 3.4 at ff_hot. They also cut the
+least gain at ff_hot_low from 2.75 to 2.57 and at ss_passives_low from 2.79
+to 2.72, and the local tail line took 392 ns instead of 208 ns to settle
+within 1 mV after power-down at tt. Narrower followers lift the bus by 59 to
+81 mV at every corner (1042, 1173 and 898 mV at tt, ss_cold and ff_hot), so
+every corner keeps at least 56.8 mV of headroom. The larger L at the slow
+corners then doubles the shift at ss_passives_low. The longer tails did not
+help there, so the slow-corner shift does not come from the tail output
+resistance alone. None of the three is kept.
+
+The second table gives the preamp_gain bench figures of preamplifier 7 and
+the least gain of preamplifiers 0, 7 and 15.
+
+=============================================== ====== ====== ====== ====== ====== ====== ======
+Change                                          drop   drop   pole   pole   gain   gain   current
+                                                tt     ff_hot tt     ff_hot tt     ff_hot tt
+                                                (mV)   (mV)   (MHz)  (MHz)                (uA)
+=============================================== ====== ====== ====== ====== ====== ====== ======
+none                                            565    577    136    149    3.46   3.28   181
+bleed line at a third of the density, bleeders  297    277    86     97     2.97   2.63   177
+87 um, feed 4.6 um
+loads and degeneration halved, twice the        559    567    230    250    3.34   3.18   350
+current (tails 120 um, bleeders 50 um)
+as the first, with inputs 100 um and tails      292    296    68     74     3.00   2.82   177
+240 um
+=============================================== ====== ====== ====== ====== ====== ====== ======
+
+A bleed line at a third of the density lets the bleeders saturate on less
+than 0.35 V, but their output resistance and drain capacitance take the gain
+below 3 and the pole below 100 MHz, and after power-down the bleed line took
+210 ns instead of 92 ns to settle within 1 mV at tt. Wider inputs and tails
+on that line also bring the fs headroom to 61.7 mV, but the least gain at
+ff_hot falls to 2.82. Halving the loads and the degeneration
+at twice the current keeps the gain and raises the pole to 230 to 250 MHz.
+By estimate, 600 MHz on 50 fF needs loads near 5 kohm and some 100 uA in
+each input device to stay linear over 2L, about 400 uA a preamplifier
+against the 170 uA of the plan. None of the three is kept.
 
 4 Folders, ring and comparators
 ===============================
@@ -515,7 +613,7 @@ tail, a pre-charged tail and a regular-threshold regenerative pair were
 tried and removed.
 
 4.10 Comparator decision at ss_cold
-----------------------------------
+-----------------------------------
 
 The NAND set-reset latch set q low one gate later than it set it high, so
 a -1 mV input took 0.555 ns at ss_cold against 0.5 ns. The buffered
@@ -565,7 +663,7 @@ ring common mode, and an earlier latch release, the only change that reached
 offset is no longer divided. The comparator stays as it was.
 
 4.13 Trimmed crossings of folders 1 and 2 one step off
------------------------------------------------------
+------------------------------------------------------
 
 The nominal trim run at tt, made before the DAC reference was added (README,
 section 2), left preamplifiers 1, 5, 9 and 13 at +0.126,
