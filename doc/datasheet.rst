@@ -117,7 +117,7 @@ Half step during the search (mV)     0.72       0.68    0.76   0.6 to 0.9
 Comparator offset sigma, 8 seeds     2.36       1.98    2.75   at most 4
 (mV)
 Crossings before trim, 8 seeds (LSB) 1.41       1.45    1.47   printed
-Crossings after trim, seeds 1 to 3   0.16       0.21    0.34   at most 0.3
+Crossings after trim, whole samples  0.16       0.21    0.34   at most 0.3
 (LSB)
 ==================================== ========== ======= ====== ============
 
@@ -125,9 +125,10 @@ The sine, power-down, wake-up and transfer figures come from the whole
 converter (sine, powerdown, wakeup and transfer benches), the others from
 the block benches (dac_step, comparator_offset over eight seeds) and from
 the eight trim samples of each corner, which stop after the first ramp.
-The crossings after trim come from whole trim samples 1 to 3 of the same
-seeds, run outside CI because a whole sample takes about 1.5 CPU hours
-(README, section 2), and the first sample at ff_hot misses the limit.
+The crossings after trim come from whole trim samples of the same seeds
+(1 to 3 at tt, 1 to 7 at ss_cold and 1 to 8 at ff_hot), run outside CI
+because a whole sample takes about 1.5 CPU hours (README, section 2).
+Samples 1 and 4 at ff_hot miss the limit (0.34 and 0.31 LSB).
 INL, DNL, SFDR and SNDR after calibration are not in this table, because
 the behavioural model is not built.
 

@@ -216,9 +216,9 @@ covers it.
      - The first wait lasts 13 clocks, which the bus needs at ss_cold
        (failure note 1.4).
      - Row ``search_bus_settled`` at ss_cold and ff_hot over 8 seeds,
-       pending past the CI budget. Whole samples 1 to 3 of its seeds,
-       run outside CI, gave at most 0.114 mV (ss_cold) and 0.029 mV
-       (ff_hot).
+       pending past the CI budget. Whole samples of its seeds, run
+       outside CI, gave at most 0.114 mV (ss_cold, samples 1 to 7) and
+       0.029 mV (ff_hot, samples 1 to 8).
    * - R17
      - major
      - The crossing budget assumed a 3 mV comparator, 0.2% pair mismatch
@@ -227,7 +227,9 @@ covers it.
        and 0.5 mV of comparator offset at the folder input.
      - ``dac_step`` bench (half step), ``comparator_offset_sigma`` and
        ``fold_gain`` rows, and the trim row. The comparator offset at the
-       folder input stays open after three redesigns (failure note 4.12).
+       folder input stays open after three redesigns (failure note 4.12),
+       and it leaves two of eight whole samples at ff_hot above 0.3 LSB
+       (failure note 1.11).
    * - R18
      - critical
      - A search at zero level shift left Vos (1 - A(0)/A(L)) in conversion,

@@ -167,11 +167,27 @@ slope sign taken out. The same draw gives comparators 0, 4 and 8 about
 16 draws outside the row's seeds give the comparator at ff_hot (note 4.9),
 and the budget of plan section 8 allows 0.5 mV sigma at the folder input.
 
+Samples 1 to 8 at ff_hot and 1 to 7 at ss_cold now have whole runs. At
+ff_hot sample 4 also misses, with preamplifier 3 at -0.307 LSB and the
+crossings of folder 3 at -0.248 LSB on average with the slope sign taken
+out. Over the eight draws at ff_hot that folder averages -0.082 LSB (sigma
+0.090 LSB from draw to draw), while folders 0 to 2 average within
+0.013 LSB of zero, and at ss_cold it averages -0.048 LSB over seven draws.
+So folder 3 carries a systematic part of 0.05 to 0.08 LSB besides the
+random offset of its comparator. Its two ring taps differ most in the
+extracted wire capacitance of the drawn core (35.8 fF on r12 against
+28.1 fF on r28), and r12 alone runs next to the tap tracks of folders 0 and
+2 (4.8 and 4.9 fF), whose comparators decide with a fixed sign while
+preamplifiers 3 to 15 are searched. That cause has not been simulated on
+its own. The next drawing of fold_core should run the two tracks of each
+folder side by side between shields.
+
 The fixes of the search (odd, even and odd passes, the half step, the
 13-clock first wait), the saturated tails of note 3.4 and the off devices
-of note 4.13 removed every systematic term. Over the whole samples the
-trimmed crossings average within 0.02 LSB of zero at each corner, so the
-residual is centred. What remains is the comparator offset over the gain,
+of note 4.13 removed the systematic terms that the nominal runs showed.
+Over all whole samples the 16 trimmed crossings of a sample average
+within 0.035 LSB of zero at every corner, so the half step centres the
+residual. What remains is mainly the comparator offset over the gain,
 whose three redesigns (note 4.12) and three attempts at the folder gain
 (note 4.5) are recorded, so the row stays open at ff_hot.
 

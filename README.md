@@ -51,8 +51,8 @@ doc/crossed_corners.rst.
 | transfer_end_error (LSB) | at most 0.5 | 0.291 | 0.441 | 0.234 | met |
 | transfer_missing_codes (codes 0 to 63), _wrong_codes, _middle_codes, _overrange_errors | 0 | 0 | 0 | 0 | met |
 | zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.406 | 1.454 | 1.473 | printed |
-| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5); whole samples 1 to 3 outside CI give at worst 0.164, 0.214 and 0.338 (table below) |
-| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; whole samples 1 to 3 outside CI give at worst 0.114 at ss_cold and 0.029 at ff_hot |
+| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5); whole samples outside CI give at worst 0.164 (samples 1 to 3), 0.214 (1 to 7) and 0.338 (1 to 8, two of eight above 0.3) (table below) |
+| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; whole samples outside CI give at worst 0.114 at ss_cold (samples 1 to 7) and 0.029 at ff_hot (1 to 8) |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
 | track_after_strobe (ns) | at least 0.8 | | 1.39 | | met at ss_cold |
@@ -111,12 +111,14 @@ common-mode kick into a differential one (failure note 4.13). These runs
 were made before the DAC reference (dacref) and the off devices that
 balance those taps were added.
 
-The present netlist (commit f736255, KLU and xtrtol=7, no budget) was run
-outside CI on samples 1 to 3 of the trim row's seeds at each corner, with
+The netlist of commit f736255 (KLU and xtrtol=7, no budget) was run
+outside CI on the trim row's own seeds, samples 1 to 3 at each corner with
 `signoff sim signoff/edefa.toml trim --corner C --samples 3 -D
-trim_timepoints=0`. The table gives the worst trimmed crossing of each
-sample against the row's 0.3 LSB, and the bus against its tap pair at the
-first ten decisions against 0.625 mV.
+trim_timepoints=0`, and samples 4 to 8 at ff_hot and 4 to 7 at ss_cold
+with the same header and its seed set to the sample's number. The table
+gives the worst trimmed crossing of each sample against the row's 0.3 LSB,
+and the bus against its tap pair at the first ten decisions against
+0.625 mV.
 
 | corner | sample | before (LSB) | after (LSB) | bus at first decisions (mV) | analysis time (s) | timepoints |
 |---|---|---|---|---|---|---|
@@ -126,17 +128,35 @@ first ten decisions against 0.625 mV.
 | ss_cold | 1 | 0.742 | 0.214 | 0.104 | 5,378 | 34,793 |
 | ss_cold | 2 | 1.454 | 0.184 | 0.083 | 5,544 | 35,984 |
 | ss_cold | 3 | 0.980 | 0.153 | 0.114 | 5,660 | 36,232 |
+| ss_cold | 4 | 0.866 | 0.152 | 0.084 | 5,940 | 35,831 |
+| ss_cold | 5 | 1.071 | 0.098 | 0.097 | 5,969 | 35,933 |
+| ss_cold | 6 | 1.216 | 0.141 | 0.109 | 5,813 | 35,786 |
+| ss_cold | 7 | 0.690 | 0.146 | 0.097 | 5,886 | 35,825 |
 | ff_hot | 1 | 0.680 | 0.338 (preamplifier 3) | 0.027 | 5,223 | 34,087 |
 | ff_hot | 2 | 1.473 | 0.252 | 0.023 | 5,173 | 33,672 |
 | ff_hot | 3 | 0.884 | 0.196 | 0.029 | 5,155 | 33,902 |
+| ff_hot | 4 | 0.599 | 0.307 (preamplifier 3) | 0.021 | 5,497 | 33,608 |
+| ff_hot | 5 | 0.793 | 0.167 | 0.029 | 5,517 | 33,682 |
+| ff_hot | 6 | 0.890 | 0.182 | 0.026 | 5,635 | 34,172 |
+| ff_hot | 7 | 0.545 | 0.135 | 0.022 | 5,610 | 33,988 |
+| ff_hot | 8 | 1.025 | 0.256 | 0.020 | 5,472 | 33,783 |
 
-Sample 3 at ff_hot printed no figure in that run, because steps below the
+Sample 3 at ff_hot printed no figure in its run, because steps below the
 printed precision repeated a time in its record (failure note 1.10). Its
 figures come from the same record read again with the corrected reader.
-The nine runs shared the 8-core machine with two to four other
-simulations. Over the nine samples the trimmed crossings have a sigma of
-about 0.09 LSB, and those of folders 1 and 2 no longer lean with the
-folder slope (failure note 4.13). Samples 4 to 8 were not run.
+The runs shared the 8-core machine with eight to ten other simulations.
+Since f736255 only the track delay line of the clock generator has changed
+(failure note 2.5). The trim bench holds CLK low during its ramps, where
+the T/H tracks statically, and the T/H switches are off during the search,
+so the change is not expected to move these figures. The samples were not
+rerun with it.
+Samples 4 to 8 at tt, sample 8 at ss_cold and the two extra seeds at tt
+were not run. At ff_hot two of eight samples miss the row, both on
+preamplifier 3, where the offset of comparator 12 over the preamplifier
+and folder gain stays in the folder's zero crossing, and folder 3 also
+leans by 0.05 to 0.08 LSB over all draws (failure note 1.11). The 16
+trimmed crossings of each sample average within 0.035 LSB of zero, so the
+half step centres the residual, and the bus meets its row in every sample.
 
 ## 3 Layout of the repository
 
@@ -196,7 +216,7 @@ the analysis time that ngspice reports.
 | trim sample in the CI run, stopped at 1500 timepoints | first ramp | 2.7 to 3.1 of ngspice analysis time, 24 samples |
 | whole trim sample at tt, KLU alone, outside CI | about 340 in the search | 130 of analysis time (64,026 timepoints) |
 | whole trim sample at tt, KLU and xtrtol=7, outside CI | about 340 in the search | 76 of analysis time (34,632 timepoints), about 11.6 s a clock in the search |
-| whole trim samples 1 to 3 at each corner, outside CI, nine at once | about 340 in the search | 86 to 94 of analysis time (33,672 to 36,232 timepoints), about 14 s a clock |
+| whole trim samples outside CI, nine at once | about 340 in the search | 86 to 100 of analysis time (33,608 to 36,232 timepoints), about 14 to 15 s a clock |
 | whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores | | 81 minutes of wall time |
 
 The run times above were taken with eight to ten simulations sharing the
