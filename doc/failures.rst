@@ -234,8 +234,8 @@ about 40 ns. A wide, short link on vbn brought tt from 168 to 140 ns. A charge
 canceller and a switched helper diode were tried and removed. The whole
 converter still settles its codes well before VALID rises (wakeup bench).
 
-2.5 Track delay short at the fast corners
------------------------------------------
+2.5 Track delay short at the fast corners (open)
+------------------------------------------------
 
 The three long-channel inverters of note 2.3 started tracking 0.727 ns after
 CLK fell at ff_hot and at ff_passives_high, against the 0.8 ns that the
@@ -251,6 +251,15 @@ where a full-scale step still settles to about 0.38 mV against 1 mV (a copy
 of the th_track bench with a window measurement). The resistor and
 capacitor corners follow the device corners at ss_cold and ff_hot, so the
 line saves only about 0.09 ns at ss_cold against a longer chain.
+
+A whole CI run with this line (commit 210a625) met every row it met before,
+with 0.873 ns at ff_hot, 1.55 ns at ss_cold and 8.14 uA of power-down
+current at ff_hot against 7.96 uA. Its resistor and capacitor also moved
+the seeded mismatch draws of every whole-converter bench, so the crossings
+before trim of the trim row's seeds changed (0.720 to 0.592 LSB for sample
+1 at tt), and the whole trim samples run outside CI no longer matched the
+row's seeds. The line was taken out again and waits until every whole
+sample of the present draws has run.
 
 3 Preamplifier, trim DAC, ladder and calibration mux
 ====================================================

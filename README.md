@@ -27,7 +27,10 @@ IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic ->
 ## 2 Results
 
 The table gives each row of signoff/edefa.toml with its limit and its figure
-at each corner, from the `signoff run` of `bash .ci/run` in a fresh clone.
+at each corner, from the `signoff run` of `bash .ci/run` in a fresh clone of
+commit 86f41ae, whose netlist is that of the present commit. A later CI run
+of commit 210a625 held a different track delay line, which was taken out
+again (failure note 2.5).
 Every figure comes from the schematic with junction areas and estimated wire
 loads, except that fold_core is simulated from the capacitance-only
 extraction of its layout in every bench that holds it (sine, wake-up,
@@ -145,11 +148,7 @@ Sample 3 at ff_hot printed no figure in its run, because steps below the
 printed precision repeated a time in its record (failure note 1.10). Its
 figures come from the same record read again with the corrected reader.
 The runs shared the 8-core machine with eight to ten other simulations.
-Since f736255 only the track delay line of the clock generator has changed
-(failure note 2.5). The trim bench holds CLK low during its ramps, where
-the T/H tracks statically, and the T/H switches are off during the search,
-so the change is not expected to move these figures. The samples were not
-rerun with it.
+The netlist of the present commit is that of f736255 in every block.
 Samples 4 to 8 at tt, sample 8 at ss_cold and the two extra seeds at tt
 were not run. At ff_hot two of eight samples miss the row, both on
 preamplifier 3, where the offset of comparator 12 over the preamplifier
