@@ -216,7 +216,8 @@ the analysis time that ngspice reports.
 | whole trim sample at tt, KLU alone, outside CI | about 340 in the search | 130 of analysis time (64,026 timepoints) |
 | whole trim sample at tt, KLU and xtrtol=7, outside CI | about 340 in the search | 76 of analysis time (34,632 timepoints), about 11.6 s a clock in the search |
 | whole trim samples outside CI, nine at once | about 340 in the search | 86 to 100 of analysis time (33,608 to 36,232 timepoints), about 14 to 15 s a clock |
-| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores | | 81 minutes of wall time |
+| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores, commit 86f41ae | | 81 minutes of wall time |
+| the same, commit 210a625 with the RC track delay line (failure note 2.5) | | 89.4 minutes of wall time |
 
 The run times above were taken with eight to ten simulations sharing the
 8-core machine, so they are up to twice the quiet figure. A whole trim
