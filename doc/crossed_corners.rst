@@ -94,5 +94,5 @@ preamp_shift and dac_step rows above were rerun on that netlist with
 ff_hot_low, ss_passives_low, fs and ff_passives_high. The gain cells of sf
 and ss_cold_high are from the earlier netlist.
 The track start and the ring crossing at ff_passives_high each have a fix
-that is not applied yet (failure notes 2.5 and 4.14). None of the other failures is mended
-yet. Each is listed in signoff/pending.
+that is not applied yet (failure notes 2.5 and 4.14). None of the other
+failures is mended yet. Each is listed in signoff/pending.

@@ -241,11 +241,11 @@ The three long-channel inverters of note 2.3 started tracking 0.727 ns after
 CLK fell at ff_hot and at ff_passives_high, against the 0.8 ns that the
 track_after_strobe row asks at ss_cold. An inverter chain spreads about 1.9
 times over the corners, and channels of 0.6 um gave 0.846 ns at ff_hot but
-1.609 ns at ss_cold, which takes the time from tracking. The line is now a
-4 um PMOS charging a 50 fF MIM capacitor through a 6.2 kohm poly resistor,
-read by an inverter with a strong PMOS and a weak 0.8 um NMOS that trips
-later in the charge at ff and 1.98 V. Tracking starts 0.873 to 1.553 ns
-after CLK falls over the three locked and six crossed corners (clockgen
+1.609 ns at ss_cold, which takes the time from tracking. The fix found is
+a 4 um PMOS charging a 50 fF MIM capacitor through a 6.2 kohm poly
+resistor, read by an inverter with a strong PMOS and a weak 0.8 um NMOS
+that trips later in the charge at ff and 1.98 V. With it tracking starts
+0.873 to 1.553 ns after CLK falls over the three locked and six crossed corners (clockgen
 bench, schematic). The track window at ss_cold falls from 3.81 to 3.65 ns,
 where a full-scale step still settles to about 0.38 mV against 1 mV (a copy
 of the th_track bench with a window measurement). The resistor and
