@@ -31,14 +31,23 @@ xin2 stbi hold_request vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=
 cw_stbi stbi vss 20f
 
 * track delay line
-* Three long, narrow inverters set the gap between the strobe and the start
-* of tracking, which must exceed 0.8 ns at ss_cold.
-xd1p d1 clock_high vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ L=0.5 for about 0.2 ns a stage
-xd1n d1 clock_high vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2p d2 d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd2n d2 d1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd3p d3 d2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd3n d3 d2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A poly resistor and a MIM capacitor set most of the gap between the
+* strobe and the start of tracking. An inverter chain long enough at ff and
+* 1.98 V runs twice as long at ss_cold and takes that time from the
+* acquisition. Only the rise of rc_node is slow, and the NMOS clears it
+* directly at CLK rising.
+xd1p d1_top  clock_high vdda vdda sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so that the resistor sets the charge
+xd1n rc_node clock_high vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdr  d1_top  rc_node    vss       sky130_fd_pr__res_high_po_0p35 l=4.5  $ 6.2 kohm
+xdc  rc_node vss                  sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, RC about 0.35 ns
+
+* The strong PMOS and the weak long NMOS trip rc_node near VDDA less the
+* PMOS threshold. That comes later in the RC charge at ff and 1.98 V than
+* at ss_cold, and so offsets part of the spread of the other stages.
+xd2p d2 rc_node vdda vdda sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2n d2 rc_node vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p d3 d2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd3n d3 d2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd4p late_high d3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ sharp edge into the gate
 xd4n late_high d3 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
