@@ -43,8 +43,7 @@ th_track        settles to    0.043 mV      0.142 mV      0.0004 mV     0.063 mV
 th_busy         0.0002 mV     0.0005 mV     0.0056 mV     0.00004 mV    0.00004 mV    0.0125 mV
                 feedthrough
 th_hold         met           met           met           met           met           met
-clockgen        met           met           met           met           met           track start
-                                                                                      0.727 ns
+clockgen        met           met           met           met           met           met
 bias            0.00007 uA    0.0016 uA     0.022 uA      0.00003 uA    0.00002 uA    0.040 uA
                 in PD
 preamp_gain     met           met           j0 2.75,      met           j0 2.79,      met
@@ -78,12 +77,14 @@ coarse          met           met           met           met           met     
 - The folder gain misses 6 at both fast corners, as it does at ff_hot, the
   ring pole misses 400 MHz at ss_cold_high, as at ss_cold, and the worst
   ring crossing is 0.215 LSB at ff_passives_high.
-- Tracking starts 0.727 ns after CLK falls at ff_passives_high and at
-  ff_hot, against the 0.8 ns that the row asks at ss_cold. A delay line
-  that charges a MIM capacitor through a poly resistor gave 1.097, 1.100,
-  1.063, 1.121, 1.347 and 1.110 ns at sf, fs, ff_hot_low, ss_cold_high,
-  ss_passives_low and ff_passives_high (clockgen bench, schematic), but it
-  is not in the netlist yet (failure note 2.5).
+- Tracking started 0.727 ns after CLK fell at ff_passives_high and at
+  ff_hot, against the 0.8 ns that the row asks at ss_cold, with the
+  inverter chain of the first netlist. The delay line that now charges a
+  MIM capacitor through a poly resistor gives 1.097, 1.100, 1.063, 1.121,
+  1.347 and 1.110 ns at sf, fs, ff_hot_low, ss_cold_high, ss_passives_low
+  and ff_passives_high (clockgen bench, schematic, rerun on the present
+  netlist), and the clockgen cells above are from that run (failure note
+  2.5).
 
 The DAC step, which followed the degeneration resistors (1.05 mV at
 ss_passives_low and 2.10 mV at ff_passives_high), now lies within 1.30 to
@@ -93,6 +94,7 @@ preamp_shift and dac_step rows above were rerun on that netlist with
 `signoff sim benches/crossed.toml` at all six corners, and preamp_gain at
 ff_hot_low, ss_passives_low, fs and ff_passives_high. The gain cells of sf
 and ss_cold_high are from the earlier netlist.
-The track start and the ring crossing at ff_passives_high each have a fix
-that is not applied yet (failure notes 2.5 and 4.14). None of the other
-failures is mended yet. Each is listed in signoff/pending.
+The ring crossing at ff_passives_high has a fix on the schematic that is
+not applied, because it does not suit the search by folder groups (failure
+note 4.14). None of the other failures is mended yet. Each is listed in
+signoff/pending with its three recorded attempts.

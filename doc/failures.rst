@@ -160,8 +160,9 @@ decisions of those four preamplifiers averages +9.1, +13.9 and +11.2 mV at
 tt, ss_cold and ff_hot in the same draw. The search nulls the decision of
 comparator 12, while the row measures the zero crossing of the folder, so
 about 10 mV of comparator offset on the ring stays in the figure. Over the
-preamplifier and folder gain of 4.71 at ff_hot it gives 2.1 mV at the bus
-(0.17 LSB), against a mean of 0.187 LSB for the four crossings with the
+preamplifier and folder gain of about 4.44 at ff_hot (the preamplifier's
+measured 3.30 times the folder's 1.35) it gives 2.3 mV at the bus
+(0.18 LSB), against a mean of 0.187 LSB for the four crossings with the
 slope sign taken out. The same draw gives comparators 0, 4 and 8 about
 -8, -7 and +3.5 mV at ff_hot. 10 mV is about 2.4 sigma of the 4.3 mV that
 16 draws outside the row's seeds give the comparator at ff_hot (note 4.9),
@@ -185,11 +186,13 @@ folder side by side between shields.
 The fixes of the search (odd, even and odd passes, the half step, the
 13-clock first wait), the saturated tails of note 3.4 and the off devices
 of note 4.13 removed the systematic terms that the nominal runs showed.
-Over all whole samples the 16 trimmed crossings of a sample average
-within 0.035 LSB of zero at every corner, so the half step centres the
-residual. What remains is mainly the comparator offset over the gain,
-whose three redesigns (note 4.12) and three attempts at the folder gain
-(note 4.5) are recorded, so the row stays open at ff_hot.
+What remains is mainly the comparator offset over the gain, whose three
+redesigns (note 4.12) and three attempts at the folder gain (note 4.5) are
+recorded, so the row stays open at ff_hot. Every whole sample above ran on
+the netlist before the RC track delay line of note 2.5, whose devices
+moved the seeded draws, so the present netlist has no whole sample. The
+search by folder groups of plan section 6 replaces this search, and no
+more whole samples of it are run.
 
 2 Track-and-hold, clock generator and bias
 ==========================================
@@ -234,32 +237,48 @@ about 40 ns. A wide, short link on vbn brought tt from 168 to 140 ns. A charge
 canceller and a switched helper diode were tried and removed. The whole
 converter still settles its codes well before VALID rises (wakeup bench).
 
-2.5 Track delay short at the fast corners (open)
-------------------------------------------------
+2.5 Track delay short at the fast corners
+-----------------------------------------
 
 The three long-channel inverters of note 2.3 started tracking 0.727 ns after
 CLK fell at ff_hot and at ff_passives_high, against the 0.8 ns that the
 track_after_strobe row asks at ss_cold. An inverter chain spreads about 1.9
 times over the corners, and channels of 0.6 um gave 0.846 ns at ff_hot but
-1.609 ns at ss_cold, which takes the time from tracking. The fix found is
-a 4 um PMOS charging a 50 fF MIM capacitor through a 6.2 kohm poly
-resistor, read by an inverter with a strong PMOS and a weak 0.8 um NMOS
-that trips later in the charge at ff and 1.98 V. With it tracking starts
-0.873 to 1.553 ns after CLK falls over the three locked and six crossed corners (clockgen
-bench, schematic). The track window at ss_cold falls from 3.81 to 3.65 ns,
-where a full-scale step still settles to about 0.38 mV against 1 mV (a copy
-of the th_track bench with a window measurement). The resistor and
-capacitor corners follow the device corners at ss_cold and ff_hot, so the
-line saves only about 0.09 ns at ss_cold against a longer chain.
+1.609 ns at ss_cold, which takes the time from tracking.
 
-A whole CI run with this line (commit 210a625) met every row it met before,
-with 0.873 ns at ff_hot, 1.55 ns at ss_cold and 8.14 uA of power-down
-current at ff_hot against 7.96 uA. Its resistor and capacitor also moved
-the seeded mismatch draws of every whole-converter bench, so the crossings
-before trim of the trim row's seeds changed (0.720 to 0.592 LSB for sample
-1 at tt), and the whole trim samples run outside CI no longer matched the
-row's seeds. The line was taken out again and waits until every whole
-sample of the present draws has run.
+The line now charges a 50 fF MIM capacitor from a 4 um PMOS through a
+6.2 kohm poly resistor, read by an inverter with a strong PMOS and a weak
+0.8 um NMOS that trips later in the charge at ff and 1.98 V. The clockgen
+bench (schematic) puts the start of tracking at the times below after CLK
+falls.
+
+================ ==========
+Corner           Start (ns)
+================ ==========
+tt               1.090
+ss_cold          1.553
+ff_hot           0.873
+sf               1.097
+fs               1.100
+ff_hot_low       1.063
+ss_cold_high     1.121
+ss_passives_low  1.347
+ff_passives_high 1.110
+================ ==========
+
+The track window at ss_cold falls from 3.81 to 3.65 ns, where a full-scale
+step still settles to about 0.38 mV against 1 mV (a copy of the th_track
+bench with a window measurement). The resistor and capacitor corners follow
+the device corners at ss_cold and ff_hot, so the line saves only about
+0.09 ns at ss_cold against a longer chain.
+
+The resistor and capacitor also moved the seeded mismatch draws of every
+whole-converter bench, so the crossings before trim of the trim row's seeds
+changed (0.720 to 0.592 LSB for sample 1 at tt in a CI run of the line).
+The line was first held back for that reason while whole trim samples of
+the earlier draws were still running outside CI. Those samples stopped
+when the search by folder groups was chosen to replace the present one,
+and the line went back into the netlist.
 
 3 Preamplifier, trim DAC, ladder and calibration mux
 ====================================================
@@ -767,10 +786,12 @@ the same, ring steps 1.7 : 1 : 1 : 1.7         0.043            0.043 0.076   0.
 With every folder balanced by a pair of its own the off devices on r20 and
 r24 are no longer needed, and the last change stays within 0.091 LSB at the
 other five crossed corners, with the total gain lower by 0.1 to 0.7%. It is
-not applied yet. It adds two pairs to fold_core and changes its ring, so
-the drawing, the extracted fold and transfer benches and every whole trim
-sample must be redone with it, and PH and PL then each drive two folders,
-whose effect on the end transitions has not been simulated.
+not applied. PH and PL would each drive two folders, so the end groups of
+the search by folder groups of plan section 6 would hold two members on
+folders 1 and 2, read by one comparator each. It also adds two pairs to
+fold_core and changes its ring, so it waits for the next drawing, which
+must balance the ring some other way or regroup the ends of the search.
+Its effect on the end transitions has not been simulated.
 
 5 Layout of fold_core
 =====================

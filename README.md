@@ -148,14 +148,16 @@ Sample 3 at ff_hot printed no figure in its run, because steps below the
 printed precision repeated a time in its record (failure note 1.10). Its
 figures come from the same record read again with the corrected reader.
 The runs shared the 8-core machine with eight to ten other simulations.
-The netlist of the present commit is that of f736255 in every block.
-Samples 4 to 8 at tt, sample 8 at ss_cold and the two extra seeds at tt
-were not run. At ff_hot two of eight samples miss the row, both on
-preamplifier 3, where the offset of comparator 12 over the preamplifier
-and folder gain stays in the folder's zero crossing, and folder 3 also
-leans by 0.05 to 0.08 LSB over all draws (failure note 1.11). The 16
-trimmed crossings of each sample average within 0.035 LSB of zero, so the
-half step centres the residual, and the bus meets its row in every sample.
+The present netlist differs from that of f736255 only in the RC track
+delay line of the clock generator (failure note 2.5), whose devices move
+the seeded draws, so these samples are not the dies that the row's seeds
+draw now. Samples 4 to 8 at tt, sample 8 at ss_cold and the two extra
+seeds at tt were not run, and no more whole samples of this search are
+run, because the search by folder groups of plan section 6 replaces it. At
+ff_hot two of eight samples miss the row, both on preamplifier 3, where
+the offset of comparator 12 over the preamplifier and folder gain stays in
+the folder's zero crossing, and folder 3 also leans by 0.05 to 0.08 LSB
+over all draws (failure note 1.11). The bus meets its row in every sample.
 
 ## 3 Layout of the repository
 
