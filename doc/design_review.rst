@@ -200,7 +200,8 @@ covers it.
        timepoints and about an hour of CPU.
      - CPU time of every whole-converter bench in the README. The 24 trim
        samples of CI still stop at a budget after the first ramp
-       (``zero_crossing_after_trim`` and ``search_bus_settled`` pending).
+       (``zero_crossing_after_trim`` and ``search_bus_settled`` pending),
+       until the search by folder groups of plan section 6 shortens them.
    * - R15
      - critical
      - The tail of the tap-1 pair sat in triode, so the crossings of
@@ -217,8 +218,9 @@ covers it.
        (failure note 1.4).
      - Row ``search_bus_settled`` at ss_cold and ff_hot over 8 seeds,
        pending past the CI budget. Whole samples of its seeds, run
-       outside CI, gave at most 0.114 mV (ss_cold, samples 1 to 7) and
-       0.029 mV (ff_hot, samples 1 to 8).
+       outside CI on the netlist before the RC track delay line, gave at
+       most 0.114 mV (ss_cold, samples 1 to 7) and 0.029 mV (ff_hot,
+       samples 1 to 8).
    * - R17
      - major
      - The crossing budget assumed a 3 mV comparator, 0.2% pair mismatch
@@ -228,8 +230,8 @@ covers it.
      - ``dac_step`` bench (half step), ``comparator_offset_sigma`` and
        ``fold_gain`` rows, and the trim row. The comparator offset at the
        folder input stays open after three redesigns (failure note 4.12),
-       and it leaves two of eight whole samples at ff_hot above 0.3 LSB
-       (failure note 1.11).
+       and it left two of eight whole samples at ff_hot above 0.3 LSB on
+       the netlist before the RC track delay line (failure note 1.11).
    * - R18
      - critical
      - A search at zero level shift left Vos (1 - A(0)/A(L)) in conversion,
