@@ -98,16 +98,17 @@ The table gives the main characteristics at the three corners: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). Every
 figure comes from a schematic simulation with junction areas and estimated
 wire loads, with fold_core extracted from its layout, in the signoff run of
-the CI script, except the crossings after trim (see below the table).
+the CI script on commit 93c63a8, except the crossings after trim (see below
+the table).
 
 ==================================== ========== ======= ====== ============
 Parameter                            tt         ss_cold ff_hot Limit
 ==================================== ========== ======= ====== ============
 Code error, 128-sample sine (LSB)    1          1       1      at most 1
-SNDR of that sine, untrimmed (dB)    35.93      35.02   37.03  printed
-Analog supply power (mW)             12.04      10.42   13.75  16 at tt
-Power-down current, CLK running (uA) 1.80       1.96    7.96   at most 10
-Power-down current, CLK stopped (uA) 0.26       0.21    6.42   at most 10
+SNDR of that sine, untrimmed (dB)    35.93      35.10   37.28  printed
+Analog supply power (mW)             12.06      10.44   13.77  16 at tt
+Power-down current, CLK running (uA) 1.80       1.96    8.14   at most 10
+Power-down current, CLK stopped (uA) 0.26       0.21    6.60   at most 10
 Wake-up to valid codes (ns)          206.3      206.4   206.3  at most 300
 End transitions 1 to 4, 60 to 63     0.29       0.44    0.23   0.5
 (LSB from the ideal line)
@@ -116,7 +117,7 @@ Trim DAC step (mV)                   1.47       1.38    1.54   1.2 to 1.8
 Half step during the search (mV)     0.72       0.68    0.76   0.6 to 0.9
 Comparator offset sigma, 8 seeds     2.36       1.98    2.75   at most 4
 (mV)
-Crossings before trim, 8 seeds (LSB) 1.41       1.45    1.47   printed
+Crossings before trim, 8 seeds (LSB) 1.43       1.52    1.38   printed
 Crossings after trim, whole samples  0.16       0.21    0.34   at most 0.3
 (LSB)
 ==================================== ========== ======= ====== ============
@@ -127,7 +128,9 @@ the block benches (dac_step, comparator_offset over eight seeds) and from
 the eight trim samples of each corner, which stop after the first ramp.
 The crossings after trim come from whole trim samples of the same seeds
 (1 to 3 at tt, 1 to 7 at ss_cold and 1 to 8 at ff_hot), run outside CI
-because a whole sample takes about 1.5 CPU hours (README, section 2).
+because a whole sample takes about 1.5 CPU hours (README, section 2), on
+the netlist before the RC track delay line, whose devices moved the seeded
+draws.
 Samples 1 and 4 at ff_hot miss the limit (0.34 and 0.31 LSB).
 INL, DNL, SFDR and SNDR after calibration are not in this table, because
 the behavioural model is not built.

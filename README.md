@@ -28,9 +28,7 @@ IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic ->
 
 The table gives each row of signoff/edefa.toml with its limit and its figure
 at each corner, from the `signoff run` of `bash .ci/run` in a fresh clone of
-commit 86f41ae, whose netlist is that of the present commit. A later CI run
-of commit 210a625 held a different track delay line, which was taken out
-again (failure note 2.5).
+commit 93c63a8, whose netlist is that of the present commit.
 Every figure comes from the schematic with junction areas and estimated wire
 loads, except that fold_core is simulated from the capacitance-only
 extraction of its layout in every bench that holds it (sine, wake-up,
@@ -42,23 +40,23 @@ doc/crossed_corners.rst.
 |---|---|---|---|---|---|
 | function_typical, code error (LSB) | at most 1 | 1 | | | met |
 | function, code error (LSB) | at most 1 | 1 | 1 | 1 | met |
-| sine SNDR before trim (dB), printed | | 35.93 | 35.02 | 37.03 | printed |
-| analog_power (mW) | at most 16 | 12.04 | (10.42) | (13.75) | met at tt |
-| powerdown_current (uA) | at most 10 | 1.80 | 1.96 | 7.96 | met |
-| powerdown_stopped_clock (uA) | at most 10 | 0.26 | 0.21 | 6.42 | met |
+| sine SNDR before trim (dB), printed | | 35.93 | 35.10 | 37.28 | printed |
+| analog_power (mW) | at most 16 | 12.06 | (10.44) | (13.77) | met at tt |
+| powerdown_current (uA) | at most 10 | 1.80 | 1.96 | 8.14 | met |
+| powerdown_stopped_clock (uA) | at most 10 | 0.26 | 0.21 | 6.60 | met |
 | wakeup (ns) | at most 300 | 206.3 | 206.4 | 206.3 | met |
 | wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
-| sine_fit_gain (%) | at most 5 | 2.51 | 3.30 | 1.64 | met |
-| sine_fit_offset (LSB) | at most 1 | 0.05 | 0.03 | 0.06 | met |
-| sine_fit_phase (deg) | at most 30 | 1.5 | 2.9 | 0.3 | met |
+| sine_fit_gain (%) | at most 5 | 2.51 | 3.27 | 1.46 | met |
+| sine_fit_offset (LSB) | at most 1 | 0.05 | 0.02 | 0.08 | met |
+| sine_fit_phase (deg) | at most 30 | 1.5 | 3.0 | 0.3 | met |
 | transfer_end_error (LSB) | at most 0.5 | 0.291 | 0.441 | 0.234 | met |
 | transfer_missing_codes (codes 0 to 63), _wrong_codes, _middle_codes, _overrange_errors | 0 | 0 | 0 | 0 | met |
-| zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.406 | 1.454 | 1.473 | printed |
-| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5); whole samples outside CI give at worst 0.164 (samples 1 to 3), 0.214 (1 to 7) and 0.338 (1 to 8, two of eight above 0.3) (table below) |
-| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; whole samples outside CI give at worst 0.114 at ss_cold (samples 1 to 7) and 0.029 at ff_hot (1 to 8) |
+| zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.425 | 1.519 | 1.381 | printed |
+| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5); whole samples outside CI on the netlist before the RC track delay line gave at worst 0.164 (samples 1 to 3), 0.214 (1 to 7) and 0.338 (1 to 8, two of eight above 0.3) (table below) |
+| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; whole samples outside CI on the netlist before the RC track delay line gave at worst 0.114 at ss_cold (samples 1 to 7) and 0.029 at ff_hot (1 to 8) |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
-| track_after_strobe (ns) | at least 0.8 | | 1.39 | | met at ss_cold |
+| track_after_strobe (ns) | at least 0.8 | | 1.55 | | met at ss_cold |
 | idle_strobe_held (V) | -0.1 to 0.1 | 0.014 | 0.012 | 0.017 | met |
 | th_hold_drift (mV) | at most 1.25 | 0.24 | 0.08 | 0.63 | met |
 | fold_ring_crossing (LSB) | at most 0.2 | 0.074 | 0.139 | 0.104 | met |
@@ -82,8 +80,8 @@ doc/crossed_corners.rst.
 | route_violations, slack_slow, slack_fast | flow | | | | open, flow not built |
 
 The planted faults are caught in that run. Without the power-down pull-down
-of the folder cascode line the power-down current rises from 7.96 to
-14.3 uA at ff_hot (6.34 and 5.78 uA at tt and ss_cold), with the search
+of the folder cascode line the power-down current rises from 8.14 to
+14.52 uA at ff_hot (6.34 and 5.78 uA at tt and ss_cold), with the search
 sign inverted the logic bench counts 188 failures, and with one ring
 resistor drawn shorted to its neighbour LVS of fold_core fails. The run
 ended SIGNOFF OPEN for edefa, with every failing item on signoff/pending,
@@ -210,16 +208,15 @@ the analysis time that ngspice reports.
 
 | run | clocks | minutes |
 |---|---|---|
-| sine at tt, ss_cold and ff_hot, in the CI run | 135 | 41, 43 and 39 of wall time |
-| wake-up at tt, ss_cold and ff_hot, in the CI run | about 110 active | 34, 37 and 34 of wall time |
-| power-down at tt, ss_cold and ff_hot, in the CI run | 66, mostly powered down | 6, 6 and 5 of wall time |
-| transfer at tt, ss_cold and ff_hot, in the CI run | 129 | 33.7, 36.5 and 36.0 of ngspice analysis time |
-| trim sample in the CI run, stopped at 1500 timepoints | first ramp | 2.7 to 3.1 of ngspice analysis time, 24 samples |
+| sine at tt, ss_cold and ff_hot, in the CI run | 135 | 39.6, 41.9 and 39.3 of wall time |
+| wake-up at tt, ss_cold and ff_hot, in the CI run | about 110 active | 35.0, 36.8 and 34.6 of wall time |
+| power-down at tt, ss_cold and ff_hot, in the CI run | 66, mostly powered down | 6.4, 6.1 and 6.0 of wall time |
+| transfer at tt, ss_cold and ff_hot, in the CI run | 129 | 33.3, 34.2 and 31.8 of ngspice analysis time (21,821 to 22,579 timepoints) |
+| trim sample in the CI run, stopped at 1500 timepoints | first ramp | 2.7 to 3.0 of ngspice analysis time, 24 samples |
 | whole trim sample at tt, KLU alone, outside CI | about 340 in the search | 130 of analysis time (64,026 timepoints) |
 | whole trim sample at tt, KLU and xtrtol=7, outside CI | about 340 in the search | 76 of analysis time (34,632 timepoints), about 11.6 s a clock in the search |
 | whole trim samples outside CI, nine at once | about 340 in the search | 86 to 100 of analysis time (33,608 to 36,232 timepoints), about 14 to 15 s a clock |
-| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores, commit 86f41ae | | 81 minutes of wall time |
-| the same, commit 210a625 with the RC track delay line (failure note 2.5) | | 89.4 minutes of wall time |
+| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores, commit 93c63a8 | | 78.5 minutes of wall time (spec check 71.4, faults 6.1) |
 
 The run times above were taken with eight to ten simulations sharing the
 8-core machine, so they are up to twice the quiet figure. A whole trim
