@@ -56,10 +56,11 @@ BUSY       output    1 while the search runs
 
 CLK rising holds the input. The comparators strobe at CLK falling and keep
 their decisions, and the T/H tracks again from about 1.1 ns later (0.87 ns
-at ff_hot and 1.55 ns at ss_cold). The logic registers the decisions at the next rising edge and
-presents CODE one edge later. The fine word is a 32-state cyclic thermometer
-that gives f = (code - 2) mod 32, and the coarse word picks the one value of
-f + 2 + 32h within 16 LSB of its estimate, clipped to 0 and 63.
+at ff_hot and 1.55 ns at ss_cold). The logic registers the decisions at the
+next rising edge and presents CODE one edge later. The fine word is a
+32-state cyclic thermometer that gives f = (code - 2) mod 32, and the coarse
+word picks the one value of f + 2 + 32h within 16 LSB of its estimate,
+clipped to 0 and 63.
 
 3.2 Calibration
 ---------------
