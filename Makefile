@@ -50,10 +50,9 @@ test:
 sine powerdown wakeup: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER)
 
-# One nominal trim sample with no timepoint budget, the full record that CI
-# cannot afford.
+# one nominal trim sample, its three runs
 trim: all
-	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 -D trim_timepoints=0 \
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 \
 	  --out build/signoff/sim-trim-$(CORNER)
 
 # ----------------------------------------------------------------------------

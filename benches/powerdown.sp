@@ -2,6 +2,7 @@ EDEFA power-down bench: VDDA current with PD high
 * ============================================================================
 * powerdown.sp  supply current in power-down, clock running then stopped
 * ============================================================================
+.include spice/edefa_analog.sp
 .include spice/edefa.sp
 
 .param tclk=10n

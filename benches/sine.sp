@@ -2,6 +2,7 @@ EDEFA sine bench: 128 samples near Nyquist at -0.56 dBFS
 * ============================================================================
 * sine.sp  whole converter on a coherent sine at typical
 * ============================================================================
+.include spice/edefa_analog.sp
 .include spice/edefa.sp
 
 .param fs=100e6 tclk={1/fs} fin={61/128*fs}

@@ -2,6 +2,7 @@ EDEFA transfer bench: every code, from ramps over the ends, a walk and held inpu
 * ============================================================================
 * transfer.sp  end transitions, middle codes and over-range codes
 * ============================================================================
+.include spice/edefa_analog.sp
 .include spice/edefa.sp
 
 .param fs=100e6 tclk={1/fs} vcm=0.3

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 # ============================================================================
-# trim.py  folding zero crossings before and after the search
+# trim.py  trimmed folding zero crossings, three runs a sample
 # ============================================================================
-"""One transient of the whole converter: with CLK stopped low, a slow ramp
-up and down with every trim code at zero, then the search with CLK running,
-then the same ramps again. Prints error_before_lsb and error_after_lsb.
+"""A ramp of edefa_analog with every code at mid, the search on edefa, and a
+ramp of edefa_analog with the codes that the search left.
 """
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -19,29 +19,61 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from edefa import measure  # noqa: E402
 
 PERIOD = 10e-9
-RAMP = 300e-9              # each direction
-SWING = 0.43               # differential, either side of zero, past both ends
-SEARCH_CLOCKS = 440        # wake count, request and the longest search
-PREAMPS = 16
+PREAMPS = 18               # 0 to 15, then PL and PH
+PL, PH = 16, 17
+MID_CODE = 16
+SHIFT_V = 0.02325          # outward shift of PL and PH, design value
 TAPS = [1 + 2 * k for k in range(16)]
+BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 
-# timeline (s)
-RAMP1 = 10e-9
-CLOCK_ON = RAMP1 + 2 * RAMP + 10e-9
-RAMP2 = CLOCK_ON + SEARCH_CLOCKS * PERIOD + 20e-9
-STOP = RAMP2 + 2 * RAMP + 5e-9
+# ramps
+RAMP_START = 10e-9
+RAMP = 300e-9              # each direction
+SWING = 0.47               # differential, past PL and PH with their offsets
+RAMP_STOP = RAMP_START + 2 * RAMP + 5e-9
+DIE_CHECK = 9e-9           # both decks hold -SWING and mid codes here
+DIE_TOLERANCE_V = 20e-6
+
+# search run
+CLOCK_ON = 20e-9
+CAL_CLOCK = 3
+SEARCH_LIMIT = 300         # clocks, the run fails if BUSY is still high
+EXIT_INPUT = -0.2          # DC input after the search, 550 mV from the last park
+EXIT_CLOCKS = 30
+SKIPPED_STROBES = 2        # the logic's first wait
+FIRST_DECISIONS = 10
+LAST_DECISIONS = 2
+GROUPS = 5
+GROUP0 = [PL, 0, 1, 2]
 
 RING = [f"r{n}" for n in (0, 16, 4, 20, 8, 24, 12, 28)]
-# The out-of-range preamplifiers PH (folder 0) and PL (folder 3) may add a
-# crossing beyond the range's end, which the ramp can reach.
-OUTER = {0: 1, 3: -1}
-OUTER_LEAST = 0.3875       # transition 63, which any outer crossing lies beyond
-NAMES = ["vtp", "vtn"] + RING + [f"t{t}" for t in TAPS] + ["busy", "clk"]
-FIRST_WAIT = 13            # clocks before the first decision
-FIRST_PREAMP = 1           # the search starts with the odd preamplifiers
-FIRST_DECISIONS = 10       # least decisions on the first preamplifier
-# end of those decisions: CAL at 3 clocks, 20 of wake count, the request
-BUS_WINDOW_END = CLOCK_ON + (30 + FIRST_WAIT + FIRST_DECISIONS) * PERIOD
+# folder of each crossing, lowest first
+FOLDER_ORDER = {0: [0, 4, 8, 12, PH], 1: [1, 5, 9, 13], 2: [2, 6, 10, 14], 3: [PL, 3, 7, 11, 15]}
+RAMP_NAMES = ["vtp", "vtn", "vrefh", "vrefl"] + RING + [f"t{t}" for t in TAPS]
+MEMBER_NODES = {PL: ("inlp", "inln"), 0: ("in0p", "in0n"), 1: ("in1p", "in1n"), 2: ("in2p", "in2n")}
+SEARCH_NAMES = (["clk", "busy", "valid"] + BITS + [f"park{g}" for g in range(GROUPS)] + RING
+                + [node for pair in MEMBER_NODES.values() for node in pair]
+                + ["t1", "t31", "t3", "t29", "t5", "t27", "vrefh", "vrefl"])
+
+
+def tap_pair(index):
+    """Ladder nodes of a preamplifier's reference pair."""
+    if index == PL:
+        return "vrefl", "vrefh"
+    if index == PH:
+        return "vrefh", "vrefl"
+    return f"t{1 + 2 * index}", f"t{31 - 2 * index}"
+
+
+def reference(record, index, when):
+    """Differential level where a preamplifier's crossing belongs."""
+    high, low = tap_pair(index)
+    level = np.interp(when, record["time"], record[high]) - np.interp(when, record["time"], record[low])
+    if index == PL:
+        return level - SHIFT_V
+    if index == PH:
+        return level + SHIFT_V
+    return level
 
 
 def ramp_points(start):
@@ -49,170 +81,373 @@ def ramp_points(start):
     return [(start, -SWING), (start + RAMP, SWING), (start + 2 * RAMP, -SWING)]
 
 
-def deck(root, header, netlist, vdd, timepoints=0):
-    with open(os.path.join(root, "spice", "edefa.sp")) as handle:
-        top = handle.read().replace("$ROOT", root)
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
 
-    points = [(0.0, -SWING)] + ramp_points(RAMP1) + ramp_points(RAMP2)
-    half = " ".join(f"{t:.4e} {0.3 + v / 2:.5f}" for t, v in points)
-    other = " ".join(f"{t:.4e} {0.3 - v / 2:.5f}" for t, v in points)
-    settle = CLOCK_ON + 40 * PERIOD
-    last = CLOCK_ON + SEARCH_CLOCKS * PERIOD
-    cal = CLOCK_ON + 3 * PERIOD
-    saves = " ".join(f"v(xdut.{name})" for name in NAMES[:-2]) + " v(busy) v(clk)"
-
-    return f"""EDEFA trim bench
-.include {header}
-.include {netlist}
-{top}
-vdda    vdda   0 {vdd}
+def supplies(vdd):
+    return f"""vdda    vdda   0 {vdd}
 vddd    vddd   0 {vdd}
 vrefh   vrefh  0 1.2
 vrefl   vrefl  0 0.8
 vbias   vbias  0 {vdd}
 ibias   vbias  ibias 20u
+"""
 
-vinp    srcp   0 pwl({half})
+
+def input_sources(points):
+    half = " ".join(f"{t:.4e} {0.3 + v / 2:.5f}" for t, v in points)
+    other = " ".join(f"{t:.4e} {0.3 - v / 2:.5f}" for t, v in points)
+    return f"""vinp    srcp   0 pwl({half})
 vinn    srcn   0 pwl({other})
 rsrcp   srcp   vinp 50
 rsrcn   srcn   vinn 50
+"""
 
-* clock runs from CLOCK_ON until BUSY falls, held low otherwise
-vclk    clkrun 0 pulse(0 {vdd} {CLOCK_ON + PERIOD / 2:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
-bclk    clkraw 0 v = (time > {CLOCK_ON:.4e} && time < {last:.4e} &&
-+ (time < {settle:.4e} || v(busy) > {vdd / 2})) ? v(clkrun) : 0
-xclkdrv clkraw 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+
+def ramp_deck(root, header, netlist, vdd, codes):
+    """CLK held low, so the T/H tracks, and the codes held on the control
+    pins of edefa_analog. The bench's kit cell comes before the macro in
+    every deck, so that the mismatch draws fall on the same devices."""
+    if len(codes) != PREAMPS or any(not 0 <= code <= 31 for code in codes):
+        raise measure.MeasureError(f"{PREAMPS} codes from 0 to 31 expected, got {codes}")
+    controls = []
+    for index, code in enumerate(codes):
+        for bit in range(5):
+            # the pins take the inverted bit, as the logic drives them
+            level = 0 if (code >> bit) & 1 else vdd
+            controls.append(f"vdn{index}_{bit} dn{index}_{bit} 0 {level}")
+    pins = " ".join(f"msel{i}" for i in range(PREAMPS)) + " " + " ".join(f"park{g}" for g in range(GROUPS))
+    code_pins = " ".join(f"dn{i}_{b}" for i in range(PREAMPS) for b in (4, 3, 2, 1, 0))
+    held_low = "\n".join(f"v{pin} {pin} 0 0" for pin in pins.split())
+    saves = " ".join(f"v({name})" if name.startswith("vref") else f"v(xdut.{name})"
+                     for name in RAMP_NAMES)
+    points = [(0.0, -SWING)] + ramp_points(RAMP_START)
+    return f"""EDEFA trim bench: ramp of the analog macro
+.include {header}
+.include {netlist}
+.include {root}/spice/edefa_analog.sp
+{supplies(vdd)}
+{input_sources(points)}
+xclkdrv 0 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 cclk    clk    0 20f
-
-* RST_N falls once, so that the asynchronous reset sees its edge with CLK held
-vrst    rst_n  0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 5n 0 5.1n {vdd})
 vpd     pd     0 0
-vcal    cal    0 pwl(0 0 {cal:.4e} 0 {cal + 1e-10:.4e} {vdd} {cal + 5 * PERIOD:.4e} {vdd} {cal + 5 * PERIOD + 1e-10:.4e} 0)
+vbusy   busyl  0 0
+{held_low}
+{chr(10).join(controls)}
 
-xdut vinp vinn vrefh vrefl ibias clk rst_n pd cal code5 code4 code3 code2 code1 code0
-+ valid busy vdda vddd 0 edefa
-cbusy   busy   0 10f
+xdut vinp vinn vrefh vrefl ibias clk pd busyl {pins}
++ {code_pins}
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cq1 cq2 cq3 vdda vddd 0 edefa_analog
 
-* bypass=1 cut the device load time by a third but flattened the folder outputs
-* on the slow ramps at ss_cold, so it stays off
+* bypass=1 flattened the folder outputs on the slow ramps at ss_cold
 .options method=gear klu xtrtol=7
 .save {saves}
 .control
-{f"stop after {timepoints}" if timepoints else ""}
-tran 100p {STOP:.4e} 0 1n
+tran 100p {RAMP_STOP:.4e} 0 1n
 rusage all
-wrdata trim_waves.txt {saves}
+wrdata ramp_waves.txt {saves}
 .endc
 .end
 """
 
 
+def search_deck(root, header, netlist, vdd, options):
+    """The search on edefa, then EXIT_CLOCKS clocks on a DC input."""
+    with open(os.path.join(root, "spice", "edefa.sp")) as handle:
+        top = handle.read().replace("$ROOT", root)
+    cal = CLOCK_ON + CAL_CLOCK * PERIOD
+    stop = CLOCK_ON + SEARCH_LIMIT * PERIOD
+    points = [(0.0, -SWING), (15e-9, -SWING), (16e-9, EXIT_INPUT)]
+    analog = {"t1", "t31", "t3", "t29", "t5", "t27"} | {n for p in MEMBER_NODES.values() for n in p}
+    saves = []
+    for name in SEARCH_NAMES:
+        if name in analog:
+            saves.append(f"v(xdut.xanalog.{name})")
+        elif name.startswith("park"):
+            saves.append(f"v(xdut.l{name})")
+        elif name.startswith("r"):
+            saves.append(f"v(xdut.xanalog.{name})")
+        else:
+            saves.append(f"v({name})")
+    codes = [f"v(xdut.ldn{i}_{b})" for i in range(PREAMPS) for b in range(5)]
+    return f"""EDEFA trim bench: search of the whole converter
+.include {header}
+.include {netlist}
+.include {root}/spice/edefa_analog.sp
+{top}
+{supplies(vdd)}
+{input_sources(points)}
+vclk    clkraw 0 pulse(0 {vdd} {CLOCK_ON + PERIOD / 2:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
+xclkdrv clkraw 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+cclk    clk    0 20f
+vrst    rst_n  0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 5n 0 5.1n {vdd})
+vpd     pd     0 0
+vcal    cal    0 pwl(0 0 {cal:.4e} 0 {cal + 1e-10:.4e} {vdd} {cal + 3e-9:.4e} {vdd} {cal + 3.1e-9:.4e} 0)
+
+xdut vinp vinn vrefh vrefl ibias clk rst_n pd cal code5 code4 code3 code2 code1 code0
++ valid busy vdda vddd 0 edefa
+ccode5 code5 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+cvalid valid 0 10f
+cbusy  busy  0 10f
+
+* time since BUSY fell, in volts, to end the run
+bseen   0 seen    i = v(busy) > {vdd / 2} ? 1 : 0
+cseen   seen 0 1
+rseen   seen 0 1e12
+bafter  0 after   i = (v(seen) > 1e-9 && v(busy) < {vdd / 2}) ? 1 : 0
+cafter  after 0 1
+rafter  after 0 1e12
+
+.options {options}
+.save {" ".join(saves)} {" ".join(codes)} v(after)
+.control
+stop when v(after) > {(EXIT_CLOCKS + 1.5) * PERIOD:.4e}
+tran 100p {stop:.4e} 0 1n
+rusage all
+wrdata search_waves.txt {" ".join(saves)}
+let last = length(time) - 1
+print time[$&last] {" ".join(f"{c}[$&last]" for c in codes)}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
 def crossings_of_ramp(record, start):
-    """Bus-referred crossing of each preamplifier on one ramp, up and down."""
+    """Error of each preamplifier's crossing on one ramp, up and down, in V."""
     time = record["time"]
     bus = record["vtp"] - record["vtn"]
     result = {}
-    for direction, (begin, end) in ((1, (start, start + RAMP)),
-                                    (-1, (start + RAMP, start + 2 * RAMP))):
+    for begin, end in ((start, start + RAMP), (start + RAMP, start + 2 * RAMP)):
         inside = (time >= begin) & (time <= end)
         t = time[inside]
-        for folder in range(4):
+        for folder, members in FOLDER_ORDER.items():
             ring = record[f"r{4 * folder}"][inside] - record[f"r{4 * folder + 16}"][inside]
             found = np.sort(np.concatenate((measure.zero_crossings(t, ring, 1),
                                             measure.zero_crossings(t, ring, -1))))
+            if len(found) != len(members):
+                raise measure.MeasureError(f"folder {folder} crosses zero {len(found)} times "
+                                           f"on a ramp, {len(members)} expected")
             levels = np.interp(found, time, bus)
-            # An outer crossing near either end of the swing can fall twice
-            # in one window, as the lagging ring turns with the ramp.
-            if folder in OUTER:
-                within = OUTER[folder] * levels < OUTER_LEAST
-                found, levels = found[within], levels[within]
-            if len(found) != 4:
-                raise measure.MeasureError(
-                    f"folder {folder} crosses zero {len(found)} times on a ramp, 4 expected")
-            order = np.argsort(levels)
-            for rank, index in enumerate(order):
-                preamp = folder + 4 * rank
-                tap = (np.interp(found[index], time, record[f"t{1 + 2 * preamp}"])
-                       - np.interp(found[index], time, record[f"t{31 - 2 * preamp}"]))
-                result.setdefault(preamp, []).append(levels[index] - tap)
+            for index, when, level in zip(members, found[np.argsort(levels)], np.sort(levels)):
+                result.setdefault(index, []).append(level - reference(record, index, when))
     return result
 
 
-def crossing_errors(record, start):
-    """Crossing error of each preamplifier in LSB, up and down averaged."""
+def crossing_errors(record, start=RAMP_START):
+    """Crossing error of each of the 18 preamplifiers in LSB, both
+    directions averaged to cancel the path delay."""
     found = crossings_of_ramp(record, start)
     if sorted(found) != list(range(PREAMPS)):
         raise measure.MeasureError("not every preamplifier has a crossing")
-    return np.array([np.mean(found[j]) for j in range(PREAMPS)]) / measure.LSB_V
+    return np.array([np.mean(found[index]) for index in range(PREAMPS)]) / measure.LSB_V
+
+
+def ring_at(record, when):
+    return np.array([np.interp(when, record["time"], record[name]) for name in RING])
+
+
+def die_difference(ramp, search):
+    """Largest difference of the ring taps at DIE_CHECK between two runs."""
+    return float(np.max(np.abs(ring_at(ramp, DIE_CHECK) - ring_at(search, DIE_CHECK))))
+
+
+def group_windows(record, vdd):
+    """Start and end of each group, from its park bit."""
+    windows = []
+    for group in range(GROUPS):
+        rises = measure.crossings(record["time"], record[f"park{group}"], vdd / 2, 1)
+        falls = measure.crossings(record["time"], record[f"park{group}"], vdd / 2, -1)
+        if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+            raise measure.MeasureError(f"group {group} is not parked exactly once")
+        windows.append((rises[0], falls[0]))
+    if any(windows[g + 1][0] < windows[g][1] - PERIOD for g in range(GROUPS - 1)):
+        raise measure.MeasureError("the groups do not follow each other")
+    return windows
+
+
+def strobes_within(record, vdd, window):
+    strobes = measure.crossings(record["time"], record["clk"], vdd / 2, -1)
+    return strobes[(strobes > window[0]) & (strobes < window[1])]
 
 
 def search_bus_error(record, vdd):
-    """Largest bus error against its tap pair at the decisions on the first
-    preamplifier searched.
-
-    The strobes are the CLK falling edges after the first wait, and the
-    search spends at least ten of them on that preamplifier.
-    """
-    time = record["time"]
-    starts = measure.crossings(time, record["busy"], vdd / 2, 1)
-    if len(starts) != 1:
-        raise measure.MeasureError(f"BUSY rises {len(starts)} times, once expected")
-    strobes = measure.crossings(time, record["clk"], vdd / 2, -1)
-    strobes = strobes[strobes > starts[0] + FIRST_WAIT * PERIOD][:FIRST_DECISIONS]
+    """Largest error of a first-group member's inputs against its tap pair
+    at its first decisions, in V."""
+    window = group_windows(record, vdd)[0]
+    strobes = strobes_within(record, vdd, window)[SKIPPED_STROBES:]
     if len(strobes) < FIRST_DECISIONS:
-        raise measure.MeasureError("too few strobes while the first preamplifier is trimmed")
-    bus = np.interp(strobes, time, record["vtp"] - record["vtn"])
-    tap = np.interp(strobes, time, record[f"t{1 + 2 * FIRST_PREAMP}"]
-                    - record[f"t{31 - 2 * FIRST_PREAMP}"])
-    return float(np.max(np.abs(bus - tap)))
+        raise measure.MeasureError("too few strobes in the first group")
+    strobes = strobes[:FIRST_DECISIONS]
+    worst = 0.0
+    for index, (positive, negative) in MEMBER_NODES.items():
+        inputs = (np.interp(strobes, record["time"], record[positive])
+                  - np.interp(strobes, record["time"], record[negative]))
+        high, low = tap_pair(index)
+        taps = (np.interp(strobes, record["time"], record[high])
+                - np.interp(strobes, record["time"], record[low]))
+        worst = max(worst, float(np.max(np.abs(inputs - taps))))
+    return worst
+
+
+def offsets_in_place(record, vdd):
+    """Ring differential of comparators 0, 4, 8 and 12 just before the last
+    strobes of each group, in V, one row a group."""
+    rows = []
+    for window in group_windows(record, vdd):
+        strobes = strobes_within(record, vdd, window)[-LAST_DECISIONS:] - 0.1e-9
+        if len(strobes) < LAST_DECISIONS:
+            raise measure.MeasureError("a group has too few strobes")
+        rows.append([float(np.mean(np.interp(strobes, record["time"], record[f"r{4 * k}"])
+                                   - np.interp(strobes, record["time"], record[f"r{4 * k + 16}"])))
+                     for k in range(4)])
+    return np.array(rows)
+
+
+def search_clocks(record, vdd):
+    rises = measure.crossings(record["time"], record["busy"], vdd / 2, 1)
+    falls = measure.crossings(record["time"], record["busy"], vdd / 2, -1)
+    if len(rises) != 1 or len(falls) != 1:
+        raise measure.MeasureError(f"BUSY rises {len(rises)} and falls {len(falls)} times, once expected")
+    return (falls[0] - rises[0]) / PERIOD, falls[0]
+
+
+def exit_figures(record, vdd):
+    """Codes marked VALID after BUSY falls that lie over 1 LSB from the last
+    code, and the clocks until VALID and until the codes settle."""
+    _, fall = search_clocks(record, vdd)
+    edges = measure.crossings(record["time"], record["clk"], vdd / 2, 1)
+    edges = edges[(edges > fall) & (edges + PERIOD / 2 < record["time"][-1])]
+    if len(edges) < EXIT_CLOCKS:
+        raise measure.MeasureError(f"{len(edges)} clocks after BUSY falls, {EXIT_CLOCKS} expected")
+    reading = edges + PERIOD / 2
+    codes = measure.codes_at(record, BITS, reading, vdd)
+    valid = measure.logic_at(record["time"], record["valid"], reading, vdd).astype(bool)
+    if not valid[-1]:
+        raise measure.MeasureError("VALID is low at the end of the record")
+    settled = codes[-1]
+    wrong = int(np.sum(valid & (np.abs(codes - settled) > 1)))
+    valid_clocks = int(np.argmax(valid)) + 1
+    code_clocks = int(np.searchsorted(edges, measure.settle_time(edges, codes, settled))) + 1
+    return wrong, valid_clocks, code_clocks, int(settled)
+
+
+def final_codes(log_text, vdd):
+    """The trim codes at the end of the search run, from the printed
+    inverted bits."""
+    bits = {}
+    for match in re.finditer(r"^v\(xdut\.ldn(\d+)_(\d)\)\[\d+\]\s*=\s*(\S+)", log_text, re.M):
+        key = (int(match.group(1)), int(match.group(2)))
+        if key in bits:
+            raise measure.MeasureError(f"bit {key} printed twice")
+        level = float(match.group(3))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise measure.MeasureError(f"trim bit {key} at {level:.3f} V, no logic level")
+        bits[key] = 0 if level > vdd / 2 else 1
+    if len(bits) != 5 * PREAMPS:
+        raise measure.MeasureError(f"{len(bits)} trim bits in the log, {5 * PREAMPS} expected")
+    return [sum(bits[(index, bit)] << bit for bit in range(5)) for index in range(PREAMPS)]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def simulate(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        status = subprocess.call(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT)
+    if status != 0:
+        raise measure.MeasureError(f"ngspice exited with {status}, see {name}.log")
+    with open(log_path) as handle:
+        return handle.read()
+
+
+def ramp_run(folder, name, root, vdd, codes):
+    simulate(folder, name, ramp_deck(root, os.environ["SIGNOFF_HEADER"],
+                                     os.environ["SIGNOFF_NETLIST"], vdd, codes))
+    os.replace(os.path.join(folder, "ramp_waves.txt"), os.path.join(folder, f"{name}_waves.txt"))
+    return measure.read_wrdata(os.path.join(folder, f"{name}_waves.txt"), RAMP_NAMES)
 
 
 def main():
     parser = argparse.ArgumentParser(description="trim bench of the whole converter")
-    parser.add_argument("--timepoints", type=int, default=0,
-                        help="stop the transient after this many timepoints (0: no limit)")
+    parser.add_argument("--search-options", default="method=gear klu xtrtol=7 bypass=1",
+                        help="ngspice options of the search run")
+    parser.add_argument("--codes", help="comma-separated codes for a single ramp, no search")
     arguments = parser.parse_args()
     root = os.getcwd()
     folder, vdd = measure.bench_run()
-    text = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
-                arguments.timepoints)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
-    path = os.path.join(folder, "trim.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, "trim.log"), "w") as log:
-        status = subprocess.call(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT)
-    if status != 0:
-        raise measure.MeasureError(f"ngspice exited with {status}, see trim.log")
-    record = measure.read_wrdata(os.path.join(folder, "trim_waves.txt"), NAMES)
-    reached = record["time"][-1]
 
-    # A transient stopped by its budget still gives every figure whose
-    # record it completed. The others are left out, so their rows fail as
-    # not measured.
-    if reached < CLOCK_ON:
-        raise measure.MeasureError(f"the budget of {arguments.timepoints} timepoints "
-                                   "ended the transient inside the first ramp")
-    before = crossing_errors(record, RAMP1)
-    print(f"error_before_lsb = {np.max(np.abs(before)):.4g}")
-    complete = reached >= STOP * (1 - 1e-6)
-    if complete or reached > BUS_WINDOW_END:
-        print(f"search_bus_error_mv = {search_bus_error(record, vdd) * 1e3:.4g}")
-    if not complete:
-        print(f"trim: the transient stopped at its budget of {arguments.timepoints} timepoints, "
-              f"{reached * 1e9:.0f} ns of {STOP * 1e9:.0f} ns", file=sys.stderr)
+    if arguments.codes:
+        codes = [int(word) for word in arguments.codes.split(",")]
+        errors = crossing_errors(ramp_run(folder, "ramp", root, vdd, codes))
+        for index in range(PREAMPS):
+            print(f"crossing{index}_lsb = {errors[index]:.5g}")
         return
-    after = crossing_errors(record, RAMP2)
-    print(f"error_after_lsb = {np.max(np.abs(after)):.4g}")
-    print("preamp  before_lsb  after_lsb", file=sys.stderr)
-    for j in range(PREAMPS):
-        print(f"{j:6d}  {before[j]:+10.3f}  {after[j]:+9.3f}", file=sys.stderr)
+
+    first = ramp_run(folder, "ramp_mid", root, vdd, [MID_CODE] * PREAMPS)
+    before = crossing_errors(first)
+
+    log = simulate(folder, "search", search_deck(root, os.environ["SIGNOFF_HEADER"],
+                                                 os.environ["SIGNOFF_NETLIST"], vdd,
+                                                 arguments.search_options))
+    record = measure.read_wrdata(os.path.join(folder, "search_waves.txt"), SEARCH_NAMES)
+    difference = die_difference(first, record)
+    if difference > DIE_TOLERANCE_V:
+        raise measure.MeasureError(f"the search run's ring differs by {difference * 1e6:.1f} uV "
+                                   "from the first ramp's, another die")
+    codes = final_codes(log, vdd)
+    clocks, _ = search_clocks(record, vdd)
+    wrong, valid_clocks, code_clocks, exit_code = exit_figures(record, vdd)
+    bus_error = search_bus_error(record, vdd)
+    offsets = offsets_in_place(record, vdd)
+
+    after = crossing_errors(ramp_run(folder, "ramp_trimmed", root, vdd, codes))
+
+    inner = slice(0, 16)
+    ends = [PL, PH]
+    print(f"error_before_lsb = {np.max(np.abs(before[inner])):.4g}")
+    print(f"error_after_lsb = {np.max(np.abs(after[inner])):.4g}")
+    print(f"end_error_before_lsb = {np.max(np.abs(before[ends])):.4g}")
+    print(f"end_error_after_lsb = {np.max(np.abs(after[ends])):.4g}")
+    print(f"search_clocks = {clocks:.0f}")
+    print(f"search_bus_error_mv = {bus_error * 1e3:.4g}")
+    print(f"exit_valid_code_errors = {wrong}")
+    print(f"exit_valid_clocks = {valid_clocks}")
+    print(f"exit_code_clocks = {code_clocks}")
+    for k in range(4):
+        print(f"offset_in_place{4 * k}_mv = {np.mean(offsets[:, k]) * 1e3:.4g}")
+
+    names = [str(j) for j in range(16)] + ["PL", "PH"]
+    print(f"die check {difference * 1e6:.2f} uV, exit code {exit_code}", file=sys.stderr)
+    print("preamp  code  before_lsb  after_lsb", file=sys.stderr)
+    for index in range(PREAMPS):
+        print(f"{names[index]:>6}  {codes[index]:4d}  {before[index]:+10.3f}  {after[index]:+9.3f}",
+              file=sys.stderr)
+    print("group  ring offsets at comparators 0, 4, 8, 12 (mV)", file=sys.stderr)
+    for group in range(GROUPS):
+        print(f"{group:5d}  " + "  ".join(f"{value * 1e3:+7.3f}" for value in offsets[group]),
+              file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, KeyError) as error:
+    except (measure.MeasureError, KeyError, ValueError) as error:
         sys.exit(f"trim: {error}")

@@ -75,10 +75,18 @@ def test_sine_refuses_short_record():
 
 # wake-up
 
-def wake_record(release=60e-9, valid_edge=27, settle_edge=20, settled=32, early=10):
+def wake_record(release=60e-9, valid_edge=27, settle_edge=20, settled=32, early=10,
+                phases=1, late_phase=None, late_edge=None):
+    """Codes that settle at settle_edge, or one phase of a repeating input
+    at late_edge."""
     time = np.arange(0, 370e-9, 0.05e-9)
     index = edge_index(time)
-    codes = np.where(index >= settle_edge, settled, early)
+    levels = np.array([settled, 62, 1][:phases])
+    final = levels[np.mod(index, phases)]
+    ready = np.full(len(time), settle_edge)
+    if late_phase is not None:
+        ready = np.where(np.mod(index, phases) == late_phase, late_edge, settle_edge)
+    codes = np.where(index >= ready, final, early)
     record = {"time": time, "clk": clock(time),
               "pd": np.where(time < release, VDD, 0.0),
               "valid": np.where(index >= valid_edge, VDD, 0.0)}
@@ -87,24 +95,33 @@ def wake_record(release=60e-9, valid_edge=27, settle_edge=20, settled=32, early=
 
 
 def test_wake_valid_later_than_codes():
-    release, wake, wrong = wakeup_post.wake_run(wake_record(), VDD)
-    assert release == pytest.approx(60e-9, abs=0.1e-9)
+    wake, wrong = wakeup_post.wake_run(wake_record(), VDD, 1)
     assert wake == pytest.approx(5e-9 + 27 * PERIOD - 60e-9, abs=0.1e-9)
     assert wrong == 0
 
 
 def test_wake_codes_later_than_valid():
-    _, wake, wrong = wakeup_post.wake_run(wake_record(valid_edge=22, settle_edge=25), VDD)
+    wake, wrong = wakeup_post.wake_run(wake_record(valid_edge=22, settle_edge=25), VDD, 1)
     assert wake == pytest.approx(5e-9 + 25 * PERIOD - 60e-9, abs=0.1e-9)
     assert wrong == 3
 
 
+def test_wake_steps_each_phase_settled_on_its_own():
+    # the top phase comes late; the other two settle at edge 20
+    record = wake_record(phases=3, valid_edge=22, late_phase=1, late_edge=28)
+    wake, wrong = wakeup_post.wake_run(record, VDD, 3)
+    assert wake == pytest.approx(5e-9 + 26 * PERIOD - 60e-9, abs=0.1e-9)
+    assert wrong == 2
+    # read as one phase, the cycling codes settle only at the last readings
+    wake, _ = wakeup_post.wake_run(wake_record(phases=3), VDD, 1)
+    assert wake > 250e-9
+
+
 def test_wake_worst_of_runs_in_both_orders(tmp_path):
-    names = ["wake_mid.txt", "wake_top.txt", "wake_bottom.txt", "wake_stopped.txt"]
-    for late in (0, 2):
-        for position, name in enumerate(names):
+    for late in (0, 1):
+        for position, (name, phases) in enumerate(wakeup_post.PHASES.items()):
             edge = 30 if position == late else 24
-            record = wake_record(valid_edge=edge)
+            record = wake_record(valid_edge=edge, phases=phases)
             columns = []
             for signal in wakeup_post.NAMES:
                 columns += [record["time"], record[signal]]
@@ -113,140 +130,217 @@ def test_wake_worst_of_runs_in_both_orders(tmp_path):
         assert values["time_ns"] == pytest.approx((5e-9 + 30 * PERIOD - 60e-9) * 1e9, abs=0.1)
 
 
+def test_wake_valid_in_power_down_counts():
+    record = wake_record()
+    index = edge_index(record["time"])
+    record["valid"] = np.where(((index >= 2) & (index < 5)) | (index >= 27), VDD, 0.0)
+    _, wrong = wakeup_post.wake_run(record, VDD, 1)
+    assert wrong == 3
+
+
 def test_wake_refuses_record_without_release():
     record = wake_record()
     record["pd"] = np.zeros(len(record["time"]))
     with pytest.raises(measure.MeasureError, match="releases"):
-        wakeup_post.wake_run(record, VDD)
+        wakeup_post.wake_run(record, VDD, 1)
 
 
 # trim
 
-def trim_record(errors, delay=1e-9, outer=None):
-    """Ramps with folder outputs crossing at each reference plus its error.
+def ideal_reference(index):
+    if index == trim.PL:
+        return -0.4 - trim.SHIFT_V
+    if index == trim.PH:
+        return 0.4 + trim.SHIFT_V
+    return -0.375 + 0.05 * index
 
-    The ring lags the bus by delay on both ramps, which the average of the
-    two directions must cancel.
-    """
-    time = np.arange(0, trim.STOP, 0.2e-9)
-    points = [(0.0, -trim.SWING)] + trim.ramp_points(trim.RAMP1) + trim.ramp_points(trim.RAMP2)
+
+def trim_record(errors, delay=1e-9, extra=None, drop=None):
+    """One ramp with the folder outputs crossing at each reference plus its
+    error. The ring lags the bus by delay, which the average of the two
+    directions must cancel."""
+    time = np.arange(0, trim.RAMP_STOP, 0.2e-9)
+    points = [(0.0, -trim.SWING)] + trim.ramp_points(trim.RAMP_START)
     bus = np.interp(time, *zip(*points))
     lagged = np.interp(time - delay, *zip(*points))
-    record = {"time": time, "vtp": 1.0 + bus / 2, "vtn": 1.0 - bus / 2, "busy": np.zeros(len(time)),
-              "clk": np.zeros(len(time))}
+    record = {"time": time, "vtp": 1.0 + bus / 2, "vtn": 1.0 - bus / 2,
+              "vrefh": np.full(len(time), 1.2), "vrefl": np.full(len(time), 0.8)}
     for tap in trim.TAPS:
         record[f"t{tap}"] = np.full(len(time), 0.8 + tap * 0.0125)
-    for folder in range(4):
-        references = [-0.375 + 0.05 * j + errors[j] for j in range(folder, 16, 4)]
-        if outer and folder in outer:
-            references.append(outer[folder])
+    for folder, members in trim.FOLDER_ORDER.items():
+        references = [ideal_reference(i) + errors[i] for i in members if i != drop]
+        if extra and folder in extra:
+            references.append(extra[folder])
         product = np.ones(len(time))
-        for reference in references:
-            product *= lagged - reference
+        for level in references:
+            product *= lagged - level
         record[f"r{4 * folder}"] = 1.0 + product
         record[f"r{4 * folder + 16}"] = np.ones(len(time))
     return record
 
 
-def test_trim_error_of_one_crossing_each_sign():
-    errors = np.zeros(16)
+def test_trim_error_of_each_sign_and_the_ends():
+    errors = np.zeros(18)
     errors[5] = 0.25 * 0.0125
     errors[11] = -0.5 * 0.0125
-    found = trim.crossing_errors(trim_record(errors), trim.RAMP1)
+    errors[trim.PL] = 0.2 * 0.0125
+    errors[trim.PH] = -0.3 * 0.0125
+    found = trim.crossing_errors(trim_record(errors))
     assert found[5] == pytest.approx(0.25, abs=0.02)
     assert found[11] == pytest.approx(-0.5, abs=0.02)
-    assert np.max(np.abs(np.delete(found, [5, 11]))) < 0.02
-    errors[11] = -0.1 * 0.0125
-    found = trim.crossing_errors(trim_record(errors), trim.RAMP1)
-    assert np.max(np.abs(found)) == pytest.approx(0.25, abs=0.02)
-
-
-def test_trim_error_on_the_second_ramp():
-    errors = np.zeros(16)
-    errors[0] = -0.3 * 0.0125
-    found = trim.crossing_errors(trim_record(errors), trim.RAMP2)
-    assert found[0] == pytest.approx(-0.3, abs=0.02)
-
-
-def test_trim_skips_outer_crossings():
-    # PH beyond the top of folder 0 and PL below the bottom of folder 3
-    errors = np.zeros(16)
-    errors[15] = 0.2 * 0.0125
-    record = trim_record(errors, outer={0: 0.415, 3: -0.415})
-    found = trim.crossing_errors(record, trim.RAMP1)
-    assert found[15] == pytest.approx(0.2, abs=0.02)
-    assert np.max(np.abs(np.delete(found, 15))) < 0.02
-
-
-def test_trim_skips_outer_crossing_at_the_turn_of_the_ramp():
-    # with the ring lagging, PH just below the top of the swing is crossed
-    # twice after the turn
-    errors = np.zeros(16)
-    errors[4] = 0.3 * 0.0125
-    record = trim_record(errors, delay=3e-9, outer={0: trim.SWING - 0.001})
-    found = trim.crossing_errors(record, trim.RAMP1)
-    assert found[4] == pytest.approx(0.3, abs=0.02)
-    assert np.max(np.abs(np.delete(found, 4))) < 0.02
-
-
-def test_trim_refuses_outer_crossing_on_the_wrong_side():
-    # a fifth crossing at the bottom of folder 0 is no PH
-    record = trim_record(np.zeros(16), outer={0: -0.415})
-    with pytest.raises(measure.MeasureError):
-        trim.crossing_errors(record, trim.RAMP1)
-
-
-def test_trim_refuses_fifth_crossing_of_an_inner_folder():
-    record = trim_record(np.zeros(16), outer={1: 0.415})
-    with pytest.raises(measure.MeasureError, match="folder 1"):
-        trim.crossing_errors(record, trim.RAMP1)
+    assert found[trim.PL] == pytest.approx(0.2, abs=0.02)
+    assert found[trim.PH] == pytest.approx(-0.3, abs=0.02)
+    assert np.max(np.abs(np.delete(found, [5, 11, trim.PL, trim.PH]))) < 0.02
 
 
 def test_trim_cancels_path_delay():
-    record = trim_record(np.zeros(16), delay=3e-9)
-    assert np.max(np.abs(trim.crossing_errors(record, trim.RAMP1))) < 0.02
+    found = trim.crossing_errors(trim_record(np.zeros(18), delay=3e-9))
+    assert np.max(np.abs(found)) < 0.02
 
 
-def test_trim_refuses_missing_crossing():
-    record = trim_record(np.zeros(16))
-    record["r0"] = np.full(len(record["time"]), 2.0)
+def test_trim_refuses_missing_end_crossing():
     with pytest.raises(measure.MeasureError, match="folder 0"):
-        trim.crossing_errors(record, trim.RAMP1)
+        trim.crossing_errors(trim_record(np.zeros(18), drop=trim.PH))
 
 
-def search_record(errors):
-    """Search with the bus on the first tap pair plus a known error at each
-    strobe."""
-    time = np.arange(0, 300e-9, 0.05e-9)
-    busy = np.where(time > 10.5e-9, VDD, 0.0)
+def test_trim_refuses_fifth_crossing_of_an_inner_folder():
+    with pytest.raises(measure.MeasureError, match="folder 1"):
+        trim.crossing_errors(trim_record(np.zeros(18), extra={1: 0.415}))
+
+
+def test_trim_refuses_flat_folder():
+    record = trim_record(np.zeros(18))
+    record["r8"] = np.full(len(record["time"]), 2.0)
+    with pytest.raises(measure.MeasureError, match="folder 2"):
+        trim.crossing_errors(record)
+
+
+def test_trim_die_difference():
+    first = trim_record(np.zeros(18))
+    second = {name: value.copy() for name, value in first.items()}
+    assert trim.die_difference(first, second) == 0
+    second["r20"] = second["r20"] + 30e-6
+    second["r4"] = second["r4"] - 10e-6
+    assert trim.die_difference(first, second) == pytest.approx(30e-6)
+    assert trim.die_difference(second, first) == pytest.approx(30e-6)
+
+
+def code_log(codes, vdd=VDD, skip=None, level=None):
+    lines = ["time[9] = 1.0e-06"]
+    for index, code in enumerate(codes):
+        for bit in range(5):
+            if (index, bit) == skip:
+                continue
+            value = 0.0 if (code >> bit) & 1 else vdd
+            if (index, bit) == (0, 0) and level is not None:
+                value = level
+            lines.append(f"v(xdut.ldn{index}_{bit})[9] = {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_trim_final_codes():
+    codes = [(7 * index + 3) % 32 for index in range(18)]
+    assert trim.final_codes(code_log(codes), VDD) == codes
+    assert trim.final_codes(code_log([31] + [0] * 17), VDD)[0] == 31
+
+
+def test_trim_final_codes_refuse_missing_or_unclear_bits():
+    with pytest.raises(measure.MeasureError, match="89 trim bits"):
+        trim.final_codes(code_log([16] * 18, skip=(4, 2)), VDD)
+    with pytest.raises(measure.MeasureError, match="no logic level"):
+        trim.final_codes(code_log([16] * 18, level=0.9), VDD)
+
+
+def search_record(member_errors=None, ring=None, busy_edges=(10, 120), valid_from=None,
+                  late_code=None):
+    """A search with BUSY high between two clock edges, five groups of
+    equal length, and codes on a DC input after it."""
+    time = np.arange(0, 170 * PERIOD, 0.05e-9)
     index = edge_index(time)
-    error = np.zeros(len(time))
-    for k, value in errors.items():
-        error[index == 1 + trim.FIRST_WAIT + k] = value
-    low = 0.8 + (1 + 2 * trim.FIRST_PREAMP) * 0.0125
-    high = 2.0 - low
-    record = {"time": time, "clk": clock(time), "busy": busy,
-              f"t{1 + 2 * trim.FIRST_PREAMP}": np.full(len(time), low),
-              f"t{31 - 2 * trim.FIRST_PREAMP}": np.full(len(time), high)}
-    record["vtp"] = 1.0 + (low - high) / 2 + error
-    record["vtn"] = 1.0 - (low - high) / 2 + np.zeros(len(time))
+    start, end = busy_edges
+    record = {"time": time, "clk": clock(time),
+              "busy": np.where((index >= start) & (index < end), VDD, 0.0)}
+    length = (end - start) // trim.GROUPS
+    for group in range(trim.GROUPS):
+        first = start + group * length
+        record[f"park{group}"] = np.where((index >= first) & (index < first + length), VDD, 0.0)
+    for name in ("vrefh", "vrefl"):
+        record[name] = np.full(len(time), 1.2 if name == "vrefh" else 0.8)
+    for tap in (1, 31, 3, 29, 5, 27):
+        record[f"t{tap}"] = np.full(len(time), 0.8 + tap * 0.0125)
+    for member, (positive, negative) in trim.MEMBER_NODES.items():
+        high, low = trim.tap_pair(member)
+        record[positive] = record[high].copy()
+        record[negative] = record[low].copy()
+    for (member, decision), value in (member_errors or {}).items():
+        positive = trim.MEMBER_NODES[member][0]
+        strobe = start + trim.SKIPPED_STROBES + decision
+        record[positive] = record[positive] + np.where(index == strobe, value, 0.0)
+    for name in trim.RING:
+        record[name] = np.ones(len(time))
+    for (group, comparator), value in (ring or {}).items():
+        last = start + (group + 1) * length - 1
+        record[f"r{4 * comparator}"] = record[f"r{4 * comparator}"] + np.where(
+            (index >= last - 1) & (index <= last), value, 0.0)
+    valid_from = end + 8 if valid_from is None else valid_from
+    record["valid"] = np.where(index >= valid_from, VDD, 0.0)
+    codes = np.where(index >= end + 4, 16, 40)
+    if late_code is not None:
+        codes = np.where(index == late_code, 19, codes)
+    record.update(bits_of(codes))
     return record
 
 
-def test_search_bus_error_known_answer():
-    assert trim.search_bus_error(search_record({}), VDD) == pytest.approx(0, abs=1e-9)
-    assert trim.search_bus_error(search_record({2: 1e-3, 5: -3e-3}), VDD) == pytest.approx(3e-3)
-    assert trim.search_bus_error(search_record({2: -3e-3, 5: 1e-3}), VDD) == pytest.approx(3e-3)
+def test_trim_search_clocks():
+    clocks, _ = trim.search_clocks(search_record(), VDD)
+    assert clocks == pytest.approx(110)
 
 
-def test_search_bus_error_ignores_the_wait():
-    # an error before the first decision, or after the tenth, is not counted
-    record = search_record({-1: 5e-3, 10: 5e-3})
-    assert trim.search_bus_error(record, VDD) == pytest.approx(0, abs=1e-9)
-
-
-def test_search_bus_error_refuses_missing_busy():
-    record = search_record({})
-    record["busy"] = np.zeros(len(record["time"]))
+def test_trim_search_refuses_busy_twice():
+    record = search_record()
+    index = edge_index(record["time"])
+    record["busy"] = np.where(index == 150, VDD, record["busy"])
     with pytest.raises(measure.MeasureError, match="BUSY"):
-        trim.search_bus_error(record, VDD)
+        trim.search_clocks(record, VDD)
+
+
+def test_trim_exit_counts_valid_wrong_codes():
+    wrong, valid_clocks, code_clocks, settled = trim.exit_figures(search_record(), VDD)
+    assert (wrong, valid_clocks, code_clocks, settled) == (0, 8, 4, 16)
+    wrong, valid_clocks, _, _ = trim.exit_figures(search_record(valid_from=121), VDD)
+    assert (wrong, valid_clocks) == (3, 1)
+    wrong, _, code_clocks, _ = trim.exit_figures(search_record(late_code=135), VDD)
+    assert (wrong, code_clocks) == (1, 16)
+
+
+def test_trim_exit_refuses_short_record():
+    record = search_record(busy_edges=(10, 150))
+    with pytest.raises(measure.MeasureError, match="clocks after BUSY"):
+        trim.exit_figures(record, VDD)
+
+
+def test_trim_member_inputs_at_first_decisions():
+    assert trim.search_bus_error(search_record(), VDD) == pytest.approx(0, abs=1e-12)
+    record = search_record({(0, 2): 1e-3, (trim.PL, 5): -3e-3})
+    assert trim.search_bus_error(record, VDD) == pytest.approx(3e-3)
+    record = search_record({(0, 2): -3e-3, (trim.PL, 5): 1e-3})
+    assert trim.search_bus_error(record, VDD) == pytest.approx(3e-3)
+    # the wait and the decisions after the tenth are not counted
+    record = search_record({(1, -1): 5e-3, (2, 10): 5e-3})
+    assert trim.search_bus_error(record, VDD) == pytest.approx(0, abs=1e-12)
+
+
+def test_trim_offsets_in_place():
+    offsets = trim.offsets_in_place(search_record(ring={(0, 1): 2e-3, (3, 2): -4e-3}), VDD)
+    assert offsets.shape == (5, 4)
+    assert offsets[0, 1] == pytest.approx(2e-3)
+    assert offsets[3, 2] == pytest.approx(-4e-3)
+    assert np.count_nonzero(np.abs(offsets) > 1e-9) == 2
+
+
+def test_trim_refuses_group_parked_twice():
+    record = search_record()
+    index = edge_index(record["time"])
+    record["park2"] = np.where(index == 160, VDD, record["park2"])
+    with pytest.raises(measure.MeasureError, match="group 2"):
+        trim.group_windows(record, VDD)
