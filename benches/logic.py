@@ -16,7 +16,7 @@ SOURCES = [
     "rtl/edefa_wake.sv",
     "benches/logic_tb.sv",
 ]
-FIGURES = ["failures", "reset_unknowns"]
+FIGURES = ["failures", "reset_unknowns", "search_clocks"]
 
 
 class BenchError(Exception):

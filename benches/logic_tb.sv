@@ -5,13 +5,25 @@
 
 module logic_tb;
 
-  localparam real STEP_MV             = 0.75;
+  // A member's own residual may end beyond the half step by the ring's share
+  // of its two neighbours (0.15 each), which in the search carry their own
+  // half step and residual. With every member within 0.75 mV + a, that share
+  // is at most 0.3 x (1.5 mV + a), so a = 0.64 mV, rounded to 0.65 mV.
+  localparam real HALF_STEP_MV        = 0.75;
+  localparam real ALLOWANCE_MV        = 0.65;
+  localparam real RING_WEIGHT         = 0.15;
+  localparam int  SIGMA_UV            = 6000;
   localparam int  WAKE_CLOCKS         = 20;
-  localparam int  START_CLOCKS        = 4;
-  localparam int  FIRST_WAIT_CLOCKS   = 13;
-  localparam int  PASSES              = 24;
-  localparam int  SEARCH_CLOCKS       = FIRST_WAIT_CLOCKS + 10 + (PASSES - 1) * 12;
-  localparam int  NOISY_SEARCH_CLOCKS = SEARCH_CLOCKS + PASSES * 5;
+  localparam int  START_CLOCKS        = 3;
+  localparam int  FIRST_WAIT          = 2;
+  localparam int  GROUP_WAIT          = 2;
+  localparam int  VALID_HOLD          = 8;
+  localparam int  GROUPS              = 5;
+  localparam int  STEPS               = 10;
+  localparam int  SEARCH_CLOCKS       = FIRST_WAIT + (GROUPS - 1) * GROUP_WAIT
+                                        + GROUPS * STEPS * 2;
+  localparam int  NOISY_SEARCH_CLOCKS = FIRST_WAIT + (GROUPS - 1) * GROUP_WAIT
+                                        + GROUPS * STEPS * 3;
   localparam int  RESET_CLOCKS        = 30;
   localparam int  WATCHDOG_CLOCKS     = 20000;
 
@@ -24,15 +36,21 @@ module logic_tb;
   logic [5:0]  code;
   logic        valid;
   logic        busy;
-  logic [15:0] select;
-  logic [79:0] dac;
+  logic [17:0] member;
+  logic [4:0]  park;
+  logic [89:0] dac;
 
-  edefa_logic dut (
-    .clk, .rst_n, .pd, .cal, .fine, .coarse, .code, .valid, .busy, .select, .dac
+  edefa_logic #(
+    .FIRST_WAIT (FIRST_WAIT),
+    .GROUP_WAIT (GROUP_WAIT),
+    .VALID_HOLD (VALID_HOLD)
+  ) dut (
+    .clk, .rst_n, .pd, .cal, .fine, .coarse, .code, .valid, .busy, .member, .park, .dac
   );
 
   int failures       = 0;
   int reset_unknowns = 0;
+  int search_clocks  = -1;
 
   // ==========================================================================
   // Clock
@@ -78,77 +96,75 @@ module logic_tb;
   // ==========================================================================
   // Residual model of the search
   // ==========================================================================
-  real offset_mv [16];
+  // Index 16 is PL and 17 is PH. Each comparator 4k reads its own folder's
+  // member and 0.15 of each ring neighbour's, and the ring closes from F3
+  // onto inverted F0.
+  real offset_mv [18];
   bit  noisy = 1'b0;
+  int  filler_seed = 77;
 
-  int          strobe = 0;
-  int          flip_at = -1;
-  logic [15:0] last_select = '0;
-  logic [4:0]  last_trial = '0;
-
-  function automatic int channel_of(logic [15:0] word);
-    for (int j = 0; j < 16; j++) if (word[j]) return j;
-    return -1;
+  function automatic int folder_of(int i);
+    return i == 16 ? 3 : i == 17 ? 0 : i % 4;
   endfunction
 
-  function automatic int trim_of(int j);
-    return int'(dac[5 * j +: 5]);
+  function automatic bit polarity_of(int i);
+    return i == 16 ? 1'b1 : i == 17 ? 1'b0 : (i / 4) % 2 == 1;
   endfunction
 
-  function automatic real residual_mv(int j, int b);
-    return offset_mv[j] + (2 * b - 31) * STEP_MV;
+  function automatic int trim_of(int i);
+    return int'(dac[5 * i +: 5]);
+  endfunction
+
+  function automatic real residual_mv(int i, int b);
+    return offset_mv[i] + (2 * b - 31) * HALF_STEP_MV;
   endfunction
 
   // While BUSY is high every DAC sits half a step low.
-  function automatic real search_residual_mv(int j, int b);
-    return residual_mv(j, b) - STEP_MV;
+  function automatic real search_residual_mv(int i, int b);
+    return residual_mv(i, b) - HALF_STEP_MV;
   endfunction
 
-  // largest code whose residual in the search is not positive
-  function automatic int ideal_trim(int j);
-    int b = 0;
-    for (int k = 0; k < 32; k++) if (search_residual_mv(j, k) <= 0.0) b = k;
-    return b;
+  function automatic int member_in(int folder);
+    for (int i = 0; i < 18; i++) if (member[i] && folder_of(i) == folder) return i;
+    return -1;
   endfunction
 
-  // odd preamplifiers, even ones, odd ones again
-  function automatic int pass_channel(int pass);
-    return pass < 8 ? 2 * pass + 1 : pass < 16 ? 2 * (pass - 8) : 2 * (pass - 16) + 1;
-  endfunction
+  // The noisy comparator gets the first vote of every step wrong, which it
+  // reads from the search's own vote count. The twelve comparators that no
+  // member drives return random bits, which the search must ignore.
+  real folder_mv [4];
+  real ring_mv;
+  int  folder_member;
+  bit  decision;
 
-  // The noisy comparator gets the first decision of every step wrong. A step
-  // starts when the trial code changes, or when a new tap pair has settled
-  // (FIRST_WAIT_CLOCKS for the first pair, 2 for the others).
-  function automatic bit first_of_step(int j, logic [4:0] trial);
-    if (select != last_select)
-      flip_at = strobe + (last_select == '0 ? FIRST_WAIT_CLOCKS : 2);
-    else if (trial != last_trial)
-      flip_at = strobe;
-    return strobe == flip_at;
-  endfunction
+  task strobe_members;
+    fine = 16'($random(filler_seed));
+    for (int k = 0; k < 4; k++) begin
+      folder_member = member_in(k);
+      if (folder_member < 0)
+        folder_mv[k] = 0.0;
+      else if (polarity_of(folder_member))
+        folder_mv[k] = -search_residual_mv(folder_member, trim_of(folder_member));
+      else
+        folder_mv[k] = search_residual_mv(folder_member, trim_of(folder_member));
+    end
+    for (int k = 0; k < 4; k++) begin
+      ring_mv  = (k == 0 ? -1.0 : 1.0) * folder_mv[(k + 3) % 4]
+               + (k == 3 ? -1.0 : 1.0) * folder_mv[(k + 1) % 4];
+      decision = folder_mv[k] + RING_WEIGHT * ring_mv > 0.0;
+      if (noisy && dut.search.votes[k] == 2'd0) decision = !decision;
+      fine[4 * k] = decision;
+    end
+  endtask
 
-  // decisions at the strobe
   always @(negedge clk) begin
     if (busy) begin
-      int j;
-      logic [4:0] trial;
-      bit decision;
-      j        = channel_of(select);
-      j        = j < 0 ? 0 : j;
-      trial    = dac[5 * j +: 5];
-      decision = search_residual_mv(j, int'(trial)) > 0.0;
-      if (noisy && first_of_step(j, trial)) decision = !decision;
-      fine = '0;
-      fine[4 * (j % 4)] = decision ^ ((j / 4) % 2 == 1);
+      strobe_members;
       coarse = '0;
-      last_select = select;
-      last_trial  = trial;
     end else begin
       fine   = fine_of(held_level);
       coarse = coarse_of(held_level);
-      last_select = '0;
     end
-    strobe++;
   end
 
   // ==========================================================================
@@ -160,6 +176,7 @@ module logic_tb;
   endtask
 
   task automatic finish;
+    if (search_clocks >= 0) $display("search_clocks = %0d", search_clocks);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $finish;
@@ -204,10 +221,15 @@ module logic_tb;
       fail($sformatf("%s: VALID not high after edge %0d of release", where, WAKE_CLOCKS + 1));
   endtask
 
+  // normal draws clipped at three sigma
   task automatic set_offsets(input int seed);
     int s = seed;
-    for (int j = 0; j < 16; j++)
-      offset_mv[j] = ($dist_uniform(s, -2200, 2200)) / 100.0;
+    for (int i = 0; i < 18; i++) begin
+      int draw = $dist_normal(s, 0, SIGMA_UV);
+      if (draw > 3 * SIGMA_UV)  draw = 3 * SIGMA_UV;
+      if (draw < -3 * SIGMA_UV) draw = -3 * SIGMA_UV;
+      offset_mv[i] = draw / 1000.0;
+    end
   endtask
 
   task automatic wait_busy(input int limit, output bit seen);
@@ -217,60 +239,6 @@ module logic_tb;
       after_edge;
       seen = busy === 1'b1;
     end
-  endtask
-
-  // Count the clocks of a search already under way and check the tap pairs
-  // it selects on the way.
-  task automatic follow_search(input string where, input int expected_clocks);
-    int clocks = 1;
-    int pass = 0;
-    int previous = pass_channel(0);
-    while (busy === 1'b1 && clocks <= NOISY_SEARCH_CLOCKS + 10) begin
-      int j;
-      @(negedge clk);
-      j = channel_of(select);
-      if (busy === 1'b1) begin
-        if (valid !== 1'b0)
-          fail($sformatf("%s: VALID high during the search", where));
-        if ($countones(select) != 1)
-          fail($sformatf("%s: select %h is not one tap pair", where, select));
-        else if (j != previous && (pass + 1 >= PASSES || j != pass_channel(pass + 1)))
-          fail($sformatf("%s: tap pair %0d follows %0d in pass %0d", where, j, previous, pass));
-        else if (j != previous) begin
-          pass++;
-          previous = j;
-        end
-      end
-      after_edge;
-      if (busy === 1'b1) clocks++;
-    end
-    if (clocks != expected_clocks)
-      fail($sformatf("%s: BUSY lasted %0d clocks, expected %0d", where, clocks, expected_clocks));
-    if (pass != PASSES - 1)
-      fail($sformatf("%s: search ended after pass %0d of %0d", where, pass + 1, PASSES));
-    if (select !== '0)
-      fail($sformatf("%s: select %h after the search", where, select));
-  endtask
-
-  task automatic check_trims(input string where);
-    for (int j = 0; j < 16; j++) begin
-      real residual = residual_mv(j, trim_of(j));
-      if (!(residual > -STEP_MV && residual <= STEP_MV))
-        fail($sformatf("%s: trim %0d = %0d leaves %.2f mV, ideal %0d",
-                       where, j, trim_of(j), residual, ideal_trim(j)));
-    end
-  endtask
-
-  task automatic run_search(input string where, input int expected_clocks);
-    bit seen;
-    pulse_cal;
-    wait_busy(START_CLOCKS, seen);
-    if (!seen) begin
-      fail($sformatf("%s: BUSY never rose", where));
-      return;
-    end
-    follow_search(where, expected_clocks);
-    check_trims(where);
   endtask
 
   task automatic expect_idle(input string where, input int first, input int last);
@@ -284,14 +252,103 @@ module logic_tb;
   endtask
 
   // ==========================================================================
+  // Search checks
+  // ==========================================================================
+  function automatic logic [17:0] group_members(int g);
+    logic [17:0] mask = '0;
+    case (g)
+      0:       mask = 18'h10007;
+      4:       mask = 18'h2e000;
+      default: for (int i = 4 * g - 1; i <= 4 * g + 2; i++) mask[i] = 1'b1;
+    endcase
+    return mask;
+  endfunction
+
+  function automatic bit finished_before(int i, int g);
+    logic [17:0] mask = '0;
+    for (int h = 0; h < g; h++) mask |= group_members(h);
+    return mask[i];
+  endfunction
+
+  // Follow a search already under way, count its clocks, check its groups
+  // and that only a group's end writes the codes of the others.
+  task automatic follow_search(input string where, input int expected_clocks,
+                               output int clocks);
+    int group = 0;
+    logic [89:0] previous_dac  = dac;
+    logic [4:0]  previous_park = park;
+    clocks = 1;
+
+    while (busy === 1'b1 && clocks <= NOISY_SEARCH_CLOCKS + 10) begin
+      @(negedge clk);
+      if (busy === 1'b1) begin
+        if (valid !== 1'b0)
+          fail($sformatf("%s: VALID high during the search", where));
+        if (park !== 5'(1 << group) && park === 5'(2 << group))
+          group++;
+        if (park !== 5'(1 << group))
+          fail($sformatf("%s: park %b in group %0d", where, park, group));
+        if (member !== group_members(group))
+          fail($sformatf("%s: members %h in group %0d", where, member, group));
+        if (park === previous_park)
+          for (int i = 0; i < 18; i++)
+            if (!member[i] && dac[5 * i +: 5] !== previous_dac[5 * i +: 5])
+              fail($sformatf("%s: code %0d changed inside group %0d", where, i, group));
+        previous_dac  = dac;
+        previous_park = park;
+      end
+      after_edge;
+      if (busy === 1'b1) clocks++;
+    end
+
+    if (clocks != expected_clocks)
+      fail($sformatf("%s: BUSY lasted %0d clocks, expected %0d", where, clocks, expected_clocks));
+    if (group != GROUPS - 1)
+      fail($sformatf("%s: search ended in group %0d", where, group));
+    if (member !== '0 || park !== '0)
+      fail($sformatf("%s: members %h, park %b after the search", where, member, park));
+
+    // VALID low for VALID_HOLD clocks after BUSY falls
+    for (int k = 0; k <= VALID_HOLD; k++) begin
+      if (k > 0) after_edge;
+      if (k < VALID_HOLD && valid !== 1'b0)
+        fail($sformatf("%s: VALID high %0d clocks after BUSY fell", where, k));
+      if (k == VALID_HOLD && valid !== 1'b1)
+        fail($sformatf("%s: VALID not high %0d clocks after BUSY fell", where, k));
+    end
+  endtask
+
+  task automatic check_trims(input string where);
+    for (int i = 0; i < 18; i++) begin
+      real residual = residual_mv(i, trim_of(i));
+      if (residual > HALF_STEP_MV + ALLOWANCE_MV || residual < -HALF_STEP_MV - ALLOWANCE_MV)
+        fail($sformatf("%s: trim %0d = %0d leaves %.2f mV (offset %.2f mV)",
+                       where, i, trim_of(i), residual, offset_mv[i]));
+    end
+  endtask
+
+  task automatic run_search(input string where, input int expected_clocks, output int clocks);
+    bit seen;
+    clocks = 0;
+    pulse_cal;
+    wait_busy(START_CLOCKS, seen);
+    if (!seen) begin
+      fail($sformatf("%s: BUSY never rose", where));
+      return;
+    end
+    follow_search(where, expected_clocks, clocks);
+    check_trims(where);
+  endtask
+
+  // ==========================================================================
   // Reset
   // ==========================================================================
   // Outputs are checked from the first edge after RST_N falls. Registers are
   // left at their power-up X, so one without a reset shows here.
   function automatic int unknown_bits;
-    logic [104:0] word;
+    logic [120:0] word;
     int count = 0;
-    word = {code, valid, busy, select, dac};
+    word = {code, valid, busy, member, park, dac};
     for (int b = 0; b < $bits(word); b++)
       if (word[b] !== 1'b0 && word[b] !== 1'b1) count++;
     return count;
@@ -377,26 +434,94 @@ module logic_tb;
   // Search
   // ==========================================================================
   task automatic search_tests;
+    int clocks;
+
     set_offsets(101);
-    run_search("search", SEARCH_CLOCKS);
+    run_search("search", SEARCH_CLOCKS, clocks);
+    search_clocks = clocks;
 
     set_offsets(202);
     noisy = 1'b1;
-    run_search("noisy search", NOISY_SEARCH_CLOCKS);
+    run_search("noisy search", NOISY_SEARCH_CLOCKS, clocks);
     noisy = 1'b0;
 
     set_offsets(303);
-    run_search("second search", SEARCH_CLOCKS);
+    run_search("second search", SEARCH_CLOCKS, clocks);
+
+    // three sigma of alternating sign, the largest pull of the ring
+    for (int i = 0; i < 18; i++) offset_mv[i] = (i % 2 == 0) ? -18.0 : 18.0;
+    run_search("alternating three sigma", SEARCH_CLOCKS, clocks);
 
     // offsets at both ends of the DAC range
-    for (int j = 0; j < 16; j++) offset_mv[j] = (j % 2 == 0) ? -23.0 : 23.0;
-    run_search("range ends", SEARCH_CLOCKS);
+    for (int i = 0; i < 18; i++) offset_mv[i] = (i % 2 == 0) ? -23.0 : 23.0;
+    run_search("range ends", SEARCH_CLOCKS, clocks);
+  endtask
+
+  // ==========================================================================
+  // Calibration request
+  // ==========================================================================
+  task automatic cal_clock_stopped;
+    int clocks;
+    bit seen;
+    set_offsets(1111);
+    between_edges;
+    clock_on = 1'b0;
+    #20 cal = 1'b1;
+    #3 cal = 1'b0;
+    #40;
+    if (busy !== 1'b0) fail("CAL with CLK stopped: BUSY high before the clock runs");
+    clock_on = 1'b1;
+    wait_busy(START_CLOCKS, seen);
+    if (!seen) begin
+      fail("CAL with CLK stopped: no search after the clock restarted");
+      return;
+    end
+    follow_search("CAL with CLK stopped", SEARCH_CLOCKS, clocks);
+    check_trims("CAL with CLK stopped");
+  endtask
+
+  task automatic short_cal;
+    int clocks;
+    bit seen;
+    set_offsets(1212);
+    between_edges;
+    cal = 1'b1;
+    #2 cal = 1'b0;
+    wait_busy(START_CLOCKS, seen);
+    if (!seen) begin
+      fail("short CAL: no search");
+      return;
+    end
+    follow_search("short CAL", SEARCH_CLOCKS, clocks);
+    check_trims("short CAL");
+  endtask
+
+  // A CAL edge during the search is dropped.
+  task automatic cal_during_search;
+    int clocks;
+    bit seen;
+    set_offsets(1313);
+    pulse_cal;
+    wait_busy(START_CLOCKS, seen);
+    if (!seen) begin
+      fail("CAL during the search: BUSY never rose");
+      return;
+    end
+    repeat (40) @(posedge clk);
+    between_edges;
+    cal = 1'b1;
+    #2 cal = 1'b0;
+    #1;
+    follow_search("CAL during the search", SEARCH_CLOCKS - 41, clocks);
+    check_trims("CAL during the search");
+    expect_idle("after CAL during the search", 1, 40);
   endtask
 
   // ==========================================================================
   // Interlocks
   // ==========================================================================
   task automatic cal_during_pd;
+    int clocks;
     set_offsets(404);
     between_edges;
     pd = 1'b1;
@@ -412,11 +537,12 @@ module logic_tb;
       fail("CAL during PD: no search after the wake count");
       return;
     end
-    follow_search("CAL during PD", SEARCH_CLOCKS);
+    follow_search("CAL during PD", SEARCH_CLOCKS, clocks);
     check_trims("CAL during PD");
   endtask
 
   task automatic cal_during_wake;
+    int clocks;
     set_offsets(505);
     between_edges;
     pd = 1'b1;
@@ -432,72 +558,78 @@ module logic_tb;
       fail("CAL during wake-up: no search after the wake count");
       return;
     end
-    follow_search("CAL during wake-up", SEARCH_CLOCKS);
+    follow_search("CAL during wake-up", SEARCH_CLOCKS, clocks);
     check_trims("CAL during wake-up");
   endtask
 
-  task automatic pd_mid_search;
-    int complete [16];
-    int partial [16];
-    int stopped;
-    int stopped_pass;
+  // Stops the search in the middle of group 2, whose codes and those of the
+  // later groups must keep the previous search's result.
+  localparam int STOP_GROUP = 2;
+
+  task automatic pd_mid_group;
+    int complete [18];
+    int last_seen [18];
+    int clocks;
     bit seen;
 
-    // complete trims from one set of offsets, a part search on another
     set_offsets(606);
-    run_search("before PD", SEARCH_CLOCKS);
-    for (int j = 0; j < 16; j++) complete[j] = trim_of(j);
+    run_search("before PD", SEARCH_CLOCKS, clocks);
+    for (int i = 0; i < 18; i++) complete[i] = trim_of(i);
 
     set_offsets(707);
-    for (int j = 0; j < 16; j++) partial[j] = ideal_trim(j);
     pulse_cal;
     wait_busy(START_CLOCKS, seen);
-    if (!seen) fail("PD mid-search: BUSY never rose");
-    repeat (13 + 12 * 5 + 4) @(posedge clk);
+    if (!seen) fail("PD mid-group: BUSY never rose");
+    for (int k = 0; k < FIRST_WAIT + 2 * GROUP_WAIT + 5 * STEPS; k++) begin
+      @(negedge clk);
+      for (int i = 0; i < 18; i++) if (!member[i]) last_seen[i] = trim_of(i);
+      @(posedge clk);
+    end
     between_edges;
-    stopped = channel_of(select);
-    stopped_pass = -1;
-    for (int p = PASSES - 1; p >= 0; p--) if (pass_channel(p) == stopped) stopped_pass = p;
-    if (stopped_pass < 1) fail("PD mid-search: no search under way");
+    if (park !== 5'(1 << STOP_GROUP)) fail($sformatf("PD mid-group: park %b", park));
     pd = 1'b1;
     #1;
-    if (busy !== 1'b0) fail("PD mid-search: BUSY still high");
-    if (select !== '0) fail("PD mid-search: a tap pair still selected");
+    if (busy !== 1'b0) fail("PD mid-group: BUSY still high");
+    if (member !== '0 || park !== '0) fail("PD mid-group: a member or park switch still on");
 
     for (int k = 0; k < 12; k++) begin
-      for (int j = 0; j < 16; j++) begin
-        bit written = 1'b0;
+      for (int i = 0; i < 18; i++) begin
         int expected;
-        for (int p = 0; p < stopped_pass; p++) written |= pass_channel(p) == j;
-        expected = written ? partial[j] : complete[j];
-        if (trim_of(j) != expected)
-          fail($sformatf("PD mid-search: trim %0d = %0d, expected %0d (stopped at %0d)",
-                         j, trim_of(j), expected, stopped));
+        expected = finished_before(i, STOP_GROUP) ? last_seen[i] : complete[i];
+        if (trim_of(i) != expected)
+          fail($sformatf("PD mid-group: trim %0d = %0d, expected %0d", i, trim_of(i), expected));
       end
       after_edge;
     end
+    for (int i = 0; i < 18; i++)
+      if (finished_before(i, STOP_GROUP)) begin
+        real residual = residual_mv(i, trim_of(i));
+        if (residual > HALF_STEP_MV + ALLOWANCE_MV || residual < -HALF_STEP_MV - ALLOWANCE_MV)
+          fail($sformatf("PD mid-group: finished trim %0d leaves %.2f mV", i, residual));
+      end
 
     // the aborted search must not resume on release
-    release_and_wake("PD mid-search");
-    expect_idle("after PD mid-search", 1, 40);
+    release_and_wake("PD mid-group");
+    expect_idle("after PD mid-group", 1, 40);
   endtask
 
-  task automatic reset_mid_search;
+  task automatic reset_mid_group;
+    int clocks;
     bit seen;
     set_offsets(808);
     pulse_cal;
     wait_busy(START_CLOCKS, seen);
-    if (!seen) fail("RST_N mid-search: BUSY never rose");
+    if (!seen) fail("RST_N mid-group: BUSY never rose");
     repeat (50) @(posedge clk);
     between_edges;
     rst_n = 1'b0;
     #1;
-    if (busy !== 1'b0) fail("RST_N mid-search: BUSY still high");
-    if (select !== '0) fail("RST_N mid-search: a tap pair still selected");
-    if (valid !== 1'b0) fail("RST_N mid-search: VALID high");
-    if (code !== '0) fail("RST_N mid-search: code not cleared");
-    for (int j = 0; j < 16; j++)
-      if (trim_of(j) != 16) fail($sformatf("RST_N mid-search: trim %0d = %0d", j, trim_of(j)));
+    if (busy !== 1'b0) fail("RST_N mid-group: BUSY still high");
+    if (member !== '0 || park !== '0) fail("RST_N mid-group: a member or park switch still on");
+    if (valid !== 1'b0) fail("RST_N mid-group: VALID high");
+    if (code !== '0) fail("RST_N mid-group: code not cleared");
+    for (int i = 0; i < 18; i++)
+      if (trim_of(i) != 16) fail($sformatf("RST_N mid-group: trim %0d = %0d", i, trim_of(i)));
 
     repeat (3) @(posedge clk);
     #2 rst_n = 1'b1;
@@ -510,7 +642,7 @@ module logic_tb;
     expect_idle("after RST_N", 1, 20);
 
     set_offsets(909);
-    run_search("search after RST_N", SEARCH_CLOCKS);
+    run_search("search after RST_N", SEARCH_CLOCKS, clocks);
   endtask
 
   // ==========================================================================
@@ -559,10 +691,13 @@ module logic_tb;
     encoder_tests;
     wake_tests;
     search_tests;
+    cal_clock_stopped;
+    short_cal;
+    cal_during_search;
     cal_during_pd;
     cal_during_wake;
-    pd_mid_search;
-    reset_mid_search;
+    pd_mid_group;
+    reset_mid_group;
     finish;
   end
 

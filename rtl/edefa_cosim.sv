@@ -5,17 +5,18 @@
 // an int shift. The Makefile checks that vlnggen keeps this port order.
 module edefa_cosim (
   input  logic [22:0] in_vec,
-  output logic [23:0] out_main,
+  output logic [30:0] out_main,
   output logic [29:0] out_dac_a,
   output logic [29:0] out_dac_b,
-  output logic [19:0] out_dac_c
+  output logic [29:0] out_dac_c
 );
 
   logic [5:0]  code;
   logic        valid;
   logic        busy;
-  logic [15:0] select;
-  logic [79:0] dac;
+  logic [17:0] member;
+  logic [4:0]  park;
+  logic [89:0] dac;
 
   edefa_logic logic_core (
     .clk    (in_vec[0]),
@@ -24,13 +25,14 @@ module edefa_cosim (
     .cal    (in_vec[3]),
     .fine   (in_vec[19:4]),
     .coarse (in_vec[22:20]),
-    .code, .valid, .busy, .select, .dac
+    .code, .valid, .busy, .member, .park, .dac
   );
 
-  assign out_main  = {code, valid, busy, select};
+  assign out_main  = {code, valid, busy, park, member};
+
   // trim bits leave inverted, each drives one kit inverter
   assign out_dac_a = ~dac[29:0];
   assign out_dac_b = ~dac[59:30];
-  assign out_dac_c = ~dac[79:60];
+  assign out_dac_c = ~dac[89:60];
 
 endmodule

@@ -2,7 +2,10 @@
 // edefa_logic.sv  converter logic: encoder, search, wake timer
 // ============================================================================
 module edefa_logic #(
-  parameter bit FOLD_NEGATIVE = 1'b0
+  parameter bit FOLD_NEGATIVE = 1'b0,
+  parameter int FIRST_WAIT    = 2,
+  parameter int GROUP_WAIT    = 2,
+  parameter int VALID_HOLD    = 8
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -13,8 +16,9 @@ module edefa_logic #(
   output logic [5:0]  code,
   output logic        valid,
   output logic        busy,
-  output logic [15:0] select,
-  output logic [79:0] dac
+  output logic [17:0] member,
+  output logic [4:0]  park,
+  output logic [89:0] dac
 );
 
   logic awake;
@@ -24,14 +28,29 @@ module edefa_logic #(
     .clk, .rst_n, .fine, .coarse, .code
   );
 
-  edefa_search #(.FOLD_NEGATIVE(FOLD_NEGATIVE)) search (
-    .clk, .rst_n, .pd, .start, .fine, .busy, .select, .dac
+  edefa_search #(
+    .FOLD_NEGATIVE (FOLD_NEGATIVE),
+    .FIRST_WAIT    (FIRST_WAIT),
+    .GROUP_WAIT    (GROUP_WAIT)
+  ) search (
+    .clk, .rst_n, .pd, .start, .fine, .busy, .member, .park, .dac
   );
 
   edefa_wake wake (
     .clk, .rst_n, .pd, .cal, .busy, .awake, .start
   );
 
-  assign valid = awake && !busy;
+  // VALID hold after the search
+  // The pipeline still holds decisions taken during the search, and the T/H
+  // followers need a few clocks to return, so VALID stays low for VALID_HOLD
+  // clocks after BUSY falls.
+  logic [7:0] hold;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)             hold <= '0;
+    else if (busy)          hold <= 8'(VALID_HOLD);
+    else if (hold != 8'd0)  hold <= hold - 8'd1;
+
+  assign valid = awake && !busy && hold == 8'd0;
 
 endmodule

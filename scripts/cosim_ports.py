@@ -12,7 +12,7 @@ width differs.
 import re
 import sys
 
-EXPECTED_OUTPUTS = [("out_main", 23), ("out_dac_a", 29), ("out_dac_b", 29), ("out_dac_c", 19)]
+EXPECTED_OUTPUTS = [("out_main", 30), ("out_dac_a", 29), ("out_dac_b", 29), ("out_dac_c", 29)]
 EXPECTED_INPUTS = [("in_vec", 22)]
 
 
