@@ -87,7 +87,7 @@ def ramp_points(start):
 
 def supplies(vdd):
     return f"""vdda    vdda   0 {vdd}
-vddd    vddd   0 {vdd}
+vdig    vdig   0 {vdd}
 vrefh   vrefh  0 1.2
 vrefl   vrefl  0 0.8
 vbias   vbias  0 {vdd}
@@ -129,7 +129,7 @@ def ramp_deck(root, header, netlist, vdd, codes):
 .include {root}/spice/edefa_analog.sp
 {supplies(vdd)}
 {input_sources(points)}
-xclkdrv 0 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+xclkdrv 0 0 0 vdig vdig clk sky130_fd_sc_hd__clkbuf_4
 cclk    clk    0 20f
 vpd     pd     0 0
 vbusy   busyl  0 0
@@ -138,7 +138,7 @@ vbusy   busyl  0 0
 
 xdut vinp vinn vrefh vrefl ibias clk pd busyl {pins}
 + {code_pins}
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cq1 cq2 cq3 vdda vddd 0 edefa_analog
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cq1 cq2 cq3 vdda vdig 0 edefa_analog
 
 * bypass=1 flattened the folder outputs on the slow ramps at ss_cold
 .options method=gear klu xtrtol=7
@@ -179,14 +179,14 @@ def search_deck(root, header, netlist, vdd, options):
 {supplies(vdd)}
 {input_sources(points)}
 vclk    clkraw 0 pulse(0 {vdd} {CLOCK_ON + PERIOD / 2:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
-xclkdrv clkraw 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+xclkdrv clkraw 0 0 vdig vdig clk sky130_fd_sc_hd__clkbuf_4
 cclk    clk    0 20f
 vrst    rst_n  0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 5n 0 5.1n {vdd})
 vpd     pd     0 0
 vcal    cal    0 pwl(0 0 {cal:.4e} 0 {cal + 1e-10:.4e} {vdd} {cal + 3e-9:.4e} {vdd} {cal + 3.1e-9:.4e} 0)
 
 xdut vinp vinn vrefh vrefl ibias clk rst_n pd cal code5 code4 code3 code2 code1 code0
-+ valid busy vdda vddd 0 edefa
++ valid busy vdda vdig 0 edefa
 ccode5 code5 0 10f
 ccode4 code4 0 10f
 ccode3 code3 0 10f

@@ -2,7 +2,7 @@
 * edefa.sp  converter top level with the logic
 * ============================================================================
 .subckt edefa vinp vinn vrefh vrefl ibias clk rst_n pd cal code5 code4 code3 code2 code1 code0 valid busy
-+ vdda vddd vss
++ vdda vdig vss
 
 * analog macro
 * It comes first, so that the kit draws its mismatch exactly as in a deck
@@ -28,17 +28,17 @@ xanalog vinp vinn vrefh vrefl ibias clk pd lbusy
 + ldn15_4 ldn15_3 ldn15_2 ldn15_1 ldn15_0
 + ldn16_4 ldn16_3 ldn16_2 ldn16_1 ldn16_0
 + ldn17_4 ldn17_3 ldn17_2 ldn17_1 ldn17_0
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cq1 cq2 cq3 vdda vddd vss edefa_analog
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cq1 cq2 cq3 vdda vdig vss edefa_analog
 
 * output drivers
-xoutcode0 lcode0 vss vss vddd vddd code0 sky130_fd_sc_hd__buf_2
-xoutcode1 lcode1 vss vss vddd vddd code1 sky130_fd_sc_hd__buf_2
-xoutcode2 lcode2 vss vss vddd vddd code2 sky130_fd_sc_hd__buf_2
-xoutcode3 lcode3 vss vss vddd vddd code3 sky130_fd_sc_hd__buf_2
-xoutcode4 lcode4 vss vss vddd vddd code4 sky130_fd_sc_hd__buf_2
-xoutcode5 lcode5 vss vss vddd vddd code5 sky130_fd_sc_hd__buf_2
-xoutvalid lvalid vss vss vddd vddd valid sky130_fd_sc_hd__buf_2
-xoutbusy lbusy vss vss vddd vddd busy sky130_fd_sc_hd__buf_2
+xoutcode0 lcode0 vss vss vdig vdig code0 sky130_fd_sc_hd__buf_2
+xoutcode1 lcode1 vss vss vdig vdig code1 sky130_fd_sc_hd__buf_2
+xoutcode2 lcode2 vss vss vdig vdig code2 sky130_fd_sc_hd__buf_2
+xoutcode3 lcode3 vss vss vdig vdig code3 sky130_fd_sc_hd__buf_2
+xoutcode4 lcode4 vss vss vdig vdig code4 sky130_fd_sc_hd__buf_2
+xoutcode5 lcode5 vss vss vdig vdig code5 sky130_fd_sc_hd__buf_2
+xoutvalid lvalid vss vss vdig vdig valid sky130_fd_sc_hd__buf_2
+xoutbusy lbusy vss vss vdig vdig busy sky130_fd_sc_hd__buf_2
 
 * logic boundary
 abridge_in [cq3 cq2 cq1 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 cal pd rst_n clk]

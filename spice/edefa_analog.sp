@@ -22,7 +22,7 @@
 + dn15_4 dn15_3 dn15_2 dn15_1 dn15_0
 + dn16_4 dn16_3 dn16_2 dn16_1 dn16_0
 + dn17_4 dn17_3 dn17_2 dn17_1 dn17_0
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cq1 cq2 cq3 vdda vddd vss
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cq1 cq2 cq3 vdda vdig vss
 
 * bias and clocks
 xbias ibias pd vbn vcn_fold vbp_th vbp_bleed vdda vss bias
@@ -268,142 +268,142 @@ cw_vbp_bleed vbp_bleed vss 5e-14
 * kit drivers from the logic
 * Each trim bit arrives inverted and drives one inverter, whose output is
 * the true bit at the DAC.
-xbusybuf busyl vss vss vddd vddd busy_a sky130_fd_sc_hd__buf_2
-xbusyinv busyl vss vss vddd vddd busyb_a sky130_fd_sc_hd__inv_2
-xmselbuf0 msel0 vss vss vddd vddd msel_a0 sky130_fd_sc_hd__buf_1
-xmselinv0 msel0 vss vss vddd vddd mselb_a0 sky130_fd_sc_hd__inv_1
-xmselbuf1 msel1 vss vss vddd vddd msel_a1 sky130_fd_sc_hd__buf_1
-xmselinv1 msel1 vss vss vddd vddd mselb_a1 sky130_fd_sc_hd__inv_1
-xmselbuf2 msel2 vss vss vddd vddd msel_a2 sky130_fd_sc_hd__buf_1
-xmselinv2 msel2 vss vss vddd vddd mselb_a2 sky130_fd_sc_hd__inv_1
-xmselbuf3 msel3 vss vss vddd vddd msel_a3 sky130_fd_sc_hd__buf_1
-xmselinv3 msel3 vss vss vddd vddd mselb_a3 sky130_fd_sc_hd__inv_1
-xmselbuf4 msel4 vss vss vddd vddd msel_a4 sky130_fd_sc_hd__buf_1
-xmselinv4 msel4 vss vss vddd vddd mselb_a4 sky130_fd_sc_hd__inv_1
-xmselbuf5 msel5 vss vss vddd vddd msel_a5 sky130_fd_sc_hd__buf_1
-xmselinv5 msel5 vss vss vddd vddd mselb_a5 sky130_fd_sc_hd__inv_1
-xmselbuf6 msel6 vss vss vddd vddd msel_a6 sky130_fd_sc_hd__buf_1
-xmselinv6 msel6 vss vss vddd vddd mselb_a6 sky130_fd_sc_hd__inv_1
-xmselbuf7 msel7 vss vss vddd vddd msel_a7 sky130_fd_sc_hd__buf_1
-xmselinv7 msel7 vss vss vddd vddd mselb_a7 sky130_fd_sc_hd__inv_1
-xmselbuf8 msel8 vss vss vddd vddd msel_a8 sky130_fd_sc_hd__buf_1
-xmselinv8 msel8 vss vss vddd vddd mselb_a8 sky130_fd_sc_hd__inv_1
-xmselbuf9 msel9 vss vss vddd vddd msel_a9 sky130_fd_sc_hd__buf_1
-xmselinv9 msel9 vss vss vddd vddd mselb_a9 sky130_fd_sc_hd__inv_1
-xmselbuf10 msel10 vss vss vddd vddd msel_a10 sky130_fd_sc_hd__buf_1
-xmselinv10 msel10 vss vss vddd vddd mselb_a10 sky130_fd_sc_hd__inv_1
-xmselbuf11 msel11 vss vss vddd vddd msel_a11 sky130_fd_sc_hd__buf_1
-xmselinv11 msel11 vss vss vddd vddd mselb_a11 sky130_fd_sc_hd__inv_1
-xmselbuf12 msel12 vss vss vddd vddd msel_a12 sky130_fd_sc_hd__buf_1
-xmselinv12 msel12 vss vss vddd vddd mselb_a12 sky130_fd_sc_hd__inv_1
-xmselbuf13 msel13 vss vss vddd vddd msel_a13 sky130_fd_sc_hd__buf_1
-xmselinv13 msel13 vss vss vddd vddd mselb_a13 sky130_fd_sc_hd__inv_1
-xmselbuf14 msel14 vss vss vddd vddd msel_a14 sky130_fd_sc_hd__buf_1
-xmselinv14 msel14 vss vss vddd vddd mselb_a14 sky130_fd_sc_hd__inv_1
-xmselbuf15 msel15 vss vss vddd vddd msel_a15 sky130_fd_sc_hd__buf_1
-xmselinv15 msel15 vss vss vddd vddd mselb_a15 sky130_fd_sc_hd__inv_1
-xmselbuf16 msel16 vss vss vddd vddd msel_a16 sky130_fd_sc_hd__buf_1
-xmselinv16 msel16 vss vss vddd vddd mselb_a16 sky130_fd_sc_hd__inv_1
-xmselbuf17 msel17 vss vss vddd vddd msel_a17 sky130_fd_sc_hd__buf_1
-xmselinv17 msel17 vss vss vddd vddd mselb_a17 sky130_fd_sc_hd__inv_1
-xparkbuf0 park0 vss vss vddd vddd park_a0 sky130_fd_sc_hd__buf_1
-xparkinv0 park0 vss vss vddd vddd parkb_a0 sky130_fd_sc_hd__inv_1
-xparkbuf1 park1 vss vss vddd vddd park_a1 sky130_fd_sc_hd__buf_1
-xparkinv1 park1 vss vss vddd vddd parkb_a1 sky130_fd_sc_hd__inv_1
-xparkbuf2 park2 vss vss vddd vddd park_a2 sky130_fd_sc_hd__buf_1
-xparkinv2 park2 vss vss vddd vddd parkb_a2 sky130_fd_sc_hd__inv_1
-xparkbuf3 park3 vss vss vddd vddd park_a3 sky130_fd_sc_hd__buf_1
-xparkinv3 park3 vss vss vddd vddd parkb_a3 sky130_fd_sc_hd__inv_1
-xparkbuf4 park4 vss vss vddd vddd park_a4 sky130_fd_sc_hd__buf_1
-xparkinv4 park4 vss vss vddd vddd parkb_a4 sky130_fd_sc_hd__inv_1
-xdacinv0_0 dn0_0 vss vss vddd vddd dac0_0 sky130_fd_sc_hd__inv_1
-xdacinv0_1 dn0_1 vss vss vddd vddd dac0_1 sky130_fd_sc_hd__inv_1
-xdacinv0_2 dn0_2 vss vss vddd vddd dac0_2 sky130_fd_sc_hd__inv_1
-xdacinv0_3 dn0_3 vss vss vddd vddd dac0_3 sky130_fd_sc_hd__inv_1
-xdacinv0_4 dn0_4 vss vss vddd vddd dac0_4 sky130_fd_sc_hd__inv_1
-xdacinv1_0 dn1_0 vss vss vddd vddd dac1_0 sky130_fd_sc_hd__inv_1
-xdacinv1_1 dn1_1 vss vss vddd vddd dac1_1 sky130_fd_sc_hd__inv_1
-xdacinv1_2 dn1_2 vss vss vddd vddd dac1_2 sky130_fd_sc_hd__inv_1
-xdacinv1_3 dn1_3 vss vss vddd vddd dac1_3 sky130_fd_sc_hd__inv_1
-xdacinv1_4 dn1_4 vss vss vddd vddd dac1_4 sky130_fd_sc_hd__inv_1
-xdacinv2_0 dn2_0 vss vss vddd vddd dac2_0 sky130_fd_sc_hd__inv_1
-xdacinv2_1 dn2_1 vss vss vddd vddd dac2_1 sky130_fd_sc_hd__inv_1
-xdacinv2_2 dn2_2 vss vss vddd vddd dac2_2 sky130_fd_sc_hd__inv_1
-xdacinv2_3 dn2_3 vss vss vddd vddd dac2_3 sky130_fd_sc_hd__inv_1
-xdacinv2_4 dn2_4 vss vss vddd vddd dac2_4 sky130_fd_sc_hd__inv_1
-xdacinv3_0 dn3_0 vss vss vddd vddd dac3_0 sky130_fd_sc_hd__inv_1
-xdacinv3_1 dn3_1 vss vss vddd vddd dac3_1 sky130_fd_sc_hd__inv_1
-xdacinv3_2 dn3_2 vss vss vddd vddd dac3_2 sky130_fd_sc_hd__inv_1
-xdacinv3_3 dn3_3 vss vss vddd vddd dac3_3 sky130_fd_sc_hd__inv_1
-xdacinv3_4 dn3_4 vss vss vddd vddd dac3_4 sky130_fd_sc_hd__inv_1
-xdacinv4_0 dn4_0 vss vss vddd vddd dac4_0 sky130_fd_sc_hd__inv_1
-xdacinv4_1 dn4_1 vss vss vddd vddd dac4_1 sky130_fd_sc_hd__inv_1
-xdacinv4_2 dn4_2 vss vss vddd vddd dac4_2 sky130_fd_sc_hd__inv_1
-xdacinv4_3 dn4_3 vss vss vddd vddd dac4_3 sky130_fd_sc_hd__inv_1
-xdacinv4_4 dn4_4 vss vss vddd vddd dac4_4 sky130_fd_sc_hd__inv_1
-xdacinv5_0 dn5_0 vss vss vddd vddd dac5_0 sky130_fd_sc_hd__inv_1
-xdacinv5_1 dn5_1 vss vss vddd vddd dac5_1 sky130_fd_sc_hd__inv_1
-xdacinv5_2 dn5_2 vss vss vddd vddd dac5_2 sky130_fd_sc_hd__inv_1
-xdacinv5_3 dn5_3 vss vss vddd vddd dac5_3 sky130_fd_sc_hd__inv_1
-xdacinv5_4 dn5_4 vss vss vddd vddd dac5_4 sky130_fd_sc_hd__inv_1
-xdacinv6_0 dn6_0 vss vss vddd vddd dac6_0 sky130_fd_sc_hd__inv_1
-xdacinv6_1 dn6_1 vss vss vddd vddd dac6_1 sky130_fd_sc_hd__inv_1
-xdacinv6_2 dn6_2 vss vss vddd vddd dac6_2 sky130_fd_sc_hd__inv_1
-xdacinv6_3 dn6_3 vss vss vddd vddd dac6_3 sky130_fd_sc_hd__inv_1
-xdacinv6_4 dn6_4 vss vss vddd vddd dac6_4 sky130_fd_sc_hd__inv_1
-xdacinv7_0 dn7_0 vss vss vddd vddd dac7_0 sky130_fd_sc_hd__inv_1
-xdacinv7_1 dn7_1 vss vss vddd vddd dac7_1 sky130_fd_sc_hd__inv_1
-xdacinv7_2 dn7_2 vss vss vddd vddd dac7_2 sky130_fd_sc_hd__inv_1
-xdacinv7_3 dn7_3 vss vss vddd vddd dac7_3 sky130_fd_sc_hd__inv_1
-xdacinv7_4 dn7_4 vss vss vddd vddd dac7_4 sky130_fd_sc_hd__inv_1
-xdacinv8_0 dn8_0 vss vss vddd vddd dac8_0 sky130_fd_sc_hd__inv_1
-xdacinv8_1 dn8_1 vss vss vddd vddd dac8_1 sky130_fd_sc_hd__inv_1
-xdacinv8_2 dn8_2 vss vss vddd vddd dac8_2 sky130_fd_sc_hd__inv_1
-xdacinv8_3 dn8_3 vss vss vddd vddd dac8_3 sky130_fd_sc_hd__inv_1
-xdacinv8_4 dn8_4 vss vss vddd vddd dac8_4 sky130_fd_sc_hd__inv_1
-xdacinv9_0 dn9_0 vss vss vddd vddd dac9_0 sky130_fd_sc_hd__inv_1
-xdacinv9_1 dn9_1 vss vss vddd vddd dac9_1 sky130_fd_sc_hd__inv_1
-xdacinv9_2 dn9_2 vss vss vddd vddd dac9_2 sky130_fd_sc_hd__inv_1
-xdacinv9_3 dn9_3 vss vss vddd vddd dac9_3 sky130_fd_sc_hd__inv_1
-xdacinv9_4 dn9_4 vss vss vddd vddd dac9_4 sky130_fd_sc_hd__inv_1
-xdacinv10_0 dn10_0 vss vss vddd vddd dac10_0 sky130_fd_sc_hd__inv_1
-xdacinv10_1 dn10_1 vss vss vddd vddd dac10_1 sky130_fd_sc_hd__inv_1
-xdacinv10_2 dn10_2 vss vss vddd vddd dac10_2 sky130_fd_sc_hd__inv_1
-xdacinv10_3 dn10_3 vss vss vddd vddd dac10_3 sky130_fd_sc_hd__inv_1
-xdacinv10_4 dn10_4 vss vss vddd vddd dac10_4 sky130_fd_sc_hd__inv_1
-xdacinv11_0 dn11_0 vss vss vddd vddd dac11_0 sky130_fd_sc_hd__inv_1
-xdacinv11_1 dn11_1 vss vss vddd vddd dac11_1 sky130_fd_sc_hd__inv_1
-xdacinv11_2 dn11_2 vss vss vddd vddd dac11_2 sky130_fd_sc_hd__inv_1
-xdacinv11_3 dn11_3 vss vss vddd vddd dac11_3 sky130_fd_sc_hd__inv_1
-xdacinv11_4 dn11_4 vss vss vddd vddd dac11_4 sky130_fd_sc_hd__inv_1
-xdacinv12_0 dn12_0 vss vss vddd vddd dac12_0 sky130_fd_sc_hd__inv_1
-xdacinv12_1 dn12_1 vss vss vddd vddd dac12_1 sky130_fd_sc_hd__inv_1
-xdacinv12_2 dn12_2 vss vss vddd vddd dac12_2 sky130_fd_sc_hd__inv_1
-xdacinv12_3 dn12_3 vss vss vddd vddd dac12_3 sky130_fd_sc_hd__inv_1
-xdacinv12_4 dn12_4 vss vss vddd vddd dac12_4 sky130_fd_sc_hd__inv_1
-xdacinv13_0 dn13_0 vss vss vddd vddd dac13_0 sky130_fd_sc_hd__inv_1
-xdacinv13_1 dn13_1 vss vss vddd vddd dac13_1 sky130_fd_sc_hd__inv_1
-xdacinv13_2 dn13_2 vss vss vddd vddd dac13_2 sky130_fd_sc_hd__inv_1
-xdacinv13_3 dn13_3 vss vss vddd vddd dac13_3 sky130_fd_sc_hd__inv_1
-xdacinv13_4 dn13_4 vss vss vddd vddd dac13_4 sky130_fd_sc_hd__inv_1
-xdacinv14_0 dn14_0 vss vss vddd vddd dac14_0 sky130_fd_sc_hd__inv_1
-xdacinv14_1 dn14_1 vss vss vddd vddd dac14_1 sky130_fd_sc_hd__inv_1
-xdacinv14_2 dn14_2 vss vss vddd vddd dac14_2 sky130_fd_sc_hd__inv_1
-xdacinv14_3 dn14_3 vss vss vddd vddd dac14_3 sky130_fd_sc_hd__inv_1
-xdacinv14_4 dn14_4 vss vss vddd vddd dac14_4 sky130_fd_sc_hd__inv_1
-xdacinv15_0 dn15_0 vss vss vddd vddd dac15_0 sky130_fd_sc_hd__inv_1
-xdacinv15_1 dn15_1 vss vss vddd vddd dac15_1 sky130_fd_sc_hd__inv_1
-xdacinv15_2 dn15_2 vss vss vddd vddd dac15_2 sky130_fd_sc_hd__inv_1
-xdacinv15_3 dn15_3 vss vss vddd vddd dac15_3 sky130_fd_sc_hd__inv_1
-xdacinv15_4 dn15_4 vss vss vddd vddd dac15_4 sky130_fd_sc_hd__inv_1
-xdacinv16_0 dn16_0 vss vss vddd vddd dac16_0 sky130_fd_sc_hd__inv_1
-xdacinv16_1 dn16_1 vss vss vddd vddd dac16_1 sky130_fd_sc_hd__inv_1
-xdacinv16_2 dn16_2 vss vss vddd vddd dac16_2 sky130_fd_sc_hd__inv_1
-xdacinv16_3 dn16_3 vss vss vddd vddd dac16_3 sky130_fd_sc_hd__inv_1
-xdacinv16_4 dn16_4 vss vss vddd vddd dac16_4 sky130_fd_sc_hd__inv_1
-xdacinv17_0 dn17_0 vss vss vddd vddd dac17_0 sky130_fd_sc_hd__inv_1
-xdacinv17_1 dn17_1 vss vss vddd vddd dac17_1 sky130_fd_sc_hd__inv_1
-xdacinv17_2 dn17_2 vss vss vddd vddd dac17_2 sky130_fd_sc_hd__inv_1
-xdacinv17_3 dn17_3 vss vss vddd vddd dac17_3 sky130_fd_sc_hd__inv_1
-xdacinv17_4 dn17_4 vss vss vddd vddd dac17_4 sky130_fd_sc_hd__inv_1
+xbusybuf busyl vss vss vdig vdig busy_a sky130_fd_sc_hd__buf_2
+xbusyinv busyl vss vss vdig vdig busyb_a sky130_fd_sc_hd__inv_2
+xmselbuf0 msel0 vss vss vdig vdig msel_a0 sky130_fd_sc_hd__buf_1
+xmselinv0 msel0 vss vss vdig vdig mselb_a0 sky130_fd_sc_hd__inv_1
+xmselbuf1 msel1 vss vss vdig vdig msel_a1 sky130_fd_sc_hd__buf_1
+xmselinv1 msel1 vss vss vdig vdig mselb_a1 sky130_fd_sc_hd__inv_1
+xmselbuf2 msel2 vss vss vdig vdig msel_a2 sky130_fd_sc_hd__buf_1
+xmselinv2 msel2 vss vss vdig vdig mselb_a2 sky130_fd_sc_hd__inv_1
+xmselbuf3 msel3 vss vss vdig vdig msel_a3 sky130_fd_sc_hd__buf_1
+xmselinv3 msel3 vss vss vdig vdig mselb_a3 sky130_fd_sc_hd__inv_1
+xmselbuf4 msel4 vss vss vdig vdig msel_a4 sky130_fd_sc_hd__buf_1
+xmselinv4 msel4 vss vss vdig vdig mselb_a4 sky130_fd_sc_hd__inv_1
+xmselbuf5 msel5 vss vss vdig vdig msel_a5 sky130_fd_sc_hd__buf_1
+xmselinv5 msel5 vss vss vdig vdig mselb_a5 sky130_fd_sc_hd__inv_1
+xmselbuf6 msel6 vss vss vdig vdig msel_a6 sky130_fd_sc_hd__buf_1
+xmselinv6 msel6 vss vss vdig vdig mselb_a6 sky130_fd_sc_hd__inv_1
+xmselbuf7 msel7 vss vss vdig vdig msel_a7 sky130_fd_sc_hd__buf_1
+xmselinv7 msel7 vss vss vdig vdig mselb_a7 sky130_fd_sc_hd__inv_1
+xmselbuf8 msel8 vss vss vdig vdig msel_a8 sky130_fd_sc_hd__buf_1
+xmselinv8 msel8 vss vss vdig vdig mselb_a8 sky130_fd_sc_hd__inv_1
+xmselbuf9 msel9 vss vss vdig vdig msel_a9 sky130_fd_sc_hd__buf_1
+xmselinv9 msel9 vss vss vdig vdig mselb_a9 sky130_fd_sc_hd__inv_1
+xmselbuf10 msel10 vss vss vdig vdig msel_a10 sky130_fd_sc_hd__buf_1
+xmselinv10 msel10 vss vss vdig vdig mselb_a10 sky130_fd_sc_hd__inv_1
+xmselbuf11 msel11 vss vss vdig vdig msel_a11 sky130_fd_sc_hd__buf_1
+xmselinv11 msel11 vss vss vdig vdig mselb_a11 sky130_fd_sc_hd__inv_1
+xmselbuf12 msel12 vss vss vdig vdig msel_a12 sky130_fd_sc_hd__buf_1
+xmselinv12 msel12 vss vss vdig vdig mselb_a12 sky130_fd_sc_hd__inv_1
+xmselbuf13 msel13 vss vss vdig vdig msel_a13 sky130_fd_sc_hd__buf_1
+xmselinv13 msel13 vss vss vdig vdig mselb_a13 sky130_fd_sc_hd__inv_1
+xmselbuf14 msel14 vss vss vdig vdig msel_a14 sky130_fd_sc_hd__buf_1
+xmselinv14 msel14 vss vss vdig vdig mselb_a14 sky130_fd_sc_hd__inv_1
+xmselbuf15 msel15 vss vss vdig vdig msel_a15 sky130_fd_sc_hd__buf_1
+xmselinv15 msel15 vss vss vdig vdig mselb_a15 sky130_fd_sc_hd__inv_1
+xmselbuf16 msel16 vss vss vdig vdig msel_a16 sky130_fd_sc_hd__buf_1
+xmselinv16 msel16 vss vss vdig vdig mselb_a16 sky130_fd_sc_hd__inv_1
+xmselbuf17 msel17 vss vss vdig vdig msel_a17 sky130_fd_sc_hd__buf_1
+xmselinv17 msel17 vss vss vdig vdig mselb_a17 sky130_fd_sc_hd__inv_1
+xparkbuf0 park0 vss vss vdig vdig park_a0 sky130_fd_sc_hd__buf_1
+xparkinv0 park0 vss vss vdig vdig parkb_a0 sky130_fd_sc_hd__inv_1
+xparkbuf1 park1 vss vss vdig vdig park_a1 sky130_fd_sc_hd__buf_1
+xparkinv1 park1 vss vss vdig vdig parkb_a1 sky130_fd_sc_hd__inv_1
+xparkbuf2 park2 vss vss vdig vdig park_a2 sky130_fd_sc_hd__buf_1
+xparkinv2 park2 vss vss vdig vdig parkb_a2 sky130_fd_sc_hd__inv_1
+xparkbuf3 park3 vss vss vdig vdig park_a3 sky130_fd_sc_hd__buf_1
+xparkinv3 park3 vss vss vdig vdig parkb_a3 sky130_fd_sc_hd__inv_1
+xparkbuf4 park4 vss vss vdig vdig park_a4 sky130_fd_sc_hd__buf_1
+xparkinv4 park4 vss vss vdig vdig parkb_a4 sky130_fd_sc_hd__inv_1
+xdacinv0_0 dn0_0 vss vss vdig vdig dac0_0 sky130_fd_sc_hd__inv_1
+xdacinv0_1 dn0_1 vss vss vdig vdig dac0_1 sky130_fd_sc_hd__inv_1
+xdacinv0_2 dn0_2 vss vss vdig vdig dac0_2 sky130_fd_sc_hd__inv_1
+xdacinv0_3 dn0_3 vss vss vdig vdig dac0_3 sky130_fd_sc_hd__inv_1
+xdacinv0_4 dn0_4 vss vss vdig vdig dac0_4 sky130_fd_sc_hd__inv_1
+xdacinv1_0 dn1_0 vss vss vdig vdig dac1_0 sky130_fd_sc_hd__inv_1
+xdacinv1_1 dn1_1 vss vss vdig vdig dac1_1 sky130_fd_sc_hd__inv_1
+xdacinv1_2 dn1_2 vss vss vdig vdig dac1_2 sky130_fd_sc_hd__inv_1
+xdacinv1_3 dn1_3 vss vss vdig vdig dac1_3 sky130_fd_sc_hd__inv_1
+xdacinv1_4 dn1_4 vss vss vdig vdig dac1_4 sky130_fd_sc_hd__inv_1
+xdacinv2_0 dn2_0 vss vss vdig vdig dac2_0 sky130_fd_sc_hd__inv_1
+xdacinv2_1 dn2_1 vss vss vdig vdig dac2_1 sky130_fd_sc_hd__inv_1
+xdacinv2_2 dn2_2 vss vss vdig vdig dac2_2 sky130_fd_sc_hd__inv_1
+xdacinv2_3 dn2_3 vss vss vdig vdig dac2_3 sky130_fd_sc_hd__inv_1
+xdacinv2_4 dn2_4 vss vss vdig vdig dac2_4 sky130_fd_sc_hd__inv_1
+xdacinv3_0 dn3_0 vss vss vdig vdig dac3_0 sky130_fd_sc_hd__inv_1
+xdacinv3_1 dn3_1 vss vss vdig vdig dac3_1 sky130_fd_sc_hd__inv_1
+xdacinv3_2 dn3_2 vss vss vdig vdig dac3_2 sky130_fd_sc_hd__inv_1
+xdacinv3_3 dn3_3 vss vss vdig vdig dac3_3 sky130_fd_sc_hd__inv_1
+xdacinv3_4 dn3_4 vss vss vdig vdig dac3_4 sky130_fd_sc_hd__inv_1
+xdacinv4_0 dn4_0 vss vss vdig vdig dac4_0 sky130_fd_sc_hd__inv_1
+xdacinv4_1 dn4_1 vss vss vdig vdig dac4_1 sky130_fd_sc_hd__inv_1
+xdacinv4_2 dn4_2 vss vss vdig vdig dac4_2 sky130_fd_sc_hd__inv_1
+xdacinv4_3 dn4_3 vss vss vdig vdig dac4_3 sky130_fd_sc_hd__inv_1
+xdacinv4_4 dn4_4 vss vss vdig vdig dac4_4 sky130_fd_sc_hd__inv_1
+xdacinv5_0 dn5_0 vss vss vdig vdig dac5_0 sky130_fd_sc_hd__inv_1
+xdacinv5_1 dn5_1 vss vss vdig vdig dac5_1 sky130_fd_sc_hd__inv_1
+xdacinv5_2 dn5_2 vss vss vdig vdig dac5_2 sky130_fd_sc_hd__inv_1
+xdacinv5_3 dn5_3 vss vss vdig vdig dac5_3 sky130_fd_sc_hd__inv_1
+xdacinv5_4 dn5_4 vss vss vdig vdig dac5_4 sky130_fd_sc_hd__inv_1
+xdacinv6_0 dn6_0 vss vss vdig vdig dac6_0 sky130_fd_sc_hd__inv_1
+xdacinv6_1 dn6_1 vss vss vdig vdig dac6_1 sky130_fd_sc_hd__inv_1
+xdacinv6_2 dn6_2 vss vss vdig vdig dac6_2 sky130_fd_sc_hd__inv_1
+xdacinv6_3 dn6_3 vss vss vdig vdig dac6_3 sky130_fd_sc_hd__inv_1
+xdacinv6_4 dn6_4 vss vss vdig vdig dac6_4 sky130_fd_sc_hd__inv_1
+xdacinv7_0 dn7_0 vss vss vdig vdig dac7_0 sky130_fd_sc_hd__inv_1
+xdacinv7_1 dn7_1 vss vss vdig vdig dac7_1 sky130_fd_sc_hd__inv_1
+xdacinv7_2 dn7_2 vss vss vdig vdig dac7_2 sky130_fd_sc_hd__inv_1
+xdacinv7_3 dn7_3 vss vss vdig vdig dac7_3 sky130_fd_sc_hd__inv_1
+xdacinv7_4 dn7_4 vss vss vdig vdig dac7_4 sky130_fd_sc_hd__inv_1
+xdacinv8_0 dn8_0 vss vss vdig vdig dac8_0 sky130_fd_sc_hd__inv_1
+xdacinv8_1 dn8_1 vss vss vdig vdig dac8_1 sky130_fd_sc_hd__inv_1
+xdacinv8_2 dn8_2 vss vss vdig vdig dac8_2 sky130_fd_sc_hd__inv_1
+xdacinv8_3 dn8_3 vss vss vdig vdig dac8_3 sky130_fd_sc_hd__inv_1
+xdacinv8_4 dn8_4 vss vss vdig vdig dac8_4 sky130_fd_sc_hd__inv_1
+xdacinv9_0 dn9_0 vss vss vdig vdig dac9_0 sky130_fd_sc_hd__inv_1
+xdacinv9_1 dn9_1 vss vss vdig vdig dac9_1 sky130_fd_sc_hd__inv_1
+xdacinv9_2 dn9_2 vss vss vdig vdig dac9_2 sky130_fd_sc_hd__inv_1
+xdacinv9_3 dn9_3 vss vss vdig vdig dac9_3 sky130_fd_sc_hd__inv_1
+xdacinv9_4 dn9_4 vss vss vdig vdig dac9_4 sky130_fd_sc_hd__inv_1
+xdacinv10_0 dn10_0 vss vss vdig vdig dac10_0 sky130_fd_sc_hd__inv_1
+xdacinv10_1 dn10_1 vss vss vdig vdig dac10_1 sky130_fd_sc_hd__inv_1
+xdacinv10_2 dn10_2 vss vss vdig vdig dac10_2 sky130_fd_sc_hd__inv_1
+xdacinv10_3 dn10_3 vss vss vdig vdig dac10_3 sky130_fd_sc_hd__inv_1
+xdacinv10_4 dn10_4 vss vss vdig vdig dac10_4 sky130_fd_sc_hd__inv_1
+xdacinv11_0 dn11_0 vss vss vdig vdig dac11_0 sky130_fd_sc_hd__inv_1
+xdacinv11_1 dn11_1 vss vss vdig vdig dac11_1 sky130_fd_sc_hd__inv_1
+xdacinv11_2 dn11_2 vss vss vdig vdig dac11_2 sky130_fd_sc_hd__inv_1
+xdacinv11_3 dn11_3 vss vss vdig vdig dac11_3 sky130_fd_sc_hd__inv_1
+xdacinv11_4 dn11_4 vss vss vdig vdig dac11_4 sky130_fd_sc_hd__inv_1
+xdacinv12_0 dn12_0 vss vss vdig vdig dac12_0 sky130_fd_sc_hd__inv_1
+xdacinv12_1 dn12_1 vss vss vdig vdig dac12_1 sky130_fd_sc_hd__inv_1
+xdacinv12_2 dn12_2 vss vss vdig vdig dac12_2 sky130_fd_sc_hd__inv_1
+xdacinv12_3 dn12_3 vss vss vdig vdig dac12_3 sky130_fd_sc_hd__inv_1
+xdacinv12_4 dn12_4 vss vss vdig vdig dac12_4 sky130_fd_sc_hd__inv_1
+xdacinv13_0 dn13_0 vss vss vdig vdig dac13_0 sky130_fd_sc_hd__inv_1
+xdacinv13_1 dn13_1 vss vss vdig vdig dac13_1 sky130_fd_sc_hd__inv_1
+xdacinv13_2 dn13_2 vss vss vdig vdig dac13_2 sky130_fd_sc_hd__inv_1
+xdacinv13_3 dn13_3 vss vss vdig vdig dac13_3 sky130_fd_sc_hd__inv_1
+xdacinv13_4 dn13_4 vss vss vdig vdig dac13_4 sky130_fd_sc_hd__inv_1
+xdacinv14_0 dn14_0 vss vss vdig vdig dac14_0 sky130_fd_sc_hd__inv_1
+xdacinv14_1 dn14_1 vss vss vdig vdig dac14_1 sky130_fd_sc_hd__inv_1
+xdacinv14_2 dn14_2 vss vss vdig vdig dac14_2 sky130_fd_sc_hd__inv_1
+xdacinv14_3 dn14_3 vss vss vdig vdig dac14_3 sky130_fd_sc_hd__inv_1
+xdacinv14_4 dn14_4 vss vss vdig vdig dac14_4 sky130_fd_sc_hd__inv_1
+xdacinv15_0 dn15_0 vss vss vdig vdig dac15_0 sky130_fd_sc_hd__inv_1
+xdacinv15_1 dn15_1 vss vss vdig vdig dac15_1 sky130_fd_sc_hd__inv_1
+xdacinv15_2 dn15_2 vss vss vdig vdig dac15_2 sky130_fd_sc_hd__inv_1
+xdacinv15_3 dn15_3 vss vss vdig vdig dac15_3 sky130_fd_sc_hd__inv_1
+xdacinv15_4 dn15_4 vss vss vdig vdig dac15_4 sky130_fd_sc_hd__inv_1
+xdacinv16_0 dn16_0 vss vss vdig vdig dac16_0 sky130_fd_sc_hd__inv_1
+xdacinv16_1 dn16_1 vss vss vdig vdig dac16_1 sky130_fd_sc_hd__inv_1
+xdacinv16_2 dn16_2 vss vss vdig vdig dac16_2 sky130_fd_sc_hd__inv_1
+xdacinv16_3 dn16_3 vss vss vdig vdig dac16_3 sky130_fd_sc_hd__inv_1
+xdacinv16_4 dn16_4 vss vss vdig vdig dac16_4 sky130_fd_sc_hd__inv_1
+xdacinv17_0 dn17_0 vss vss vdig vdig dac17_0 sky130_fd_sc_hd__inv_1
+xdacinv17_1 dn17_1 vss vss vdig vdig dac17_1 sky130_fd_sc_hd__inv_1
+xdacinv17_2 dn17_2 vss vss vdig vdig dac17_2 sky130_fd_sc_hd__inv_1
+xdacinv17_3 dn17_3 vss vss vdig vdig dac17_3 sky130_fd_sc_hd__inv_1
+xdacinv17_4 dn17_4 vss vss vdig vdig dac17_4 sky130_fd_sc_hd__inv_1
 .ends edefa_analog
