@@ -63,7 +63,7 @@ trim: all
 # stays in build/crossed for the table in doc/crossed_corners.rst.
 CROSSED_CORNERS := sf fs ff_hot_low ss_cold_high ss_passives_low ff_passives_high
 CROSSED_BENCHES := th_track th_busy th_hold clockgen bias fold comparator coarse preamp_shift \
-                   preamp_gain preamp_headroom dac_step ladder_kick calmux_settle
+                   preamp_gain preamp_headroom dac_step ladder_kick mux_settle
 CROSSED_RUNS    := $(foreach c,$(CROSSED_CORNERS),$(foreach b,$(CROSSED_BENCHES),build/crossed/$(b)@$(c).log))
 
 crossed: $(CROSSED_RUNS)

@@ -9,7 +9,7 @@ rh    rh vrefh 10
 vl    rl 0 0.8
 rl    rl vrefl 10
 
-xlad vrefh vrefl t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31 0 ladder
+xlad vrefh vrefl t1 t2 t3 t5 t6 t7 t9 t10 t11 t13 t14 t15 t17 t18 t19 t21 t22 t23 t25 t26 t27 t29 t30 t31 0 ladder
 
 * kickback
 * Each tap holds the input gates of two preamplifiers, whose bus sides move in

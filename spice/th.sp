@@ -36,8 +36,13 @@ cw_source_gate source_gate vss 10f  $ gate line across both sources
 * busy: sources off, hold nodes to VDDA
 * The gate of the current sources is switched, not their drain, to keep the
 * source's headroom. The vbp_th line sits near 0.5 V, so an NMOS pass is enough.
+* The pull-ups are wide because the bus is parked from the moment BUSY rises.
+* With 1 um devices the source line took about 15 ns to turn off at ss_cold,
+* and the rising hold nodes pushed the bus through the follower gate, about
+* 1 pF, so the bus stood 45 mV from its park tap 20 ns after BUSY rose
+* (mux_settle at ss_cold, schematic).
 xgate vbp_th busyb source_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgoff source_gate busyb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhup holdp busyb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhun holdn busyb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgoff source_gate busyb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhup holdp busyb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhun holdn busyb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends th
