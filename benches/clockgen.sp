@@ -17,7 +17,7 @@ xdut clk pd busy trk trkb stb stbi clock_supply 0 clockgen
 
 * T/H switch gates as the load of trk and trkb
 iref vdda ibias 20u
-xbias ibias 0 vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias 0 vbn vcn_fold vbp_th vbp_bleed vdda 0 bias
 vcm cm 0 0.3
 rsp cm vinp 50
 rsn cm vinn 50

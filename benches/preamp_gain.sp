@@ -6,10 +6,10 @@ EDEFA preamplifier gain at the crossing, preamps 0, 7 and 15 at three bus common
 vdd   vdda 0 {vdd}
 ibias vdda ibias 20u
 vpd   pd 0 0
-xbias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias pd vbn vcn_fold vbp_th vbp_bleed vdda 0 bias
 vrh   vrefh 0 1.2
 vrl   vrefl 0 0.8
-xdref vrefh vrefl pd vbn vbd vdda 0 dacref
+xdref vrefh vrefl pd vbn vdac vdda 0 dacref
 
 * trim code b = 16 (code zero) and load terminals
 vhi   hi 0 {vdd}
@@ -29,7 +29,7 @@ btn0_75 tn0_75 0 v = 0.75 - (-0.3750 + v(vx))/2
 vra0_75 ra0_75 0 0.8125
 vrb0_75 rb0_75 0 1.1875
 xp0_75 tp0_75 tn0_75 ra0_75 rb0_75 op0_75 on0_75 s1a0_75 s1b0_75 s2a0_75 s2b0_75 pd vbp_bleed vdda 0 preamp
-xd0_75 s1a0_75 s1b0_75 s2a0_75 s2b0_75 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd0_75 s1a0_75 s1b0_75 s2a0_75 s2b0_75 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop0_75 fdrn op0_75 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop0_75 fdrn op0_75 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op0_75 op0_75 0 10f
@@ -43,7 +43,7 @@ btn0_100 tn0_100 0 v = 1.0 - (-0.3750 + v(vx))/2
 vra0_100 ra0_100 0 0.8125
 vrb0_100 rb0_100 0 1.1875
 xp0_100 tp0_100 tn0_100 ra0_100 rb0_100 op0_100 on0_100 s1a0_100 s1b0_100 s2a0_100 s2b0_100 pd vbp_bleed vdda 0 preamp
-xd0_100 s1a0_100 s1b0_100 s2a0_100 s2b0_100 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd0_100 s1a0_100 s1b0_100 s2a0_100 s2b0_100 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop0_100 fdrn op0_100 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop0_100 fdrn op0_100 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op0_100 op0_100 0 10f
@@ -57,7 +57,7 @@ btn0_125 tn0_125 0 v = 1.25 - (-0.3750 + v(vx))/2
 vra0_125 ra0_125 0 0.8125
 vrb0_125 rb0_125 0 1.1875
 xp0_125 tp0_125 tn0_125 ra0_125 rb0_125 op0_125 on0_125 s1a0_125 s1b0_125 s2a0_125 s2b0_125 pd vbp_bleed vdda 0 preamp
-xd0_125 s1a0_125 s1b0_125 s2a0_125 s2b0_125 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd0_125 s1a0_125 s1b0_125 s2a0_125 s2b0_125 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop0_125 fdrn op0_125 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop0_125 fdrn op0_125 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op0_125 op0_125 0 10f
@@ -71,7 +71,7 @@ btn7_75 tn7_75 0 v = 0.75 - (-0.0250 + v(vx))/2
 vra7_75 ra7_75 0 0.9875
 vrb7_75 rb7_75 0 1.0125
 xp7_75 tp7_75 tn7_75 ra7_75 rb7_75 op7_75 on7_75 s1a7_75 s1b7_75 s2a7_75 s2b7_75 pd vbp_bleed vdda 0 preamp
-xd7_75 s1a7_75 s1b7_75 s2a7_75 s2b7_75 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd7_75 s1a7_75 s1b7_75 s2a7_75 s2b7_75 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop7_75 fdrn op7_75 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop7_75 fdrn op7_75 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op7_75 op7_75 0 10f
@@ -86,7 +86,7 @@ btn7_100 tn7_100 0 v = 1.0 - (-0.0250 + v(vx))/2
 vra7_100 ra7_100 0 0.9875
 vrb7_100 rb7_100 0 1.0125
 xp7_100 tp7_100 tn7_100 ra7_100 rb7_100 op7_100 on7_100 s1a7_100 s1b7_100 s2a7_100 s2b7_100 pd vbp_bleed vdd7_100 0 preamp
-xd7_100 s1a7_100 s1b7_100 s2a7_100 s2b7_100 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd7_100 s1a7_100 s1b7_100 s2a7_100 s2b7_100 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop7_100 fdrn op7_100 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop7_100 fdrn op7_100 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op7_100 op7_100 0 10f
@@ -100,7 +100,7 @@ btn7_125 tn7_125 0 v = 1.25 - (-0.0250 + v(vx))/2
 vra7_125 ra7_125 0 0.9875
 vrb7_125 rb7_125 0 1.0125
 xp7_125 tp7_125 tn7_125 ra7_125 rb7_125 op7_125 on7_125 s1a7_125 s1b7_125 s2a7_125 s2b7_125 pd vbp_bleed vdda 0 preamp
-xd7_125 s1a7_125 s1b7_125 s2a7_125 s2b7_125 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd7_125 s1a7_125 s1b7_125 s2a7_125 s2b7_125 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop7_125 fdrn op7_125 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop7_125 fdrn op7_125 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op7_125 op7_125 0 10f
@@ -114,7 +114,7 @@ btn15_75 tn15_75 0 v = 0.75 - (0.3750 + v(vx))/2
 vra15_75 ra15_75 0 1.1875
 vrb15_75 rb15_75 0 0.8125
 xp15_75 tp15_75 tn15_75 ra15_75 rb15_75 op15_75 on15_75 s1a15_75 s1b15_75 s2a15_75 s2b15_75 pd vbp_bleed vdda 0 preamp
-xd15_75 s1a15_75 s1b15_75 s2a15_75 s2b15_75 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd15_75 s1a15_75 s1b15_75 s2a15_75 s2b15_75 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop15_75 fdrn op15_75 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop15_75 fdrn op15_75 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op15_75 op15_75 0 10f
@@ -128,7 +128,7 @@ btn15_100 tn15_100 0 v = 1.0 - (0.3750 + v(vx))/2
 vra15_100 ra15_100 0 1.1875
 vrb15_100 rb15_100 0 0.8125
 xp15_100 tp15_100 tn15_100 ra15_100 rb15_100 op15_100 on15_100 s1a15_100 s1b15_100 s2a15_100 s2b15_100 pd vbp_bleed vdda 0 preamp
-xd15_100 s1a15_100 s1b15_100 s2a15_100 s2b15_100 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd15_100 s1a15_100 s1b15_100 s2a15_100 s2b15_100 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop15_100 fdrn op15_100 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop15_100 fdrn op15_100 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op15_100 op15_100 0 10f
@@ -142,7 +142,7 @@ btn15_125 tn15_125 0 v = 1.25 - (0.3750 + v(vx))/2
 vra15_125 ra15_125 0 1.1875
 vrb15_125 rb15_125 0 0.8125
 xp15_125 tp15_125 tn15_125 ra15_125 rb15_125 op15_125 on15_125 s1a15_125 s1b15_125 s2a15_125 s2b15_125 pd vbp_bleed vdda 0 preamp
-xd15_125 s1a15_125 s1b15_125 s2a15_125 s2b15_125 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd15_125 s1a15_125 s1b15_125 s2a15_125 s2b15_125 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop15_125 fdrn op15_125 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop15_125 fdrn op15_125 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op15_125 op15_125 0 10f

@@ -6,10 +6,10 @@ EDEFA preamplifier headroom at the crossings of preamps 0 and 15 on the corner's
 vdd   vdda 0 {vdd}
 ibias vdda ibias 20u
 vpd   pd 0 0
-xbias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias pd vbn vcn_fold vbp_th vbp_bleed vdda 0 bias
 vrh   vrefh 0 1.2
 vrl   vrefl 0 0.8
-xdref vrefh vrefl pd vbn vbd vdda 0 dacref
+xdref vrefh vrefl pd vbn vdac vdda 0 dacref
 
 * The bus common mode is that of the T/H tracking a 0.3 V input, so the level
 * shift is the one of this corner.
@@ -53,7 +53,7 @@ btn0 tn0 0 v = (v(bus_p) + v(bus_n))/2 - (-0.3750)/2
 vra0 ra0 0 0.8125
 vrb0 rb0 0 1.1875
 xp0 tp0 tn0 ra0 rb0 op0 on0 s1a0 s1b0 s2a0 s2b0 pd vbp_bleed vdda 0 preamp
-xd0 s1a0 s1b0 s2a0 s2b0 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd0 s1a0 s1b0 s2a0 s2b0 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop0 fdrn op0 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop0 fdrn op0 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op0 op0 0 10f
@@ -66,7 +66,7 @@ btn15 tn15 0 v = (v(bus_p) + v(bus_n))/2 - (0.3750)/2
 vra15 ra15 0 1.1875
 vrb15 rb15 0 0.8125
 xp15 tp15 tn15 ra15 rb15 op15 on15 s1a15 s1b15 s2a15 s2b15 pd vbp_bleed vdda 0 preamp
-xd15 s1a15 s1b15 s2a15 s2b15 hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd15 s1a15 s1b15 s2a15 s2b15 hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop15 fdrn op15 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop15 fdrn op15 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op15 op15 0 10f

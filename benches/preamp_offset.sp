@@ -6,10 +6,10 @@ EDEFA preamplifier offset and tail mismatch, preamp 0 at the ladder common mode
 vdd   vdda 0 {vdd}
 ibias vdda ibias 20u
 vpd   pd 0 0
-xbias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias pd vbn vcn_fold vbp_th vbp_bleed vdda 0 bias
 vrh   vrefh 0 1.2
 vrl   vrefl 0 0.8
-xdref vrefh vrefl pd vbn vbd vdda 0 dacref
+xdref vrefh vrefl pd vbn vdac vdda 0 dacref
 
 * trim code b = 16 and folder load terminals
 vhi   hi 0 {vdd}
@@ -28,7 +28,7 @@ btn tn 0 v = 1.0 - (-0.3750 + v(vx))/2
 vra ra 0 0.8125
 vrb rb 0 1.1875
 xp tp tn ra rb op on s1a s1b s2a s2b pd vbp_bleed vdda 0 preamp
-xd s1a s1b s2a s2b hi lo lo lo lo lo vbd vcn_dac vdda 0 trimdac
+xd s1a s1b s2a s2b hi lo lo lo lo lo vdac vdda 0 trimdac
 xfop fdrn op fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop fdrn op fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op op 0 10f

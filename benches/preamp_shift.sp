@@ -6,10 +6,10 @@ EDEFA preamplifier crossing shift between the search and the corner's bus
 vdd   vdda 0 {vdd}
 ibias vdda ibias 20u
 vpd   pd 0 0
-xbias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias pd vbn vcn_fold vbp_th vbp_bleed vdda 0 bias
 vrh   vrefh 0 1.2
 vrl   vrefl 0 0.8
-xdref vrefh vrefl pd vbn vbd vdda 0 dacref
+xdref vrefh vrefl pd vbn vdac vdda 0 dacref
 
 * The T/H tracks a 0.3 V input and sets the bus common mode of this corner.
 vcm   cm 0 0.3
@@ -48,7 +48,7 @@ vc0_2 c0_2 0 0
 vc0_1 c0_1 0 0
 vc0_0 c0_0 0 0
 xp0 tp0 tn0 ra0 rb0 op0 on0 s1a0 s1b0 s2a0 s2b0 pd vbp_bleed vdda 0 preamp
-xd0 s1a0 s1b0 s2a0 s2b0 c0_4 c0_3 c0_2 c0_1 c0_0 busy vbd vcn_dac vdda 0 trimdac
+xd0 s1a0 s1b0 s2a0 s2b0 c0_4 c0_3 c0_2 c0_1 c0_0 busy vdac vdda 0 trimdac
 xfop0 fdrn op0 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop0 fdrn op0 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op0 op0 0 10f
@@ -66,7 +66,7 @@ vc7_2 c7_2 0 0
 vc7_1 c7_1 0 0
 vc7_0 c7_0 0 0
 xp7 tp7 tn7 ra7 rb7 op7 on7 s1a7 s1b7 s2a7 s2b7 pd vbp_bleed vdda 0 preamp
-xd7 s1a7 s1b7 s2a7 s2b7 c7_4 c7_3 c7_2 c7_1 c7_0 busy vbd vcn_dac vdda 0 trimdac
+xd7 s1a7 s1b7 s2a7 s2b7 c7_4 c7_3 c7_2 c7_1 c7_0 busy vdac vdda 0 trimdac
 xfop7 fdrn op7 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop7 fdrn op7 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op7 op7 0 10f
@@ -84,7 +84,7 @@ vc15_2 c15_2 0 0
 vc15_1 c15_1 0 0
 vc15_0 c15_0 0 0
 xp15 tp15 tn15 ra15 rb15 op15 on15 s1a15 s1b15 s2a15 s2b15 pd vbp_bleed vdda 0 preamp
-xd15 s1a15 s1b15 s2a15 s2b15 c15_4 c15_3 c15_2 c15_1 c15_0 busy vbd vcn_dac vdda 0 trimdac
+xd15 s1a15 s1b15 s2a15 s2b15 c15_4 c15_3 c15_2 c15_1 c15_0 busy vdac vdda 0 trimdac
 xfop15 fdrn op15 fsrc 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcop15 fdrn op15 fsrc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_op15 op15 0 10f

@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 vbias bias_supply 0 {vdd}
 
 iref bias_supply ibias 20u
-xbias ibias 0 vbn vcn_dac vcn_fold vbp_th vbp_bleed bias_supply 0 bias
+xbias ibias 0 vbn vcn_fold vbp_th vbp_bleed bias_supply 0 bias
 
 * input ramp of 112 mV/ns differential, the slope of the test sine at its crossing
 vcm cm 0 0.3

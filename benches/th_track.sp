@@ -9,7 +9,7 @@ vbias bias_supply 0 {vdd}
 
 * follower bias line from the bias cell
 iref bias_supply ibias 20u
-xbias ibias 0 vbn vcn_dac vcn_fold vbp_th vbp_bleed bias_supply 0 bias
+xbias ibias 0 vbn vcn_fold vbp_th vbp_bleed bias_supply 0 bias
 
 * input from 50 ohm per side at 0.3 V common mode
 vcm cm 0 0.3

@@ -1,7 +1,7 @@
 * ============================================================================
 * bias.sp  reference diode, cascode and PMOS bias lines
 * ============================================================================
-.subckt bias ibias pd vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda vss
+.subckt bias ibias pd vbn vcn_fold vbp_th vbp_bleed vdda vss
 
 * power-down inverter
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -20,20 +20,14 @@ xmsw vbp_master pdb msrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xmdio vbp_master vbp_master vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.5 uA/um
 xmoff vbp_master pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* cascode lines
-* Each line has its own stack: a diode at the cascode's density on a device
+* cascode line
+* The line has its own stack: a diode at the cascode's density on a device
 * in triode whose drop sits about 20 mV above the unit source's Vdsat.
 xffold vcn_fold vbp_master vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 50 uA
 xtfold vcn_fold vcn_fold sfold vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbfold sfold vcn_fold vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18
 xofold vcn_fold pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfold vcn_fold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-xfdac vcn_dac vbp_master vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, light load
-xtdac vcn_dac vcn_dac sdac vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbdac sdac vcn_dac vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=1 ad=0.25 as=0.25 pd=2.28 ps=2.28
-xodac vcn_dac pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcdac vcn_dac vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * PMOS lines
 xsth sth vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 50 uA

@@ -1,7 +1,7 @@
 * ============================================================================
 * dacref.sp  trim DAC reference current from the ladder ends
 * ============================================================================
-.subckt dacref vrefh vrefl pd vbn vbd vdda vss
+.subckt dacref vrefh vrefl pd vbn vdac vdda vss
 
 * power-down inverter
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -58,8 +58,13 @@ xcx  x vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ loop pole, 100 fF
 xsst sb vbn ft vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ 2 uA
 
 * output diode
-xmp3 vbd pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 4 uA
-xnd  vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 4 uA/um, near the density of vbn
+* The diode is built from the DAC's half unit, so the line sets every unit
+* at the diode's own density. In power-down its larger part is cut off at
+* the drain.
+xmp3 vdac pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=11.5 l=4 ad=3.34 as=3.34 pd=23.58 ps=23.58   $ 64 half units, wide for a close ratio
+xndk vdac vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=13 mult=13
+xndm ndm  vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=51 mult=51
+xndc vdac pdb  ndm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down
 * The sinks sit on a footer, and the loop node is pulled up rather than down,
@@ -70,5 +75,15 @@ xnd  vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * the loop took over a microsecond at tt.
 xft  ft pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xox  x pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xobd vbd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* line keeper
+* In power-down a small current from vbn flows through the mirror diode, and
+* the output mirror feeds it to the 13 half units left on the line. The line
+* then sits 53 to 67 mV below its level on purpose. At release the pair
+* sources rise, the DAC units leave triode and lift the line by about as
+* much, and the line itself recovers only over microseconds (dac_wake bench,
+* schematic, tt, ss_cold and ff_hot). A line left on an open switch would
+* drain through leakage in a long sleep.
+xkn  pg vbn kf vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about 0.2 uA
+xks  kf pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends dacref
