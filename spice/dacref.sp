@@ -61,7 +61,7 @@ xsst sb vbn ft vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 * The diode is built from the DAC's half unit, so the line sets every unit
 * at the diode's own density. In power-down its larger part is cut off at
 * the drain.
-xmp3 vdac pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=11.5 l=4 ad=3.34 as=3.34 pd=23.58 ps=23.58   $ 64 half units, wide for a close ratio
+xmp3 vdac pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=11.6 l=4 ad=3.36 as=3.36 pd=23.78 ps=23.78   $ 64 half units, wide for a close ratio
 xndk vdac vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=13 mult=13
 xndm ndm  vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=51 mult=51
 xndc vdac pdb  ndm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

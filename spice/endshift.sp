@@ -7,8 +7,8 @@
 * The steered source alone sets the shift, 32 half units against the 31
 * that the DAC's half scale would give, which centres the shift at 23.25 mV
 * over the corners. The fixed source on s2b keeps both pairs at equal
-* current and needs no matching.
-xe1      s2b vdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+* current.
+xe1      s2b vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
 xe2      ye  vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
 
 * BUSY inverter

@@ -55,8 +55,9 @@ xhb      s1b busy  yh  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * pair 2 balance
 * Pair 1 always carries 63 half units, so pair 2 gets as many, split over
 * both sides. Unequal pair currents give the pairs unequal gains and move
-* the crossing with the level shift. These need no matching, so they keep
-* the unit's W/L on a quarter of its area.
-xc1      s2a vdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=31 mult=31
-xc2      s2b vdac vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+* the crossing with the level shift. They are half units too, because
+* sources of the unit's W/L on a quarter of its area carried another current
+* and doubled the shift of a trimmed crossing (preamp_shift bench, ss_cold).
+xc1      s2a vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=31 mult=31
+xc2      s2b vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
 .ends trimdac
