@@ -15,7 +15,7 @@ module logic_tb;
   localparam int  SIGMA_UV            = 6000;
   localparam int  WAKE_CLOCKS         = 20;
   localparam int  START_CLOCKS        = 3;
-  localparam int  FIRST_WAIT          = 2;
+  localparam int  FIRST_WAIT          = 4;
   localparam int  GROUP_WAIT          = 2;
   localparam int  VALID_HOLD          = 8;
   localparam int  GROUPS              = 5;

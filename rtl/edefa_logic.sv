@@ -3,7 +3,7 @@
 // ============================================================================
 module edefa_logic #(
   parameter bit FOLD_NEGATIVE = 1'b0,
-  parameter int FIRST_WAIT    = 2,
+  parameter int FIRST_WAIT    = 4,
   parameter int GROUP_WAIT    = 2,
   parameter int VALID_HOLD    = 8
 ) (

@@ -98,7 +98,9 @@ xendshiftl pls1a pls1b pls2a pls2b busy_a vdac vdda vss endshift
 xinselh vtp vtn vrefh vrefl inhp inhn msel_a17 mselb_a17 vdda vss insel
 xpreamph inhp inhn vrefh vrefl php phn phs1a phs1b phs2a phs2b pd vbp_bleed vdda vss preamp
 xtrimdach phs1a phs1b phs2a phs2b dac17_4 dac17_3 dac17_2 dac17_1 dac17_0 busy_a vdac vdda vss trimdac
-xendshifth phs1b phs1a phs2b phs2a busy_a vdac vdda vss endshift
+* PH takes its source on the sources of its other pair, so that the
+* steered part sits on the low pair at both ends.
+xendshifth phs2a phs2b phs1a phs1b busy_a vdac vdda vss endshift
 
 * folders and ring
 xfold p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n plp pln php phn
@@ -260,7 +262,7 @@ cw_r31  r31  vss 5e-15
 cw_stb stb vss 3e-14
 cw_stbi stbi vss 9e-14
 cw_vbn vbn vss 5e-14
-cw_vdac vdac vss 2e-13
+cw_vdac vdac vss 5e-14
 cw_vcn_fold vcn_fold vss 5e-14
 cw_vbp_th vbp_th vss 5e-14
 cw_vbp_bleed vbp_bleed vss 5e-14
