@@ -9,7 +9,7 @@ RTL     := rtl/edefa_cosim.sv rtl/edefa_logic.sv rtl/edefa_encoder.sv \
 COSIM   := build/logic/edefa_cosim.so
 LAYOUT  := build/gds/fold_core.gds
 
-.PHONY: all logic layout layout-picture test sine powerdown wakeup trim crossed check clean
+.PHONY: all logic layout layout-picture test sine powerdown wakeup trim trim-samples crossed check clean
 
 all: logic layout
 
@@ -50,10 +50,15 @@ test:
 sine powerdown wakeup: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER)
 
-# one nominal trim sample, its three runs
+# one trim sample without mismatch, its three runs
 trim: all
-	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 \
-	  --out build/signoff/sim-trim-$(CORNER)
+	signoff sim $(CONFIG) trim_nominal --corner $(CORNER) --out build/signoff/sim-trim-$(CORNER)
+
+# the eight mismatch samples of the trim row, each run whole, which CI
+# cannot afford (about 45 CPU minutes a sample)
+trim-samples: all
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 8 -D trim_runs=all \
+	  --out build/signoff/sim-trim-samples-$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Crossed corners, outside CI

@@ -31,18 +31,23 @@ RAMP_START = 10e-9
 RAMP = 300e-9              # each direction
 SWING = 0.47               # differential, past PL and PH with their offsets
 RAMP_STOP = RAMP_START + 2 * RAMP + 5e-9
-DIE_CHECK = 9e-9           # both decks hold -SWING and mid codes here
+DIE_CHECK = 9e-9           # the ramp deck holds -SWING and mid codes here
 DIE_TOLERANCE_V = 20e-6
 
 # search run
-CLOCK_ON = 20e-9
+# The search deck starts from an operating point in which the logic has not
+# yet reset, so it holds -SWING with CLK stopped until every line has settled
+# to the ramp deck's starting state, and the ring is compared there.
+DIE_SETTLE = 3e-6
+CLOCK_ON = DIE_SETTLE + 10e-9
 CAL_CLOCK = 3
 SEARCH_LIMIT = 300         # clocks, the run fails if BUSY is still high
 EXIT_INPUT = -0.2          # DC input after the search, 550 mV from the last park
 EXIT_CLOCKS = 30
 SKIPPED_STROBES = 4        # the logic's first wait
 FIRST_DECISIONS = 10
-LAST_DECISIONS = 2
+LAST_DECISIONS = 8         # the second approximation and the frozen check
+DECISION_READ = 2e-9       # after the strobe, the latch holds the decision
 GROUPS = 5
 GROUP0 = [PL, 0, 1, 2]
 
@@ -52,6 +57,7 @@ FOLDER_ORDER = {0: [0, 4, 8, 12, PH], 1: [1, 5, 9, 13], 2: [2, 6, 10, 14], 3: [P
 RAMP_NAMES = ["vtp", "vtn", "vrefh", "vrefl"] + RING + [f"t{t}" for t in TAPS]
 MEMBER_NODES = {PL: ("inlp", "inln"), 0: ("in0p", "in0n"), 1: ("in1p", "in1n"), 2: ("in2p", "in2n")}
 SEARCH_NAMES = (["clk", "busy", "valid"] + BITS + [f"park{g}" for g in range(GROUPS)] + RING
+                + ["q0", "q4", "q8", "q12"]
                 + [node for pair in MEMBER_NODES.values() for node in pair]
                 + ["t1", "t31", "t3", "t29", "t5", "t27", "vrefh", "vrefl"])
 
@@ -152,13 +158,13 @@ wrdata ramp_waves.txt {saves}
 """
 
 
-def search_deck(root, header, netlist, vdd, options):
+def search_deck(root, header, netlist, vdd, options, die_only=False):
     """The search on edefa, then EXIT_CLOCKS clocks on a DC input."""
     with open(os.path.join(root, "spice", "edefa.sp")) as handle:
         top = handle.read().replace("$ROOT", root)
     cal = CLOCK_ON + CAL_CLOCK * PERIOD
     stop = CLOCK_ON + SEARCH_LIMIT * PERIOD
-    points = [(0.0, -SWING), (15e-9, -SWING), (16e-9, EXIT_INPUT)]
+    points = [(0.0, -SWING), (DIE_SETTLE, -SWING), (DIE_SETTLE + 1e-9, EXIT_INPUT)]
     analog = {"t1", "t31", "t3", "t29", "t5", "t27"} | {n for p in MEMBER_NODES.values() for n in p}
     saves = []
     for name in SEARCH_NAMES:
@@ -166,6 +172,8 @@ def search_deck(root, header, netlist, vdd, options):
             saves.append(f"v(xdut.xanalog.{name})")
         elif name.startswith("park"):
             saves.append(f"v(xdut.l{name})")
+        elif name.startswith("q"):
+            saves.append(f"v(xdut.{name})")
         elif name.startswith("r"):
             saves.append(f"v(xdut.xanalog.{name})")
         else:
@@ -208,7 +216,7 @@ rafter  after 0 1e12
 .save {" ".join(saves)} {" ".join(codes)} v(after)
 .control
 stop when v(after) > {(EXIT_CLOCKS + 1.5) * PERIOD:.4e}
-tran 100p {stop:.4e} 0 1n
+tran 100p {stop if not die_only else DIE_SETTLE + 1e-9:.4e} 0 1n
 rusage all
 wrdata search_waves.txt {" ".join(saves)}
 let last = length(time) - 1
@@ -257,8 +265,9 @@ def ring_at(record, when):
 
 
 def die_difference(ramp, search):
-    """Largest difference of the ring taps at DIE_CHECK between two runs."""
-    return float(np.max(np.abs(ring_at(ramp, DIE_CHECK) - ring_at(search, DIE_CHECK))))
+    """Largest difference of the ring taps between the ramp deck's start and
+    the end of the search deck's settling hold."""
+    return float(np.max(np.abs(ring_at(ramp, DIE_CHECK) - ring_at(search, DIE_SETTLE))))
 
 
 def group_windows(record, vdd):
@@ -299,17 +308,32 @@ def search_bus_error(record, vdd):
     return worst
 
 
+def trip_point(levels, decisions):
+    """Ring level between the highest one decided low and the lowest one
+    decided high, or NaN when the decisions do not bracket it."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if np.all(decisions) or not np.any(decisions):
+        return float("nan")
+    return float((np.max(levels[~decisions]) + np.min(levels[decisions])) / 2)
+
+
 def offsets_in_place(record, vdd):
-    """Ring differential of comparators 0, 4, 8 and 12 just before the last
-    strobes of each group, in V, one row a group."""
+    """Trip point of comparators 0, 4, 8 and 12 at the ring, from their last
+    decisions in each group, in V, one row a group."""
     rows = []
     for window in group_windows(record, vdd):
-        strobes = strobes_within(record, vdd, window)[-LAST_DECISIONS:] - 0.1e-9
+        strobes = strobes_within(record, vdd, window)[-LAST_DECISIONS:]
         if len(strobes) < LAST_DECISIONS:
             raise measure.MeasureError("a group has too few strobes")
-        rows.append([float(np.mean(np.interp(strobes, record["time"], record[f"r{4 * k}"])
-                                   - np.interp(strobes, record["time"], record[f"r{4 * k + 16}"])))
-                     for k in range(4)])
+        row = []
+        for k in range(4):
+            levels = (np.interp(strobes - 0.1e-9, record["time"], record[f"r{4 * k}"])
+                      - np.interp(strobes - 0.1e-9, record["time"], record[f"r{4 * k + 16}"]))
+            decisions = measure.logic_at(record["time"], record[f"q{4 * k}"],
+                                         strobes + DECISION_READ, vdd)
+            row.append(trip_point(levels, decisions))
+        rows.append(row)
     return np.array(rows)
 
 
@@ -385,9 +409,11 @@ def ramp_run(folder, name, root, vdd, codes):
 
 def main():
     parser = argparse.ArgumentParser(description="trim bench of the whole converter")
-    parser.add_argument("--search-options", default="method=gear klu xtrtol=7 bypass=1",
+    parser.add_argument("--search-options", default="method=gear klu xtrtol=7",
                         help="ngspice options of the search run")
     parser.add_argument("--codes", help="comma-separated codes for a single ramp, no search")
+    parser.add_argument("--runs", choices=["all", "ramp", "die"], default="all",
+                        help="all three runs, the first ramp alone, or the ramp and the die check")
     arguments = parser.parse_args()
     root = os.getcwd()
     folder, vdd = measure.bench_run()
@@ -403,12 +429,22 @@ def main():
 
     first = ramp_run(folder, "ramp_mid", root, vdd, [MID_CODE] * PREAMPS)
     before = crossing_errors(first)
+    inner = slice(0, 16)
+    ends = [PL, PH]
+    print(f"error_before_lsb = {np.max(np.abs(before[inner])):.4g}")
+    print(f"end_error_before_lsb = {np.max(np.abs(before[ends])):.4g}")
+    if arguments.runs == "ramp":
+        return
 
     log = simulate(folder, "search", search_deck(root, os.environ["SIGNOFF_HEADER"],
                                                  os.environ["SIGNOFF_NETLIST"], vdd,
-                                                 arguments.search_options))
+                                                 arguments.search_options,
+                                                 die_only=arguments.runs == "die"))
     record = measure.read_wrdata(os.path.join(folder, "search_waves.txt"), SEARCH_NAMES)
     difference = die_difference(first, record)
+    if arguments.runs == "die":
+        print(f"die_difference_uv = {difference * 1e6:.4g}")
+        return
     if difference > DIE_TOLERANCE_V:
         raise measure.MeasureError(f"the search run's ring differs by {difference * 1e6:.1f} uV "
                                    "from the first ramp's, another die")
@@ -420,11 +456,7 @@ def main():
 
     after = crossing_errors(ramp_run(folder, "ramp_trimmed", root, vdd, codes))
 
-    inner = slice(0, 16)
-    ends = [PL, PH]
-    print(f"error_before_lsb = {np.max(np.abs(before[inner])):.4g}")
     print(f"error_after_lsb = {np.max(np.abs(after[inner])):.4g}")
-    print(f"end_error_before_lsb = {np.max(np.abs(before[ends])):.4g}")
     print(f"end_error_after_lsb = {np.max(np.abs(after[ends])):.4g}")
     print(f"search_clocks = {clocks:.0f}")
     print(f"search_bus_error_mv = {bus_error * 1e3:.4g}")
@@ -432,7 +464,10 @@ def main():
     print(f"exit_valid_clocks = {valid_clocks}")
     print(f"exit_code_clocks = {code_clocks}")
     for k in range(4):
-        print(f"offset_in_place{4 * k}_mv = {np.mean(offsets[:, k]) * 1e3:.4g}")
+        column = offsets[:, k][np.isfinite(offsets[:, k])]
+        if len(column) == 0:
+            raise measure.MeasureError(f"comparator {4 * k} never brackets its trip point")
+        print(f"offset_in_place{4 * k}_mv = {np.mean(column) * 1e3:.4g}")
 
     names = [str(j) for j in range(16)] + ["PL", "PH"]
     print(f"die check {difference * 1e6:.2f} uV, exit code {exit_code}", file=sys.stderr)

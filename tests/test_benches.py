@@ -330,12 +330,44 @@ def test_trim_member_inputs_at_first_decisions():
     assert trim.search_bus_error(record, VDD) == pytest.approx(0, abs=1e-12)
 
 
+def decisions_record(trips):
+    """Each comparator's last decisions in each group around its own trip
+    point, with the latch holding each decision until the next strobe."""
+    record = search_record()
+    time = record["time"]
+    index = edge_index(time)
+    steps = np.array([3, -3, 1, -1, 2, -2, 0.5, -0.5]) * 1e-3
+    for k in range(4):
+        ring = np.ones(len(time))
+        latch = np.zeros(len(time))
+        for group in range(trim.GROUPS):
+            last = 10 + (group + 1) * 22 - 1
+            for position, step in enumerate(steps):
+                edge = last - len(steps) + 1 + position
+                level = trips.get((group, k), 0.0) + step
+                # the ring is read just before the strobe at CLK falling
+                ring = np.where(index == edge, 1.0 + level, ring)
+                strobe = 5e-9 + edge * PERIOD + PERIOD / 2
+                latch = np.where((time > strobe) & (time < strobe + PERIOD),
+                                 VDD if step > 0 else 0.0, latch)
+        record[f"r{4 * k}"] = ring
+        record[f"q{4 * k}"] = latch
+    return record
+
+
 def test_trim_offsets_in_place():
-    offsets = trim.offsets_in_place(search_record(ring={(0, 1): 2e-3, (3, 2): -4e-3}), VDD)
+    offsets = trim.offsets_in_place(decisions_record({(0, 1): 2e-3, (3, 2): -4e-3}), VDD)
     assert offsets.shape == (5, 4)
     assert offsets[0, 1] == pytest.approx(2e-3)
     assert offsets[3, 2] == pytest.approx(-4e-3)
     assert np.count_nonzero(np.abs(offsets) > 1e-9) == 2
+
+
+def test_trim_trip_point_needs_both_decisions():
+    assert trim.trip_point([1e-3, -1e-3, 3e-3], [True, False, True]) == pytest.approx(0)
+    assert trim.trip_point([1e-3, 5e-3], [False, True]) == pytest.approx(3e-3)
+    assert np.isnan(trim.trip_point([1e-3, 2e-3], [True, True]))
+    assert np.isnan(trim.trip_point([1e-3, 2e-3], [False, False]))
 
 
 def test_trim_refuses_group_parked_twice():
