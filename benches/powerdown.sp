@@ -59,5 +59,6 @@ let idd_stopped_ua = -idd_stopped * 1e6
 echo "idd_ua = $&idd_ua"
 echo "idd_stopped_ua = $&idd_stopped_ua"
 echo "valid_in_powerdown_v = $&valid_late"
+rusage all
 .endc
 .end

@@ -55,5 +55,6 @@ cbusy  busy  0 10f
 .control
 run
 wrdata sine_codes.txt v(clk) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda)
+rusage all
 .endc
 .end

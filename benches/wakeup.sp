@@ -59,6 +59,7 @@ cbusy  busy  0 10f
 
 .control
 tran 50p 460n 0 0.2n
+rusage all
 wrdata wake_steps.txt v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 alterparam step=0
 alterparam level=0.2
@@ -66,6 +67,7 @@ alterparam tclkstop=0
 alterparam tresume=100n
 reset
 tran 50p 460n 0 0.2n
+rusage all
 wrdata wake_stopped.txt v(clk) v(pd) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

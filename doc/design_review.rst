@@ -251,3 +251,94 @@ covers it.
        which turned the comparator's common-mode kick into a differential
        one (failure note 4.13). An off device on the opposite taps removed
        them in whole trim samples outside CI.
+
+4. Findings on the corners-and-core landings
+============================================
+
+The landings that drew fold_core and added the out-of-range preamplifiers,
+the transfer bench and the crossed corners were reviewed by reading their
+netlists, benches and logic, by a fresh-clone CI run, and by runs of the
+landed converter outside its own benches. Each finding below was fixed in
+the plan. No limit of the specification was eased. The table names the row
+or run that now covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20
+     - critical
+     - A whole trim sample of the one-at-a-time search cost 80 to 100 CPU
+       minutes (289 search clocks), so CI stopped each of the 24 samples at
+       1,500 timepoints and the calibration row had no figure.
+     - The search trims one preamplifier in each folder at once, in five
+       groups with PL and PH (112 clocks without noise), the trim DAC was
+       rebuilt on one shared line, and each trim sample is three runs on
+       the split top level (edefa_analog and edefa).
+     - Row ``search_clocks`` (logic bench), ``trim`` bench (first ramp of
+       each of the 24 samples in CI) and ``trim_nominal`` bench (one whole
+       sample without mismatch at every corner). The 24 whole samples
+       (``make trim-samples``) still exceed the CI budget, so
+       ``zero_crossing_after_trim`` stays open with the measured CPU time.
+   * - R21
+     - critical
+     - VALID rose on the edge at which BUSY fell, while the pipeline still
+       held decisions taken during the search and the T/H was coming back.
+     - VALID stays low for 8 clocks after BUSY falls.
+     - ``logic`` bench (VALID low for exactly 8 clocks), row
+       ``calibration_exit`` of ``trim_nominal`` at every corner.
+   * - R22
+     - critical
+     - Each DAC's own gate line drained in power-down and took several
+       hundred nanoseconds to recharge, so a trimmed die converted with its
+       trims partly lost after VALID rose.
+     - One DAC gate line for all 18 DACs and the two end shifts, held by a
+       keeper in power-down. The wake-up bench starts from the power-down
+       operating point, the state that a sleep of any length ends in.
+     - Rows ``dac_wake`` (codes 0 and 31, 200 ns after release from the
+       power-down operating point) and ``wakeup`` at every corner.
+   * - R23
+     - major
+     - PL and PH were never trimmed, and their offsets reach transitions 1
+       and 63 with a ring weight of about 0.3.
+     - PL and PH are searched like the others, and their outward shift is
+       a fixed source that is off while BUSY is high.
+     - Rows ``end_crossing_nominal`` (every corner), ``endshift`` and
+       ``end_crossing_after_trim`` (open with the trim row).
+   * - R24
+     - major
+     - The DAC rows ran on the nominal netlist, where a binary DAC of equal
+       units is exact by construction.
+     - Units and balance sources sized for the budget, every unit steered
+       on the shared line.
+     - Rows ``dac_step``, ``dac_step_largest``, ``dac_monotonic`` and the
+       half-step rows over the eight seeds at every corner.
+   * - R25
+     - major
+     - CAL was sampled by CLK alone, so a pulse with CLK stopped or shorter
+       than a clock was lost.
+     - A flop clocked by CAL holds the request until the search starts.
+     - ``logic`` bench cases: CAL with CLK stopped and CAL shorter than a
+       clock.
+   * - R26
+     - major
+     - The shift row placed its offset on a reference input, where the
+       trim current cancels it at any level shift.
+     - The shift bench also places the offset at the output.
+     - Waits for the next redesign of the preamplifier (listed in
+       ``signoff/pending``).
+   * - R27
+     - major
+     - The isolated wells have no well junctions in the netlists, and the
+       fold_core dummies, folder 3 tap tracks and load resistors are not
+       drawn as the plan asks.
+     - Well diodes on every isolated well, and at the next drawing
+       diffusion dummies, paired tap tracks between shields and
+       common-centroid loads.
+     - Waits for the next drawing of fold_core and the next redesign of
+       the preamplifier (listed in ``signoff/pending``).

@@ -194,6 +194,26 @@ moved the seeded draws, so the present netlist has no whole sample. The
 search by folder groups of plan section 6 replaces this search, and no
 more whole samples of it are run.
 
+1.12 Logic supply node taken for the parameter of the same name
+-----------------------------------------------------------------
+
+After the top level was split, every kit cell of edefa_analog sat unpowered
+and the first sine held code 11. ngspice substituted the corner parameter
+vddd for the node of that name on the long instance lines of edefa_analog
+(143 pins), so the cells' supply became a floating node. The logic supply
+is now called vdig inside edefa_analog and edefa, and the trim bench's ramp
+deck names its own node vdig.
+
+1.13 Die check at the start of the search run
+---------------------------------------------
+
+The trim bench first compared the ring of the search run 9 ns after its
+start with the first ramp's, and found 2.3 mV between them even without
+mismatch. The search deck starts from an operating point in which the logic
+has not yet reset its trim bits, so the DAC line and the preamplifier
+sources were still settling. The search deck now holds its input and a
+stopped clock for 3 us after the reset before the comparison.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 
@@ -279,6 +299,30 @@ The line was first held back for that reason while whole trim samples of
 the earlier draws were still running outside CI. Those samples stopped
 when the search by folder groups was chosen to replace the present one,
 and the line went back into the netlist.
+
+2.6 Track-and-hold against the real bus load (open)
+---------------------------------------------------
+
+The T/H benches loaded the bus with 0.4 pF. With the real load (18
+preamplifier inputs behind their selectors, the park switches and 60 fF of
+wire, about 1.4 pF a line) the held bus moves 19.7, 17.9 and 23.7 mV from
+0.3 ns after hold to the strobe at tt, ss_cold and ff_hot against 1.25 mV,
+and the track settling error at 4 ns is 10.5, 16.5 and 4.7 mV against the
+plan's 1 mV (th_hold and th_track benches). With the preamplifiers on the
+bus directly, as before the selectors, th_hold gives 8.4 mV at tt, so the
+estimate had hidden it. The follower's output resistance is 277 ohm at tt
+and its gate is bootstrapped against the hold capacitor in hold. Current
+sources 2.5 times wider still gave 8.5 mV at tt. The follower needs a
+redesign, which is open.
+
+2.7 Parked bus dragged by the T/H at BUSY
+-----------------------------------------
+
+The bus stood 45 mV off its park taps 2 clocks after BUSY rose at ss_cold.
+The follower current-source gate line (about 3 pF) took about 15 ns to turn
+off, and the rising hold nodes coupled into the bus through the follower
+gate meanwhile. The BUSY pull-ups in the T/H were widened from 1 to 8 um
+(gate line) and 4 um (hold nodes).
 
 3 Preamplifier, trim DAC, ladder and calibration mux
 ====================================================
@@ -558,6 +602,57 @@ By estimate, 600 MHz on 50 fF needs loads near 5 kohm and some 100 uA in
 each input device to stay linear over 2L, about 400 uA a preamplifier
 against the 170 uA of the plan. None of the three is kept.
 
+3.16 Trim DAC units switched on and off
+---------------------------------------
+
+A first cut of the light DAC switched its units on and off into one side.
+Four DACs turning their top bit moved the shared gate line by 16 mV, and the
+line took microseconds to recover. Every unit is now steered between the two
+sides and stays on.
+
+3.17 Shared DAC line kicked at release
+--------------------------------------
+
+At release the preamplifier sources rise and the DAC units leave triode,
+which lifts the shared line by 53 to 70 mV, and the line recovers only over
+microseconds. The keeper holds the line 53 to 67 mV below its level in
+power-down, so that the kick brings it back (dac_wake bench, 0.85, 0.72 and
+0.93 mV from settled at tt, ss_cold and ff_hot). The two effects are tuned
+for 18 DACs and two end shifts on the line, and were not checked over
+seeds.
+
+3.18 Half step into VDDA in power-down
+--------------------------------------
+
+A half-step unit dumped into VDDA while unused drew about 1.5 uA in
+power-down at tt (dac_wake bench). It is now steered by a local inverter.
+
+3.19 End shift of PH larger than PL's
+-------------------------------------
+
+PH's end shift came out 3.8% larger than PL's at tt, and ss_cold missed
+22.09 mV. PH's source now hangs on the sources of its other pair, so that
+the steered part sits on the low pair at both ends, and the source is built
+from 32 steered half units.
+
+3.20 Level-shift error of the light DAC (open)
+----------------------------------------------
+
+The light DAC steers its units on pair 1 and holds a fixed balance on pair
+2. preamp_shift then reads 0.626 mV at ss_cold against 0.5 mV (0.45 mV with
+the old DAC), preamplifier 0 at -0.63 and preamplifier 15 at +0.50 mV.
+Balance sources of a quarter of the area gave 0.865 mV, and half units
+0.626 mV.
+
+3.21 Bus parking at ss_cold
+---------------------------
+
+Between 0.8 and 0.9 V at ss_cold both halves of a park switch are weak. With
+4 and 10 um switches the first park needed 33.9 ns, against 30.6 ns with 8
+and 20 um, and the rest is the ladder's slowest mode (about 10 ns at
+ss_cold), which the bus's common-mode step excites. The logic's first wait
+is therefore 4 clocks (mux_settle bench, first_park_settle row).
+
 4 Folders, ring and comparators
 ===============================
 
@@ -829,3 +924,34 @@ LVS refused fold_core while its schematic still held 68 estimated wire
 capacitors, which signoff treats as ideal elements. The loads inside the
 block were removed, since the extraction now gives them, and the 5 fF of
 top-level wire on each ring tap moved to edefa.sp and the fold bench.
+
+6 Logic
+=======
+
+6.1 Lockstep approximations
+---------------------------
+
+Four successive approximations run together decide early steps while the
+neighbouring members still carry trial codes, which reach each comparator
+through the ring with a weight of about 0.15. In a Python model of the
+group search the members' own residuals reached 1.77 mV. Staggering the last
+bit alone left 1.59 mV, and staggering the higher bits made it worse (2.4 to
+3.2 mV). A second approximation over plus or minus 4 steps followed by one
+frozen check of one step per member (folders 0 and 2, then 1 and 3) gave at
+most 1.34 mV over 720,000 member draws.
+
+6.2 Neighbours' half steps through the ring
+-------------------------------------------
+
+While BUSY is high every DAC adds its half step, and the ring adds the
+neighbours' half steps to each member's reading. The two middle members of
+a group see two neighbours, so their decision point moves by 1.3 half steps,
+a systematic 0.225 mV (0.018 LSB) on those members. The logic bench allows
+0.65 mV for the ring's share on top of the half step.
+
+6.3 Icarus crashes
+------------------
+
+Icarus 13.0 crashed on a return inside a loop that declares a local in an
+automatic function, on out-of-range reads of real arrays, and on locals
+initialised inside a static always block. The testbench avoids all three.
