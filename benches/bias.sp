@@ -38,8 +38,8 @@ cstbi stbi 0 315f
 * preamp tail lines: 18 feeds of 1.35 um from the bleed line into their diodes
 xtail_feed tail_line vbp_bleed load_supply load_supply sky130_fd_pr__pfet_01v8 w=24.3 l=1 ad=3.5 as=3.5 pd=50 ps=50
 xtail_diode tail_line tail_line 0 0 sky130_fd_pr__nfet_01v8 w=127 l=1 ad=18.4 as=18.4 pd=260 ps=260
-* trim DAC sources on vdac: 18 DACs and 2 end shifts
-xdac_units drain vdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2396
+* trim DAC sources on vdac: 64 half units in each of 18 DACs and 2 end shifts
+xdac_units drain vdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1280
 * folder tails: 20 x 20 um
 xfold_src fold_x vbn 0 0 sky130_fd_pr__nfet_01v8 w=400 l=1 ad=58 as=58 pd=410 ps=410
 xfold_cas drain vcn_fold fold_x 0 sky130_fd_pr__nfet_01v8 w=400 l=0.5 ad=58 as=58 pd=410 ps=410
