@@ -32,7 +32,9 @@ RAMP = 300e-9              # each direction
 SWING = 0.47               # differential, past PL and PH with their offsets
 RAMP_STOP = RAMP_START + 2 * RAMP + 5e-9
 DIE_CHECK = 9e-9           # the ramp deck holds -SWING and mid codes here
-DIE_TOLERANCE_V = 20e-6
+# Two dies differ there by 20 to 35 mV, and one die's search deck comes
+# within about 50 uV after its settling hold (tt, two seeds).
+DIE_TOLERANCE_V = 1e-3
 
 # search run
 # The search deck starts from an operating point in which the logic has not

@@ -65,24 +65,45 @@ clipped to 0 and 63.
 3.2 Calibration
 ---------------
 
-A rising edge of CAL is latched, and the search starts once RST_N is high,
-PD is low and the wake count has expired. The search trims the odd
-preamplifiers, then the even ones, then the odd ones again, 24 passes in
-all, so that every final code is set with both ring neighbours trimmed. For
-each pass the calibration mux puts the preamplifier's tap pair on the bus,
-and a successive approximation from the mid code sets its DAC from the
-decisions of the fine comparator that reads its folder. The first pass waits
-13 clocks for the bus and every later one 2. A step ends on two agreeing
-decisions or a majority of three, and the result is written to the trim
-register only after the fifth step, so PD or RST_N during the search leave
-every register at its last complete result. While BUSY is high every DAC
-sits half a step low, which centres the residual in conversion, and the
-twelve interpolating and three coarse comparators are held in reset.
-Without comparator noise the search takes 299 clocks. The DAC step is
-1.5 mV input-referred and the range is 23.25 mV either side. The DAC unit
-current is set by VREFH - VREFL across a string of the preamplifier's own
-degeneration segments, so the step follows neither the resistor corner nor
-the temperature.
+A rising edge of CAL is held by a flop clocked by CAL itself, so a pulse
+shorter than a clock or one given while CLK is stopped is kept, also through
+power-down. The search starts once RST_N is high, PD is low and the wake
+count has expired.
+
+The search trims one preamplifier in each folder at once, in the five groups
+of the table below, so that each of the comparators 0, 4, 8 and 12 reads one
+member. Each member's signal pair is switched from the bus onto its own tap
+pair, and the bus is parked on a tap pair at least 125 mV from every other
+crossing.
+
+===== ====================== ================ ===========
+Group Members                Bus parked on    Bus level
+===== ====================== ================ ===========
+0     PL, 0, 1, 2            taps 2 and 30    -350 mV
+1     3, 4, 5, 6             taps 10 and 22   -150 mV
+2     7, 8, 9, 10            taps 18 and 14   +50 mV
+3     11, 12, 13, 14         taps 26 and 6    +250 mV
+4     13, 14, 15, PH         taps 30 and 2    +350 mV
+===== ====================== ================ ===========
+
+Each group waits for its members' inputs (4 clocks for the first group, 2
+for the others), runs four successive approximations at once from the mid
+code, then a second approximation over plus or minus 4 steps, and ends with
+one check of one step per member while the other members hold their final
+codes. A step ends on two agreeing decisions or a majority of three. The
+trial codes are written to the trim registers at the end of the group, so
+PD or RST_N during the search leave every register at its last complete
+result. While BUSY is high every DAC adds half a step, which centres the
+residual in conversion, the fixed outward sources of PL and PH are off, and
+the twelve interpolating and three coarse comparators are held in reset.
+Without comparator noise the search takes 112 clocks. VALID stays low for 8
+clocks after BUSY falls.
+
+The DAC step is 1.5 mV input-referred and the range is 23.25 mV either side.
+All 18 DACs and the two end shifts hang on one gate line, whose current is
+set by VREFH - VREFL across a string of the preamplifier's own degeneration
+segments, so the step follows neither the resistor corner nor the
+temperature. A keeper holds that line near its level through power-down.
 
 3.3 Power-down and wake-up
 --------------------------
