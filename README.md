@@ -7,8 +7,10 @@ ladder, and two more on the ladder's ends extend the fold beyond the range.
 Four folding amplifiers and a resistive ring interpolate their outputs by
 four, and sixteen fine and three coarse StrongARM comparators feed a
 SystemVerilog encoder. A foreground search trims the folding zero crossings
-with a 5-bit current DAC at the sources of each preamplifier, whose unit
-current is set by the reference voltage across degeneration segments. The macro
+with a 5-bit current DAC at the sources of each preamplifier, one
+preamplifier in each folder at a time, each on its own tap pair. All DACs hang
+on one gate line, whose current is set by the reference voltage across
+degeneration segments and which a keeper holds through power-down. The macro
 powers down to microamps, keeps its trim codes, and returns valid codes a
 fixed 20 clocks after release. The folders and ring (fold_core) are drawn,
 and every bench simulates their extracted netlist.
@@ -16,11 +18,12 @@ and every bench simulates their extracted netlist.
 ## 1 Block diagram
 
 ```
-VINP/VINN -> th (TG, PMOS followers) -> bus VTP/VTN -> 18 preamp --+--> fold_core (4 folders, ring x4) -> 16 comparator --+
-                                           ^            ^     ^     |                                                       |
-VREFH/VREFL -> ladder (32 segments) -------+-> calmux --+     |     +--> 3 coarse_comparator (preamps 3+4, 7+8, 11+12) ----+
-                                                              |                                                             |
-             VREFH/VREFL -> dacref -> 18 trimdac <------------+---- TRIM ---- logic (d_cosim) <-----------------------------+
+VINP/VINN -> th (TG, PMOS followers) -> bus VTP/VTN --> 18 insel -> 18 preamp -+-> fold_core (4 folders, ring x4) -> 16 comparator -+
+                                         ^                 ^           ^       |                                                     |
+VREFH/VREFL -> ladder (32 segments) -----+-> buspark       |           |       +-> 3 coarse_comparator (preamps 3+4, 7+8, 11+12) ---+
+                     |                                     |           |                                                             |
+                     +--- own tap pairs -------------------+           |                                                             |
+VREFH/VREFL -> dacref -> vdac -> 18 trimdac, 2 endshift ---------------+---- TRIM ---- logic (d_cosim) <----------------------------+
 IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic -> CODE[5:0], VALID, BUSY
 ```
 
@@ -161,7 +164,7 @@ over all draws (failure note 1.11). The bus meets its row in every sample.
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block, and edefa.sp, the top level |
+| spice/ | one subcircuit a block, edefa_analog.sp (the analog macro with its control pins) and edefa.sp (the top level with the logic) |
 | scripts/ | the gdstk layout script of fold_core, the gm/ID tables and the plots |
 | rtl/ | encoder, search, trim registers, wake timer and the d_cosim boundary |
 | benches/ | ngspice decks, their post scripts, the trim command, the logic testbench and the crossed-corner configuration |
@@ -185,7 +188,8 @@ the list in signoff/pending.
 | `make layout` | draws fold_core into build/gds/fold_core.gds (`make layout-picture` writes doc/img/fold_core_layout.png) |
 | `make test` | runs the tests of the measurements (`python3 -m pytest -q tests`) |
 | `make sine` | runs the whole converter on the sine at typical and prints its figures |
-| `make trim`, `make wakeup`, `make powerdown` | the other whole-converter benches at typical; `make trim` runs one whole nominal sample with no budget |
+| `make trim`, `make wakeup`, `make powerdown` | the other whole-converter benches at typical; `make trim` runs one whole trim sample without mismatch |
+| `make trim-samples` | the eight mismatch samples of the trim row at one corner (CORNER=tt by default), each run whole, outside CI |
 | `make crossed` | each block bench once at the six crossed corners of benches/crossed.toml, outside CI |
 | `make check` | builds everything, runs the tests and `signoff run` on signoff/edefa.toml and signoff/fold_core.toml |
 
