@@ -214,6 +214,44 @@ has not yet reset its trim bits, so the DAC line and the preamplifier
 sources were still settling. The search deck now holds its input and a
 stopped clock for 3 us after the reset before the comparison.
 
+1.14 Comparator trip points in place
+------------------------------------
+
+The trim bench reads the trip point of comparators 0, 4, 8 and 12 from their
+last eight decisions of each group, as the ring level between the highest
+one decided low and the lowest one decided high. In the whole samples
+without mismatch (trim_nominal) comparator 4 trips 3.3 to 5.2 mV off zero
+and comparator 8 up to 5.5 mV, where the comparator bench sees no offset at
+all, and in the two whole samples at ff_hot on seeds outside the row's the
+trip points spread from -9.7 to +10.3 mV, three times the comparator bench's
+sigma of 2.75 mV at ff_hot. The comparator in place decides on a ring tap
+of a few kilohms, while its bench drives it from 2 kohm with no neighbours,
+so its own kickback (11.8 to 31.7 mV through 2 kohm, open item) and the
+kick of the three comparators beside it on the ring move the level it
+decides on. The in-place spread over the 24 samples was not measured,
+because the 24 whole samples do not fit in CI.
+
+1.15 Device bypass in the search run
+------------------------------------
+
+Device bypass cut the search run by about 20% (1,464 s against 1,926 s of
+analysis at tt), but it left preamplifier 10 one code lower at tt and put
+the search deck's ring 18.3 mV from the first ramp's at ss_cold, where the
+die check stopped the run. The search run keeps the options of the other
+whole-converter decks.
+
+1.16 Whole trim samples in CI (open)
+------------------------------------
+
+A whole trim sample of the grouped search is three runs of about 37 CPU
+minutes together with eight simulations sharing the machine: two ramps of
+51 to 59 s and a search run of 1,845 to 1,928 s of analysis (about 19,000
+timepoints and 97,000 iterations for about 170 clocks, a 3 us settling
+hold and 30 clocks after BUSY falls). The converter is not lighter than
+before (note 3.16 and the open item light_converter), so the 24 samples of
+the trim row need about 15 CPU hours. CI runs the first ramp of each and one
+whole sample without mismatch at every corner.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 
