@@ -11,7 +11,7 @@ rh    rh vrefh 10
 vl    rl 0 0.8
 rl    rl vrefl 10
 iref  vdda ibias 20u
-xbias ibias 0 vbn vcn_dac vcn_fold vbp_th vbp_bleed vdda 0 bias
+xbias ibias 0 vbn vcn_fold vbp_th vbp_bleed vdda 0 bias
 
 * last held sample at full scale, then BUSY at 10.2 ns
 vcm   cm 0 0.3

@@ -190,12 +190,12 @@ cbusy  busy  0 10f
 .options method=gear klu xtrtol=7
 .tran 50p {tstop} 0 0.2n
 .save v(clk) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(vinp) v(vinn) v(xdut.vtp) v(xdut.vtn)
++ v(vinp) v(vinn) v(xdut.xanalog.vtp) v(xdut.xanalog.vtn)
 
 .control
 run
 rusage all
 wrdata transfer_codes.txt v(clk) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(vinp) v(vinn) v(xdut.vtp) v(xdut.vtn)
++ v(vinp) v(vinn) v(xdut.xanalog.vtp) v(xdut.xanalog.vtn)
 .endc
 .end

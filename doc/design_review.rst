@@ -198,10 +198,12 @@ covers it.
        instance with m and mult, and the unread comparators held in reset
        during the search. A whole trim sample still takes about 35,000
        timepoints and about an hour of CPU.
-     - CPU time of every whole-converter bench in the README. The 24 trim
-       samples of CI still stop at a budget after the first ramp
-       (``zero_crossing_after_trim`` and ``search_bus_settled`` pending),
-       until the search by folder groups of plan section 6 shortens them.
+     - CPU time of every whole-converter bench in the README. With the
+       search by folder groups a whole trim sample still takes about 37 CPU
+       minutes, so CI runs the first ramp of each of the 24 samples and one
+       whole sample without mismatch at every corner
+       (``zero_crossing_after_trim`` and ``search_bus_settled`` pending,
+       see R20).
    * - R15
      - critical
      - The tail of the tap-1 pair sat in triode, so the crossings of
@@ -214,13 +216,14 @@ covers it.
      - major
      - At ss_cold the bus stood 19.6 mV from its tap pair at the first
        decisions of the search.
-     - The first wait lasts 13 clocks, which the bus needs at ss_cold
-       (failure note 1.4).
-     - Row ``search_bus_settled`` at ss_cold and ff_hot over 8 seeds,
-       pending past the CI budget. Whole samples of its seeds, run
-       outside CI on the netlist before the RC track delay line, gave at
-       most 0.114 mV (ss_cold, samples 1 to 7) and 0.029 mV (ff_hot,
-       samples 1 to 8).
+     - Each member of the search by folder groups is switched onto its own
+       tap pair, and the first wait of 4 clocks covers the bus parking at
+       ss_cold (failure note 3.21).
+     - Rows ``member_settle`` and ``first_park_settle`` (mux_settle bench,
+       every corner), and ``search_bus_settled`` over 8 seeds, open with
+       the whole trim samples. The whole samples without mismatch put the
+       members' inputs 0.047, 0.120 and 0.018 mV from their tap pairs at
+       tt, ss_cold and ff_hot.
    * - R17
      - major
      - The crossing budget assumed a 3 mV comparator, 0.2% pair mismatch
@@ -243,14 +246,12 @@ covers it.
      - critical
      - One pass from preamplifier 0 to 15 left each trimmed crossing moved
        by the later trim of its ring neighbour.
-     - The search trims the odd preamplifiers, the even ones and the odd
-       ones again (24 passes).
-     - ``logic`` bench (pass order and trims), and the per-preamplifier
-       crossings printed by every trim run. The alternating one-step errors
-       of folders 1 and 2 came from the balancing tail's drain on one tap,
-       which turned the comparator's common-mode kick into a differential
-       one (failure note 4.13). An off device on the opposite taps removed
-       them in whole trim samples outside CI.
+     - The search by folder groups trims one preamplifier in each folder at
+       once, with the bus parked away from every other crossing, so the ring
+       carries no current at the end of a group, and ends each group with a
+       frozen check of one step per member (R20).
+     - ``logic`` bench (groups, members and trims), and the per-preamplifier
+       crossings printed by every whole trim run (README, section 2).
 
 4. Findings on the corners-and-core landings
 ============================================

@@ -90,75 +90,45 @@ resistor drawn shorted to its neighbour LVS of fold_core fails. The run
 ended SIGNOFF OPEN for edefa, with every failing item on signoff/pending,
 and SIGNOFF PASS for fold_core.
 
-Trim runs outside CI, each one nominal sample with no budget unless the table says so:
+Each trim sample is three runs: a ramp of edefa_analog with every code at
+mid, the search on edefa with the logic, and a ramp of edefa_analog with the
+codes that the search left, held on its control pins. The kit draws its
+mismatch device by device in netlist order, and edefa holds edefa_analog as
+its first instance, so the three runs see one die. The bench checks it on
+every sample: after a 3 us settling hold the search run's ring must lie
+within 1 mV of the first ramp's starting state. Two dies differ there by 20
+to 35 mV, and one die came within 45 and 53 uV (two seeds at tt, `-D
+trim_runs=die`). CI runs the first ramp of each of the 24 mismatch samples
+(bench trim) and the three runs of the die without mismatch at every corner
+(bench trim_nominal). The runs below were made outside CI with `signoff
+sim` on the netlist of the CI run, with eight simulations sharing the
+machine. Their search runs stopped at an earlier die-check tolerance of
+20 uV, and their third ramps were then run with the same bench code and the
+codes of the search log. The two samples at ff_hot come from `--samples 2
+--seed 200` (samples 2000001 and 2000002), outside the row's seeds.
 
-| netlist | corner | solver | before (LSB) | after (LSB) | bus at first decisions (mV) |
-|---|---|---|---|---|---|
-| first landing, one pass 0 to 15 | tt | sparse | 0.446 | 0.196 | 0.53 |
-| first landing, one pass 0 to 15 | tt | KLU | 0.446 | 0.196 | 0.53 |
-| first landing, one pass 0 to 15 | tt | KLU, xtrtol=7 | 0.446 | 0.139 | 0.50 |
-| odd-even-odd search, 13-clock wait, PL and PH, first-cut preamplifier and DAC | tt | KLU, xtrtol=7 | 0.225 | 0.219 | 0.015 |
-| the same | ss_cold | KLU, xtrtol=7 | 0.247 | 0.112 | 0.032 |
-| trim at the pair sources, half step, header, extracted fold_core, one instance a DAC unit | tt | KLU | 0.118 | 0.126 | 0.033 |
-| the same with each DAC bit one instance, DAC mirrored from vbn | tt | KLU | 0.1181 | 0.126 | 0.033 |
-| the same | tt | KLU, xtrtol=7 | 0.1181 | 0.126 | 0.036 |
-| the same | tt | KLU, xtrtol=7, bypass | 0.1183 | 0.1278 | 0.103 |
-| the same, stopped at 7000 timepoints | ss_cold | KLU, xtrtol=7 | 0.1188 | | 0.091 |
-| the same, stopped at 7000 timepoints | ff_hot | KLU, xtrtol=7 | 0.168 | | 0.022 |
+| run | corner | before, 16 crossings (LSB) | after, 16 crossings (LSB) | PL and PH after (LSB) | search clocks | VALID / codes settled after BUSY (clocks) | members' inputs at first decisions (mV) | search run analysis (s) |
+|---|---|---|---|---|---|---|---|---|
+| no mismatch | tt | 0.179 | 0.061 | 0.060 | 118 | 8 / 5 | 0.047 | 1,926 |
+| no mismatch | ss_cold | 0.184 | 0.066 | 0.088 | 112 | 8 / 6 | 0.120 | 1,928 |
+| no mismatch | ff_hot | 0.231 | 0.107 | 0.052 | 120 | 8 / 5 | 0.018 | 1,855 |
+| sample 2000001 | ff_hot | 0.842 | 0.252 | 0.121 | 116 | 8 / 5 | 0.019 | 1,845 |
+| sample 2000002 | ff_hot | 0.714 | 0.163 | 0.030 | 117 | 8 / 5 | 0.020 | 1,923 |
 
-The three whole runs at tt left every one of the 16 trimmed crossings within
-0.001 LSB of each other, except preamplifier 7, one code apart with bypass.
-Bypass broke the first ramp at ss_cold (failure note 1.8) and is not used.
-After trim, the crossings of folders 1 and 2 stayed one DAC step off,
-because the balancing tail's drain on one tap turned each comparator's
-common-mode kick into a differential one (failure note 4.13). These runs
-were made before the DAC reference (dacref) and the off devices that
-balance those taps were added.
+The trimmed crossings of the two mismatch samples, preamplifiers 0 to 15,
+then PL and PH, in LSB:
 
-The netlist of commit f736255 (KLU and xtrtol=7, no budget) was run
-outside CI on the trim row's own seeds, samples 1 to 3 at each corner with
-`signoff sim signoff/edefa.toml trim --corner C --samples 3 -D
-trim_timepoints=0`, and samples 4 to 8 at ff_hot and 4 to 7 at ss_cold
-with the same header and its seed set to the sample's number. The table
-gives the worst trimmed crossing of each sample against the row's 0.3 LSB,
-and the bus against its tap pair at the first ten decisions against
-0.625 mV.
+| sample | crossings after trim |
+|---|---|
+| 2000001 | +0.175 -0.059 -0.252 -0.060 -0.018 +0.025 +0.123 -0.161 +0.202 -0.081 -0.019 +0.227 -0.071 +0.105 +0.116 +0.007, PL -0.071, PH +0.121 |
+| 2000002 | -0.044 -0.085 +0.118 -0.040 -0.025 +0.062 -0.107 +0.065 -0.135 -0.015 +0.060 +0.121 +0.163 -0.006 +0.041 -0.068, PL -0.029, PH +0.025 |
 
-| corner | sample | before (LSB) | after (LSB) | bus at first decisions (mV) | analysis time (s) | timepoints |
-|---|---|---|---|---|---|---|
-| tt | 1 | 0.720 | 0.164 | 0.051 | 5,490 | 34,928 |
-| tt | 2 | 1.406 | 0.121 | 0.037 | 5,455 | 34,878 |
-| tt | 3 | 0.907 | 0.126 | 0.055 | 5,269 | 34,498 |
-| ss_cold | 1 | 0.742 | 0.214 | 0.104 | 5,378 | 34,793 |
-| ss_cold | 2 | 1.454 | 0.184 | 0.083 | 5,544 | 35,984 |
-| ss_cold | 3 | 0.980 | 0.153 | 0.114 | 5,660 | 36,232 |
-| ss_cold | 4 | 0.866 | 0.152 | 0.084 | 5,940 | 35,831 |
-| ss_cold | 5 | 1.071 | 0.098 | 0.097 | 5,969 | 35,933 |
-| ss_cold | 6 | 1.216 | 0.141 | 0.109 | 5,813 | 35,786 |
-| ss_cold | 7 | 0.690 | 0.146 | 0.097 | 5,886 | 35,825 |
-| ff_hot | 1 | 0.680 | 0.338 (preamplifier 3) | 0.027 | 5,223 | 34,087 |
-| ff_hot | 2 | 1.473 | 0.252 | 0.023 | 5,173 | 33,672 |
-| ff_hot | 3 | 0.884 | 0.196 | 0.029 | 5,155 | 33,902 |
-| ff_hot | 4 | 0.599 | 0.307 (preamplifier 3) | 0.021 | 5,497 | 33,608 |
-| ff_hot | 5 | 0.793 | 0.167 | 0.029 | 5,517 | 33,682 |
-| ff_hot | 6 | 0.890 | 0.182 | 0.026 | 5,635 | 34,172 |
-| ff_hot | 7 | 0.545 | 0.135 | 0.022 | 5,610 | 33,988 |
-| ff_hot | 8 | 1.025 | 0.256 | 0.020 | 5,472 | 33,783 |
-
-Sample 3 at ff_hot printed no figure in its run, because steps below the
-printed precision repeated a time in its record (failure note 1.10). Its
-figures come from the same record read again with the corrected reader.
-The runs shared the 8-core machine with eight to ten other simulations.
-The present netlist differs from that of f736255 only in the RC track
-delay line of the clock generator (failure note 2.5), whose devices move
-the seeded draws, so these samples are not the dies that the row's seeds
-draw now. Samples 4 to 8 at tt, sample 8 at ss_cold and the two extra
-seeds at tt were not run, and no more whole samples of this search are
-run, because the search by folder groups of plan section 6 replaces it. At
-ff_hot two of eight samples miss the row, both on preamplifier 3, where
-the offset of comparator 12 over the preamplifier and folder gain stays in
-the folder's zero crossing, and folder 3 also leans by 0.05 to 0.08 LSB
-over all draws (failure note 1.11). The bus meets its row in every sample.
+Device bypass in the search run was tried at every corner without mismatch
+and not kept (failure note 1.15): it saved about 20% but left preamplifier
+10 one code lower at tt and failed the die check at ss_cold. The whole
+samples of the one-at-a-time search that earlier netlists ran outside CI
+are in the history of this file. The 24 whole samples of the row were not
+run.
 
 ## 3 Layout of the repository
 
