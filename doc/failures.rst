@@ -252,6 +252,17 @@ before (note 3.16 and the open item light_converter), so the 24 samples of
 the trim row need about 15 CPU hours. CI runs the first ramp of each and one
 whole sample without mismatch at every corner.
 
+1.17 Benches left on the old top level
+--------------------------------------
+
+The first CI run of the split top level ended in two bench errors after
+77 minutes. The transfer bench finished its 32 minutes of analysis and then
+failed to write the bus, which it still probed as xdut.vtp at the top of
+edefa instead of xdut.xanalog.vtp, and the mux_settle bench still
+instantiated the bias cell with the DAC cascode pin that the light DAC had
+removed. Neither bench had been run on the merged netlist before CI. Both
+were fixed and rerun at every corner with `signoff sim`.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 

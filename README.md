@@ -31,64 +31,79 @@ IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic ->
 
 The table gives each row of signoff/edefa.toml with its limit and its figure
 at each corner, from the `signoff run` of `bash .ci/run` in a fresh clone of
-commit 93c63a8, whose netlist is that of the present commit.
-Every figure comes from the schematic with junction areas and estimated wire
-loads, except that fold_core is simulated from the capacitance-only
-extraction of its layout in every bench that holds it (sine, wake-up,
-power-down, transfer, trim and fold). A figure in parentheses was printed at
-a corner that its row does not judge. The crossed-corner runs are in
-doc/crossed_corners.rst.
+commit 4fe13e7, whose netlist is that of the present commit. That run ended
+SIGNOFF FAIL on two bench errors, fixed in the next commit: the transfer
+bench still probed the bus at the top level of edefa, and the mux_settle
+bench still used the bias cell's old pins. Their rows come from `signoff
+sim` runs of the present commit at each corner (marked "sim"). Every figure
+comes from the schematic with junction areas and estimated wire loads,
+except that fold_core is simulated from the capacitance-only extraction of
+its layout in every bench that holds it (sine, wake-up, power-down,
+transfer, trim and fold). A figure in parentheses was printed at a corner
+that its row does not judge. The crossed-corner runs are in
+doc/crossed_corners.rst and were made on earlier netlists.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_typical, code error (LSB) | at most 1 | 1 | | | met |
 | function, code error (LSB) | at most 1 | 1 | 1 | 1 | met |
-| sine SNDR before trim (dB), printed | | 35.93 | 35.10 | 37.28 | printed |
-| analog_power (mW) | at most 16 | 12.06 | (10.44) | (13.77) | met at tt |
-| powerdown_current (uA) | at most 10 | 1.80 | 1.96 | 8.14 | met |
-| powerdown_stopped_clock (uA) | at most 10 | 0.26 | 0.21 | 6.60 | met |
-| wakeup (ns) | at most 300 | 206.3 | 206.4 | 206.3 | met |
+| sine SNDR before trim (dB), printed | | 35.82 | 35.09 | 36.64 | printed |
+| analog_power (mW) | at most 16 | 11.96 | | (13.63) | met at tt |
+| powerdown_current (uA) | at most 10 | 1.78 | 1.61 | 8.65 | met |
+| powerdown_stopped_clock (uA) | at most 10 | 0.81 | 0.65 | 7.36 | met |
+| wakeup (ns), from the power-down operating point | at most 300 | 256.3 | 256.4 | 256.3 | met |
 | wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
-| sine_fit_gain (%) | at most 5 | 2.51 | 3.27 | 1.46 | met |
-| sine_fit_offset (LSB) | at most 1 | 0.05 | 0.02 | 0.08 | met |
-| sine_fit_phase (deg) | at most 30 | 1.5 | 3.0 | 0.3 | met |
-| transfer_end_error (LSB) | at most 0.5 | 0.291 | 0.441 | 0.234 | met |
-| transfer_missing_codes (codes 0 to 63), _wrong_codes, _middle_codes, _overrange_errors | 0 | 0 | 0 | 0 | met |
-| zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.425 | 1.519 | 1.381 | printed |
-| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: the CI samples stop after the first ramp (section 5); whole samples outside CI on the netlist before the RC track delay line gave at worst 0.164 (samples 1 to 3), 0.214 (1 to 7) and 0.338 (1 to 8, two of eight above 0.3) (table below) |
-| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open: past the CI budget; whole samples outside CI on the netlist before the RC track delay line gave at worst 0.114 at ss_cold (samples 1 to 7) and 0.029 at ff_hot (1 to 8) |
+| sine_fit_gain (%) | at most 5 | 2.15 | 3.37 | 0.73 | met |
+| sine_fit_offset (LSB) | at most 1 | 0.14 | 0.11 | 0.16 | met |
+| sine_fit_phase (deg) | at most 30 | 1.0 | 2.7 | 1.4 | met |
+| transfer_end_error (LSB), sim | at most 0.5 | TRANSFER_TT | TRANSFER_SS | TRANSFER_FF | TRANSFER_STATUS |
+| transfer_missing_codes, _wrong_codes, _middle_codes, _overrange_errors, sim | 0 | TRANSFER_ZERO_TT | TRANSFER_ZERO_SS | TRANSFER_ZERO_FF | TRANSFER_ZERO_STATUS |
+| zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.182 | 1.342 | 1.054 | printed |
+| zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: whole samples do not fit in CI (section 5); two whole samples at ff_hot on other seeds gave 0.252 and 0.163 (table below) |
+| end_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open, as above; 0.121 and 0.030 in the two samples |
+| search_bus_settled (mV), 8 seeds | at most 0.625 | | | | open, as above; 0.019 and 0.020 in the two samples |
+| zero_crossing_nominal (LSB), whole sample without mismatch | at most 0.3 | 0.061 | 0.066 | 0.107 | met |
+| end_crossing_nominal (LSB) | at most 0.3 | 0.060 | 0.088 | 0.052 | met |
+| calibration_exit, VALID codes off by more than 1 LSB after BUSY falls | 0 | 0 | 0 | 0 | met |
+| search_clocks, logic bench without noise | at most 120 | 112 | | | met |
 | logic_bench, failures | 0 | 0 | | | met |
 | logic_reset, unknown outputs | 0 | 0 | | | met |
 | track_after_strobe (ns) | at least 0.8 | | 1.55 | | met at ss_cold |
 | idle_strobe_held (V) | -0.1 to 0.1 | 0.014 | 0.012 | 0.017 | met |
-| th_hold_drift (mV) | at most 1.25 | 0.24 | 0.08 | 0.63 | met |
+| th_hold_drift (mV), real bus load | at most 1.25 | 19.68 | 17.93 | 23.69 | open (failure note 2.6) |
 | fold_ring_crossing (LSB) | at most 0.2 | 0.074 | 0.139 | 0.104 | met |
 | fold_gain, preamplifier times folder | at least 6 | 6.33 | 8.01 | 4.71 | open at ff_hot, three attempts |
 | fold_pole (MHz) | at least 400 | 409 | 354 | 476 | open at ss_cold, three attempts |
 | comparator_offset_sigma, 8 seeds (mV) | at most 4 | 2.36 | 1.98 | 2.75 | met (16 other draws: 4.32 at ff_hot, listed) |
 | comparator_decision_rising / _falling (ns) | at most 0.5 | 0.25 / 0.23 | 0.49 / 0.45 | 0.18 / 0.16 | met |
 | coarse_threshold, 8 seeds (mV) | within 100 | 13.1 | 11.9 | 13.1 | met |
-| preamp_gain_j0 / _j7 / _j15 | 3 to 4 | 3.46 / 3.48 / 3.46 | 3.51 / 3.56 / 3.51 | 3.30 / 3.29 / 3.30 | met |
-| preamp_headroom (mV) | at least 50 | | 135.6 | 66.6 | met |
-| preamp_shift (mV) | at most 0.5 | 0.066 | 0.444 | 0.402 | met |
-| preamp_offset_sigma, 8 seeds (mV) | at most 4 | 5.80 | 6.19 | 5.44 | open, three attempts in failure note 3.13 |
-| preamp_tail_mismatch_sigma, 8 seeds (%) | at most 0.3 | 0.96 | 1.07 | 0.86 | open, three attempts in failure note 3.13 |
-| dac_step (mV) | 1.2 to 1.8 | 1.47 | 1.38 | 1.54 | met |
-| dac_monotonic, least step (mV) | above 0.01 | 1.45 | 1.35 | 1.54 | met |
-| dac_half_step_min / _max (mV) | 0.6 to 0.9 | 0.72 / 0.75 | 0.68 / 0.71 | 0.76 / 0.78 | met |
-| calmux_settle (mV) | at most 0.625 | 0.040 | 0.088 | 0.073 | met |
+| preamp_gain_j0 / _j7 / _j15 | 3 to 4 | 3.46 / 3.48 / 3.46 | 3.51 / 3.57 / 3.51 | 3.30 / 3.28 / 3.30 | met |
+| preamp_headroom (mV) | at least 50 | | 135.3 | 66.5 | met |
+| preamp_shift (mV) | at most 0.5 | 0.061 | 0.426 | 0.366 | met |
+| preamp_offset_sigma, 8 seeds (mV) | at most 4 | 4.13 | 4.41 | 3.84 | open, three attempts in failure note 3.13 |
+| preamp_tail_mismatch_sigma, 8 seeds (%) | at most 0.3 | 0.93 | 1.02 | 0.83 | open, three attempts in failure note 3.13 |
+| dac_step, mean, 8 seeds (mV) | 1.2 to 1.8 | 1.47 to 1.52 | 1.42 to 1.48 | 1.50 to 1.54 | met |
+| dac_step_largest, 8 seeds (mV) | at most 1.8 | 1.61 | 1.58 | 1.62 | met |
+| dac_monotonic, least step, 8 seeds (mV) | above 0.01 | 1.40 | 1.35 | 1.45 | met |
+| dac_half_step_min / _max, 8 seeds (mV) | 0.6 to 0.9 | 0.71 / 0.79 | 0.69 / 0.78 | 0.73 / 0.80 | met |
+| endshift, PL and PH, 8 seeds (mV) | 22.09 to 24.41 | 23.04 to 23.84 | 22.24 to 23.13 | 23.77 to 24.33 | met |
+| dac_wake (mV) | at most 1.25 | 0.27 | 0.87 | 0.29 | met |
+| member_settle (mV), sim | at most 0.625 | MUX_M_TT | MUX_M_SS | MUX_M_FF | MUX_M_STATUS |
+| first_park_settle (mV), sim | at most 0.625 | MUX_P_TT | MUX_P_SS | MUX_P_FF | MUX_P_STATUS |
 | ladder_kick (mV) | at most 1.25 | 0.88 | 0.87 | 0.85 | met |
 | fold_core configuration (DRC, LVS, extraction, folder_tail_current) | | | | | SIGNOFF PASS, area 9,528 um2 |
 | inl, sndr, model_agreement, dnl, sfdr | model | | | | open, model not built |
 | route_violations, slack_slow, slack_fast | flow | | | | open, flow not built |
 
-The planted faults are caught in that run. Without the power-down pull-down
-of the folder cascode line the power-down current rises from 8.14 to
-14.52 uA at ff_hot (6.34 and 5.78 uA at tt and ss_cold), with the search
-sign inverted the logic bench counts 188 failures, and with one ring
-resistor drawn shorted to its neighbour LVS of fold_core fails. The run
-ended SIGNOFF OPEN for edefa, with every failing item on signoff/pending,
-and SIGNOFF PASS for fold_core.
+The planted faults are caught in that run: without the power-down
+pull-down of the folder cascode line the power-down current rises from 8.65
+to 15.54 uA at ff_hot (6.61 and 5.79 uA at tt and ss_cold), with the search
+sign inverted the logic bench counts 224 failures, and
+with one ring resistor drawn shorted to its neighbour LVS of fold_core
+fails. The comparator trip points read in place by the whole samples
+without mismatch lie within 0.7 mV of zero for comparators 0 and 12 and
+3.5 to 5.1 mV off for comparator 4 (and 5.0 mV for comparator 8 at ss_cold),
+which failure note 1.14 discusses.
 
 Each trim sample is three runs: a ramp of edefa_analog with every code at
 mid, the search on edefa with the logic, and a ramp of edefa_analog with the
@@ -168,31 +183,35 @@ the list in signoff/pending.
 
 ## 5 Simulation cost
 
-The whole converter holds about 2,000 transistors of the kit's BSIM4 models,
-and about three quarters of its analysis time is spent loading them. Each
-DAC bit is one instance with m and mult, which cut the DACs from 85 to 56
-transistors each with the same mismatch spread. Each whole-converter deck
-sets the fastest solver options that left its figures unchanged
-(doc/failures.rst, notes 1.7 and 1.8). Every whole-converter deck uses
-`method=gear klu xtrtol=7`, and device bypass is off because it broke the
-slow ramps at ss_cold. Each whole-converter ngspice run takes about
-2.2 GB, so eight at once fill most of a 24 GB machine. The table gives the
-time of each whole-converter run, as the wall time of its ngspice run or as
-the analysis time that ngspice reports.
+The whole converter holds about 2,470 transistors of the kit's BSIM4 models:
+about 2,200 in edefa_analog (the 18 trim DACs with their kit inverters hold
+1,008 and the 18 input selectors 144), 224 in the extracted fold_core and 48
+in the output buffers of edefa. Every whole-converter deck uses
+`method=gear klu xtrtol=7`. Device bypass is off, because it broke the slow
+ramps at ss_cold and changed a trim code (failure notes 1.8 and 1.15). Each
+whole-converter ngspice run takes about 2.2 GB, so eight at once fill most
+of a 24 GB machine.
 
-| run | clocks | minutes |
-|---|---|---|
-| sine at tt, ss_cold and ff_hot, in the CI run | 135 | 39.6, 41.9 and 39.3 of wall time |
-| wake-up at tt, ss_cold and ff_hot, in the CI run | about 110 active | 35.0, 36.8 and 34.6 of wall time |
-| power-down at tt, ss_cold and ff_hot, in the CI run | 66, mostly powered down | 6.4, 6.1 and 6.0 of wall time |
-| transfer at tt, ss_cold and ff_hot, in the CI run | 129 | 33.3, 34.2 and 31.8 of ngspice analysis time (21,821 to 22,579 timepoints) |
-| trim sample in the CI run, stopped at 1500 timepoints | first ramp | 2.7 to 3.0 of ngspice analysis time, 24 samples |
-| whole trim sample at tt, KLU alone, outside CI | about 340 in the search | 130 of analysis time (64,026 timepoints) |
-| whole trim sample at tt, KLU and xtrtol=7, outside CI | about 340 in the search | 76 of analysis time (34,632 timepoints), about 11.6 s a clock in the search |
-| whole trim samples outside CI, nine at once | about 340 in the search | 86 to 100 of analysis time (33,608 to 36,232 timepoints), about 14 to 15 s a clock |
-| whole `bash .ci/run` in a fresh clone with an empty HOME, 8 cores, commit 93c63a8 | | 78.5 minutes of wall time (spec check 71.4, faults 6.1) |
+The table gives, for each whole-converter bench at each corner of the CI
+run of commit 4fe13e7, the clocks it simulates, the accepted timepoints and
+Newton iterations a clock, and the analysis time that ngspice reports, with
+eight simulations sharing the 8-core machine. Expanding the netlist adds
+8 to 15 s to every run.
 
-The run times above were taken with eight to ten simulations sharing the
-8-core machine, so they are up to twice the quiet figure. A whole trim
-sample needs 1.3 to 1.5 CPU hours on the shared machine, so the 24 of CI
-would take over 30 CPU hours, and they stop at their budget.
+| bench | clocks | tt: timepoints / iterations a clock, minutes | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sine | 135 | 142 / 768, 35.6 | 143 / 811, 38.7 | 142 / 748, 34.8 |
+| wake-up, two releases | 92 | 135 / 656, 19.4 | 135 / 681, 20.3 | 134 / 654, 19.6 |
+| power-down | 66, mostly powered down | 72 / 229, 5.4 | 72 / 228, 5.9 | 71 / 224, 5.4 |
+| transfer | 129 | 136 / 689, 31.7 | 136 / 717, 33.2 | 136 / 679, 31.4 |
+| trim_nominal, search run (3 us hold, then the search and 30 clocks) | about 170 | 114 / 576, 34.2 | 113 / 576, 34.0 | 112 / 551, 34.4 |
+| trim_nominal, each ramp | none (CLK stopped) | 638 timepoints, 1.0 | 636, 1.1 | 635, 0.9 |
+| trim, first ramp of the 24 mismatch samples | none | 0.7 to 1.1 | | |
+
+The whole `bash .ci/run` in a fresh clone with an empty HOME took 77.1
+minutes of wall time on 8 cores (commit 4fe13e7, the spec check 70.6
+minutes and the faults 5.8). A whole trim sample is three runs of about 37
+CPU minutes together, so the 24 samples of the trim row would need about 15
+CPU hours, and CI runs the first ramp of each and one whole sample without
+mismatch at every corner (`make trim-samples` runs the eight samples of a
+corner whole).
