@@ -55,7 +55,7 @@ trim: all
 	signoff sim $(CONFIG) trim_nominal --corner $(CORNER) --out build/signoff/sim-trim-$(CORNER)
 
 # the eight mismatch samples of the trim row, each run whole, which CI
-# cannot afford (about 45 CPU minutes a sample)
+# cannot afford (about 37 CPU minutes a sample)
 trim-samples: all
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 8 -D trim_runs=all \
 	  --out build/signoff/sim-trim-samples-$(CORNER)

@@ -88,8 +88,8 @@ doc/crossed_corners.rst and were made on earlier netlists.
 | dac_half_step_min / _max, 8 seeds (mV) | 0.6 to 0.9 | 0.71 / 0.79 | 0.69 / 0.78 | 0.73 / 0.80 | met |
 | endshift, PL and PH, 8 seeds (mV) | 22.09 to 24.41 | 23.04 to 23.84 | 22.24 to 23.13 | 23.77 to 24.33 | met |
 | dac_wake (mV) | at most 1.25 | 0.27 | 0.87 | 0.29 | met |
-| member_settle (mV), sim | at most 0.625 | MUX_M_TT | MUX_M_SS | MUX_M_FF | MUX_M_STATUS |
-| first_park_settle (mV), sim | at most 0.625 | MUX_P_TT | MUX_P_SS | MUX_P_FF | MUX_P_STATUS |
+| member_settle (mV), sim | at most 0.625 | 0.082 | 0.282 | 0.056 | met |
+| first_park_settle (mV), sim | at most 0.625 | 0.167 | 0.197 | 0.281 | met |
 | ladder_kick (mV) | at most 1.25 | 0.88 | 0.87 | 0.85 | met |
 | fold_core configuration (DRC, LVS, extraction, folder_tail_current) | | | | | SIGNOFF PASS, area 9,528 um2 |
 | inl, sndr, model_agreement, dnl, sfdr | model | | | | open, model not built |
