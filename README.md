@@ -210,7 +210,9 @@ eight simulations sharing the 8-core machine. Expanding the netlist adds
 
 The whole `bash .ci/run` in a fresh clone with an empty HOME took 77.1
 minutes of wall time on 8 cores (commit 4fe13e7, the spec check 70.6
-minutes and the faults 5.8). A whole trim sample is three runs of about 37
+minutes and the faults 5.8). In that run the transfer bench started last,
+about 40 minutes in, and set the wall time, so the configuration now lists
+the sine, transfer, trim_nominal and wake-up benches first. A whole trim sample is three runs of about 37
 CPU minutes together, so the 24 samples of the trim row would need about 15
 CPU hours, and CI runs the first ramp of each and one whole sample without
 mismatch at every corner (`make trim-samples` runs the eight samples of a
