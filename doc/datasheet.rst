@@ -133,7 +133,7 @@ Analog supply power (mW)                 11.96      -          13.63      16 at 
 Power-down current, CLK running (uA)     1.78       1.61       8.65       at most 10
 Power-down current, CLK stopped (uA)     0.81       0.65       7.36       at most 10
 Wake-up to valid codes (ns)              256.3      256.4      256.3      at most 300
-End transitions 1 to 4, 60 to 63 (LSB)   DS_T_TT    DS_T_SS    DS_T_FF    at most 0.5
+End transitions 1 to 4, 60 to 63 (LSB)   0.29       0.44       0.22       at most 0.5
 Search clocks without noise              112        -          -          at most 120
 Trim DAC step, 8 seeds (mV)              1.47-1.52  1.42-1.48  1.50-1.54  1.2 to 1.8
 Half step, 8 seeds (mV)                  0.71-0.79  0.69-0.78  0.73-0.80  0.6 to 0.9

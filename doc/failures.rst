@@ -263,6 +263,15 @@ instantiated the bias cell with the DAC cascode pin that the light DAC had
 removed. Neither bench had been run on the merged netlist before CI. Both
 were fixed and rerun at every corner with `signoff sim`.
 
+1.18 A middle code one high at ss_cold (open)
+---------------------------------------------
+
+With the input selectors and the light trim DAC, the transfer bench at
+ss_cold reads code 7 for a held input at the centre of code 6 (-328.6 mV,
+untrimmed die at the mid codes), so transition 7 lies more than half an LSB
+low there. tt and ff_hot read every middle code right. The cause has not
+been analysed yet and no fix has been tried.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 

@@ -56,8 +56,9 @@ doc/crossed_corners.rst and were made on earlier netlists.
 | sine_fit_gain (%) | at most 5 | 2.15 | 3.37 | 0.73 | met |
 | sine_fit_offset (LSB) | at most 1 | 0.14 | 0.11 | 0.16 | met |
 | sine_fit_phase (deg) | at most 30 | 1.0 | 2.7 | 1.4 | met |
-| transfer_end_error (LSB), sim | at most 0.5 | TRANSFER_TT | TRANSFER_SS | TRANSFER_FF | TRANSFER_STATUS |
-| transfer_missing_codes, _wrong_codes, _middle_codes, _overrange_errors, sim | 0 | TRANSFER_ZERO_TT | TRANSFER_ZERO_SS | TRANSFER_ZERO_FF | TRANSFER_ZERO_STATUS |
+| transfer_end_error (LSB), sim | at most 0.5 | 0.292 | 0.440 | 0.220 | met |
+| transfer_missing_codes, _wrong_codes, _overrange_errors, sim | 0 | 0 | 0 | 0 | met |
+| transfer_middle_codes, sim | 0 | 0 | 1 | 0 | open at ss_cold (failure note 1.18) |
 | zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.182 | 1.342 | 1.054 | printed |
 | zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: whole samples do not fit in CI (section 5); two whole samples at ff_hot on other seeds gave 0.252 and 0.163 (table below) |
 | end_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open, as above; 0.121 and 0.030 in the two samples |
