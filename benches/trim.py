@@ -51,7 +51,6 @@ FIRST_DECISIONS = 10
 LAST_DECISIONS = 8         # the second approximation and the frozen check
 DECISION_READ = 2e-9       # after the strobe, the latch holds the decision
 GROUPS = 5
-GROUP0 = [PL, 0, 1, 2]
 
 RING = [f"r{n}" for n in (0, 16, 4, 20, 8, 24, 12, 28)]
 # folder of each crossing, lowest first
@@ -328,10 +327,11 @@ def offsets_in_place(record, vdd):
         strobes = strobes_within(record, vdd, window)[-LAST_DECISIONS:]
         if len(strobes) < LAST_DECISIONS:
             raise measure.MeasureError("a group has too few strobes")
+        before = strobes - 0.1e-9
         row = []
         for k in range(4):
-            levels = (np.interp(strobes - 0.1e-9, record["time"], record[f"r{4 * k}"])
-                      - np.interp(strobes - 0.1e-9, record["time"], record[f"r{4 * k + 16}"]))
+            levels = (np.interp(before, record["time"], record[f"r{4 * k}"])
+                      - np.interp(before, record["time"], record[f"r{4 * k + 16}"]))
             decisions = measure.logic_at(record["time"], record[f"q{4 * k}"],
                                          strobes + DECISION_READ, vdd)
             row.append(trip_point(levels, decisions))
