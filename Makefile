@@ -9,7 +9,7 @@ RTL     := rtl/edefa_cosim.sv rtl/edefa_logic.sv rtl/edefa_encoder.sv \
 COSIM   := build/logic/edefa_cosim.so
 LAYOUT  := build/gds/fold_core.gds
 
-.PHONY: all logic layout layout-picture test sine powerdown wakeup trim trim-samples crossed check clean
+.PHONY: all logic layout layout-picture test sine powerdown wakeup startup trim trim-samples crossed check clean
 
 all: logic layout
 
@@ -47,7 +47,7 @@ doc/img/fold_core_layout.png: $(LAYOUT)
 test:
 	$(PYTHON) -m pytest -q tests
 
-sine powerdown wakeup: all
+sine powerdown wakeup startup: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/sim-$@-$(CORNER)
 
 # one trim sample without mismatch, its three runs

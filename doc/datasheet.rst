@@ -42,7 +42,8 @@ IBIAS      input     20 uA into the pin in every mode
 CLK        input     100 MHz, 50% duty, rising edge samples
 RST_N      input     asynchronous reset, clears the trim registers
 PD         input     1 powers the analog blocks down at once
-CAL        input     a rising edge requests the trim search
+CAL        input     a rising edge requests the trim search, at least
+                     25 us after power-up with PD low (section 3.2)
 CODE[5:0]  output    offset binary, two clocks after the sampling edge
 VALID      output    1 from 20 clocks after release, 0 in power-down
 BUSY       output    1 while the search runs
@@ -70,6 +71,13 @@ shorter than a clock or one given while CLK is stopped is kept, also through
 power-down. The search starts once RST_N is high, PD is low and the wake
 count has expired.
 
+After power-up the DAC gate line needs up to 18.2 us with PD low to come
+within 1% of its level, and up to 22.8 us to come within 0.1%, where the
+DAC step lies within about 1% of its own level (start-up rows of section 4,
+ss_cold). A search that starts earlier leaves wrong trim codes, and BUSY
+falls as usual. Raise CAL no earlier than 25 us after VDDA, the references
+and IBIAS are up with PD low.
+
 The search trims one preamplifier in each folder at once, in the five groups
 of the table below, so that each of the comparators 0, 4, 8 and 12 reads one
 member. Each member's signal pair is switched from the bus onto its own tap
@@ -96,8 +104,11 @@ PD or RST_N during the search leave every register at its last complete
 result. While BUSY is high every DAC adds half a step, which centres the
 residual in conversion, the fixed outward sources of PL and PH are off, and
 the twelve interpolating and three coarse comparators are held in reset.
-Without comparator noise the search takes 112 clocks. VALID stays low for 8
-clocks after BUSY falls.
+The search takes 112 clocks when the first two decisions of every step
+agree, and at most 162 when every step needs a third, as counted from the
+search's state machine. The whole trim samples of the README (section 2)
+took 112 to 120 clocks. BUSY marks the end of the search, and VALID stays
+low for 8 clocks after BUSY falls.
 
 The DAC step is 1.5 mV input-referred and the range is 23.25 mV either side.
 All 18 DACs and the two end shifts hang on one gate line, whose current is
@@ -124,23 +135,37 @@ the CI script on commit 4fe13e7, except the end transitions, which come
 from `signoff sim` runs of the transfer bench on the next commit (see the
 README, section 2).
 
-======================================== ========== ========== ========== ============
-Parameter                                tt         ss_cold    ff_hot     Limit
-======================================== ========== ========== ========== ============
-Code error, 128-sample sine (LSB)        1          1          1          at most 1
-SNDR of that sine, untrimmed (dB)        35.82      35.09      36.64      printed
-Analog supply power (mW)                 11.96      -          13.63      16 at tt
-Power-down current, CLK running (uA)     1.78       1.61       8.65       at most 10
-Power-down current, CLK stopped (uA)     0.81       0.65       7.36       at most 10
-Wake-up to valid codes (ns)              256.3      256.4      256.3      at most 300
-End transitions 1 to 4, 60 to 63 (LSB)   0.29       0.44       0.22       at most 0.5
-Search clocks without noise              112        -          -          at most 120
-Trim DAC step, 8 seeds (mV)              1.47-1.52  1.42-1.48  1.50-1.54  1.2 to 1.8
-Half step, 8 seeds (mV)                  0.71-0.79  0.69-0.78  0.73-0.80  0.6 to 0.9
-Comparator offset sigma, 8 seeds (mV)    2.36       1.98       2.75       at most 4
-Crossings before trim, 8 seeds (LSB)     1.18       1.34       1.05       printed
-Crossings after trim, no mismatch (LSB)  0.061      0.066      0.107      at most 0.3
-======================================== ========== ========== ========== ============
+============================================================================ ========= ========= ========= ===========
+Parameter                                                                    tt        ss_cold   ff_hot    Limit
+============================================================================ ========= ========= ========= ===========
+Code error against the best-fit sine, 47.66 MHz, -0.56 dBFS, untrimmed (LSB) 1         1         1         at most 1
+Gain error of that best-fit sine against the applied one, magnitude (%)      2.15      3.37      0.73      at most 5
+SNDR of that sine, untrimmed (dB)                                            35.82     35.09     36.64     printed
+Analog supply power (mW)                                                     11.96     -         13.63     16 at tt
+Power-down current, CLK running (uA)                                         1.78      1.61      8.65      at most 10
+Power-down current, CLK stopped (uA)                                         0.81      0.65      7.36      at most 10
+Wake-up to valid codes (ns)                                                  256.3     256.4     256.3     at most 300
+DAC gate line within 1% after power-up, PD low (us)                          16.85     18.20     15.63     printed
+DAC gate line within 0.1% after power-up, PD low (us)                        21.39     22.77     20.19     printed
+End transitions 1 to 4, 60 to 63 (LSB)                                       0.29      0.44      0.22      at most 0.5
+Search clocks, logic bench count                                             112       -         -         at most 120
+Trim DAC step, 8 seeds (mV)                                                  1.47-1.52 1.42-1.48 1.50-1.54 1.2 to 1.8
+Half step, 8 seeds (mV)                                                      0.71-0.79 0.69-0.78 0.73-0.80 0.6 to 0.9
+Comparator offset sigma, 8 seeds (mV)                                        2.36      1.98      2.75      at most 4
+Crossings before trim, 8 seeds (LSB)                                         1.18      1.34      1.05      printed
+Crossings after trim, no mismatch (LSB)                                      0.061     0.066     0.107     at most 0.3
+============================================================================ ========= ========= ========= ===========
+
+The code error is the largest distance of 128 codes from the quantised
+best-fit sine, on a sine at 61/128 of the clock (47.66 MHz) and -0.56 dBFS,
+with every trim code at mid-scale and no search. The best-fit sine differs
+from the applied one by the gain error of the next row. At ss_cold 3.37% of
+the 375 mV peak is 1 LSB, so against the ideal codes of the applied input a
+code near the ends of the range can lie more than 1 LSB off.
+
+The start-up rows ramp VDDA, VDDD, the references and IBIAS from zero in
+20 ns with PD low, CLK stopped and no initial condition, and time the line
+from the end of the ramp against its operating point.
 
 The wake-up time is the later of VALID and settled codes after a release
 from the power-down operating point, worst of a release with CLK running

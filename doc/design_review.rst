@@ -343,3 +343,9 @@ or run that now covers each one.
        common-centroid loads.
      - Waits for the next drawing of fold_core and the next redesign of
        the preamplifier (listed in ``signoff/pending``).
+   * - R28
+     - major
+     - A search requested right after power-up ran on a DAC gate line far
+       below its level and left wrong trims.
+     - The datasheet asks for CAL 25 us after power-up.
+     - Rows ``startup_dac_line`` and ``startup_dac_line_fine``.

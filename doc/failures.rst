@@ -272,6 +272,29 @@ untrimmed die at the mid codes), so transition 7 lies more than half an LSB
 low there. tt and ff_hot read every middle code right. The cause has not
 been analysed yet and no fix has been tried.
 
+1.19 Search requested right after power-up
+------------------------------------------
+
+Every search bench starts from an operating point, where the DAC gate line
+already sits at its level. In a run by hand at tt on one mismatch sample,
+outside the benches and not repeated for this note, CAL came 50 ns after a
+20 ns power-up ramp with PD low. The search ran while the line rose from
+0.018 to 0.094 V, left every DAC at code 0 or 31, and the settled converter
+then put the folding zero crossings up to 1.84 LSB from their tap pairs.
+BUSY fell as usual. The line holds the gates of every DAC unit and is
+charged only by the output mirror of the DAC reference, at about 6 uA.
+The start-up bench ramps the supplies, references and IBIAS from zero with
+PD low and no initial condition. The line comes within 1% of its operating
+point 16.85, 18.20 and 15.63 us after the ramp at tt, ss_cold and ff_hot,
+and within 0.1% after 21.39, 22.77 and 20.19 us, and two mismatch samples
+at ss_cold (seed 300) moved both figures by less than 0.4 us. A half unit
+in the kit's models at each corner's line level moves its current 8.6 to
+13 times as much as its gate in relative terms, so 1% on the line is 9 to
+13% on the DAC step and 0.1% about 1%. The circuit is unchanged. The
+datasheet asks for CAL no earlier than 25 us after the supplies,
+references and IBIAS are up with PD low, and both start-up times are
+printed at every corner.
+
 2 Track-and-hold, clock generator and bias
 ==========================================
 

@@ -2,11 +2,13 @@
 # test_benches.py  bench post scripts on records with known answers
 # ============================================================================
 import math
+import os
 
 import numpy as np
 import pytest
 
 import sine_post
+import startup_post
 import trim
 import wakeup_post
 from edefa import measure
@@ -376,3 +378,34 @@ def test_trim_refuses_group_parked_twice():
     record["park2"] = np.where(index == 160, VDD, record["park2"])
     with pytest.raises(measure.MeasureError, match="group 2"):
         trim.group_windows(record, VDD)
+
+
+# start-up
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_startup_known_line():
+    time = np.linspace(0, 40e-6, 8001)
+    line = 0.6 * (1 - np.exp(-time / 4e-6))
+    values = startup_post.figures({"time": time, "line": line}, 0.6)
+    assert values["dac_line_settle_us"] == pytest.approx(4 * math.log(100) - 0.02, rel=1e-3)
+    assert values["dac_line_settle_fine_us"] == pytest.approx(4 * math.log(1000) - 0.02, rel=1e-3)
+    assert values["dac_line_op_v"] == 0.6
+
+
+def test_startup_line_that_never_settles():
+    time = np.linspace(0, 40e-6, 8001)
+    line = 0.6 * (1 - np.exp(-time / 20e-6))
+    with pytest.raises(measure.MeasureError, match="outside"):
+        startup_post.figures({"time": time, "line": line}, 0.6)
+
+
+def test_startup_reads_the_operating_point():
+    assert startup_post.read_level(os.path.join(CASES, "startup_op.txt")) == pytest.approx(0.60024624)
+
+
+@pytest.mark.parametrize("name", ["startup_op_garbled.txt", "startup_op_missing.txt"])
+def test_startup_refuses_operating_point(name):
+    with pytest.raises(measure.MeasureError):
+        startup_post.read_level(os.path.join(CASES, name))

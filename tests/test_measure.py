@@ -170,6 +170,39 @@ def test_settle_time_takes_last_excursion():
         measure.settle_time([], [], 32)
 
 
+def test_band_entry_of_an_exponential():
+    time = np.linspace(0, 40e-6, 4001)
+    rising = 0.6 * (1 - np.exp(-time / 4e-6))
+    assert measure.band_entry(time, rising, 0.6, 0.01, 5e-6) == pytest.approx(
+        4e-6 * math.log(100), rel=1e-3)
+    assert measure.band_entry(time, rising, 0.6, 0.001, 5e-6) == pytest.approx(
+        4e-6 * math.log(1000), rel=1e-3)
+    falling = 0.6 * (1 + 0.05 * np.exp(-time / 4e-6))
+    assert measure.band_entry(time, falling, 0.6, 0.01, 5e-6) == pytest.approx(
+        4e-6 * math.log(5), rel=1e-3)
+
+
+def test_band_entry_takes_the_edge_last_crossed():
+    times = [0, 1, 2, 3, 4, 10]
+    assert measure.band_entry(times, [0, 1.05, 1.0, 0.95, 1.0, 1.0], 1.0, 0.01, 1) == \
+        pytest.approx(3.8)
+    assert measure.band_entry(times, [0, 0.95, 1.0, 1.05, 1.0, 1.0], 1.0, 0.01, 1) == \
+        pytest.approx(3.8)
+
+
+@pytest.mark.parametrize("times, values, target, words", [
+    ([0, 1, 2], [0, 0.5, 0.9], 1.0, "ends outside"),
+    ([0, 1, 2], [1.0, 1.0, 1.0], 1.0, "starts inside"),
+    ([0, 1, 2], [0, 1.0, 1.0], 1.0, "too soon"),
+    ([0, 1, 2], [0, math.nan, 1.0], 1.0, "finite"),
+    ([0, 1, 2], [0, 1.0], 1.0, "one value"),
+    ([0, 1, 2], [0, -1.0, -1.0], -1.0, "positive target"),
+])
+def test_band_entry_refuses(times, values, target, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.band_entry(times, values, target, 0.01, 5)
+
+
 def test_bench_run_needs_its_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", "/run")
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")

@@ -240,6 +240,37 @@ def settle_time(times, codes, settled, tolerance=1):
     return float(times[last + 1])
 
 
+def band_entry(time, value, target, fraction, hold):
+    """Time after which value stays within fraction of target.
+
+    The entry is interpolated on the band edge that the record last
+    crossed. The record must then stay inside for at least hold seconds.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("band entry needs one value for each time")
+    if not np.all(np.isfinite(value)) or not math.isfinite(target):
+        raise MeasureError("band entry needs finite values")
+    if target <= 0 or not 0 < fraction < 1:
+        raise MeasureError("band entry needs a positive target and a fraction below 1")
+    error = value - target
+    width = fraction * target
+    outside = np.nonzero(np.abs(error) > width)[0]
+    if len(outside) == 0:
+        raise MeasureError("the record starts inside the band")
+    last = outside[-1]
+    if last == len(value) - 1:
+        raise MeasureError("the record ends outside the band")
+    edge = target + math.copysign(width, error[last])
+    v0, v1 = value[last], value[last + 1]
+    t0, t1 = time[last], time[last + 1]
+    entry = float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0))
+    if time[-1] - entry < hold:
+        raise MeasureError("the record ends too soon after it enters the band")
+    return entry
+
+
 def zero_crossings(time, value, direction):
     """Times where value crosses zero rising (+1) or falling (-1)."""
     return crossings(time, value, 0.0, direction)

@@ -45,15 +45,17 @@ doc/crossed_corners.rst and were made on earlier netlists.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, code error (LSB) | at most 1 | 1 | | | met |
-| function, code error (LSB) | at most 1 | 1 | 1 | 1 | met |
+| function_typical, code error against the best-fit sine, 47.66 MHz, -0.56 dBFS, untrimmed (LSB) | at most 1 | 1 | | | met |
+| function, code error against the best-fit sine, 47.66 MHz, -0.56 dBFS, untrimmed (LSB) | at most 1 | 1 | 1 | 1 | met |
 | sine SNDR before trim (dB), printed | | 35.82 | 35.09 | 36.64 | printed |
 | analog_power (mW) | at most 16 | 11.96 | | (13.63) | met at tt |
 | powerdown_current (uA) | at most 10 | 1.78 | 1.61 | 8.65 | met |
 | powerdown_stopped_clock (uA) | at most 10 | 0.81 | 0.65 | 7.36 | met |
 | wakeup (ns), from the power-down operating point | at most 300 | 256.3 | 256.4 | 256.3 | met |
 | wakeup_valid_codes | 0 | 0 | 0 | 0 | met |
-| sine_fit_gain (%) | at most 5 | 2.15 | 3.37 | 0.73 | met |
+| startup_dac_line (us), DAC gate line within 1% after power-up with PD low, printed | | 16.85 | 18.20 | 15.63 | printed |
+| startup_dac_line_fine (us), the same within 0.1%, printed | | 21.39 | 22.77 | 20.19 | printed |
+| sine_fit_gain, gain error of that best-fit sine against the applied one, magnitude (%) | at most 5 | 2.15 | 3.37 | 0.73 | met |
 | sine_fit_offset (LSB) | at most 1 | 0.14 | 0.11 | 0.16 | met |
 | sine_fit_phase (deg) | at most 30 | 1.0 | 2.7 | 1.4 | met |
 | transfer_end_error (LSB), sim | at most 0.5 | 0.292 | 0.440 | 0.220 | met |
@@ -174,7 +176,7 @@ the list in signoff/pending.
 | `make layout` | draws fold_core into build/gds/fold_core.gds (`make layout-picture` writes doc/img/fold_core_layout.png) |
 | `make test` | runs the tests of the measurements (`python3 -m pytest -q tests`) |
 | `make sine` | runs the whole converter on the sine at typical and prints its figures |
-| `make trim`, `make wakeup`, `make powerdown` | the other whole-converter benches at typical; `make trim` runs one whole trim sample without mismatch |
+| `make trim`, `make wakeup`, `make powerdown`, `make startup` | the other whole-converter benches at typical; `make trim` runs one whole trim sample without mismatch |
 | `make trim-samples` | the eight mismatch samples of the trim row at one corner (CORNER=tt by default), each run whole, outside CI |
 | `make crossed` | each block bench once at the six crossed corners of benches/crossed.toml, outside CI |
 | `make check` | builds everything, runs the tests and `signoff run` on signoff/edefa.toml and signoff/fold_core.toml |
