@@ -71,12 +71,11 @@ shorter than a clock or one given while CLK is stopped is kept, also through
 power-down. The search starts once RST_N is high, PD is low and the wake
 count has expired.
 
-After power-up the DAC gate line needs up to 18.2 us with PD low to come
-within 1% of its level, and up to 22.8 us to come within 0.1%, where the
-DAC step lies within about 1% of its own level (start-up rows of section 4,
-ss_cold). A search that starts earlier leaves wrong trim codes, and BUSY
-falls as usual. Raise CAL no earlier than 25 us after VDDA, the references
-and IBIAS are up with PD low.
+After power-up the DAC gate line needs up to 25 us with PD low to reach
+its level, within 0.1%, where the DAC step lies within about 1% of its own
+(the start-up rows of section 4 give each corner). A search that starts
+earlier leaves wrong trim codes, and BUSY falls as usual. Raise CAL no
+earlier than 25 us after VDDA, the references and IBIAS are up with PD low.
 
 The search trims one preamplifier in each folder at once, in the five groups
 of the table below, so that each of the comparators 0, 4, 8 and 12 reads one
@@ -131,9 +130,7 @@ The table gives the main characteristics at the three corners: tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). Every
 figure comes from a schematic simulation with junction areas and estimated
 wire loads, with fold_core extracted from its layout, in the signoff run of
-the CI script on commit 4fe13e7, except the end transitions, which come
-from `signoff sim` runs of the transfer bench on the next commit (see the
-README, section 2).
+the CI script on commit a9fcf11 (see the README, section 2).
 
 ============================================================================ ========= ========= ========= ===========
 Parameter                                                                    tt        ss_cold   ff_hot    Limit

@@ -286,11 +286,12 @@ charged only by the output mirror of the DAC reference, at about 6 uA.
 The start-up bench ramps the supplies, references and IBIAS from zero with
 PD low and no initial condition. The line comes within 1% of its operating
 point 16.85, 18.20 and 15.63 us after the ramp at tt, ss_cold and ff_hot,
-and within 0.1% after 21.39, 22.77 and 20.19 us, and two mismatch samples
-at ss_cold (seed 300) moved both figures by less than 0.4 us. A half unit
-in the kit's models at each corner's line level moves its current 8.6 to
-13 times as much as its gate in relative terms, so 1% on the line is 9 to
-13% on the DAC step and 0.1% about 1%. The circuit is unchanged. The
+and within 0.1% after 21.39, 22.77 and 20.19 us (schematic, CI run of
+commit a9fcf11). Two mismatch samples at ss_cold (`signoff sim --samples 2
+--seed 300`) moved both figures by less than 0.4 us. A DC sweep by hand of
+one DAC half unit at each corner's line level moved its current 8.6 to 13
+times as much as its gate in relative terms, so 1% on the line is 9 to 13%
+on the DAC step and 0.1% about 1%. The circuit is unchanged. The
 datasheet asks for CAL no earlier than 25 us after the supplies,
 references and IBIAS are up with PD low, and both start-up times are
 printed at every corner.

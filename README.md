@@ -31,11 +31,9 @@ IBIAS -> bias (power-down by cascode gates)       CLK -> clockgen       logic ->
 
 The table gives each row of signoff/edefa.toml with its limit and its figure
 at each corner, from the `signoff run` of `bash .ci/run` in a fresh clone of
-commit 4fe13e7, whose netlist is that of the present commit. That run ended
-SIGNOFF FAIL on two bench errors, fixed in the next commit: the transfer
-bench still probed the bus at the top level of edefa, and the mux_settle
-bench still used the bias cell's old pins. Their rows come from `signoff
-sim` runs of the present commit at each corner (marked "sim"). Every figure
+commit a9fcf11, whose netlist and benches are those of the present commit.
+That run ended SIGNOFF OPEN for edefa, with every failing row on the list in
+signoff/pending, and SIGNOFF PASS for fold_core. Every figure
 comes from the schematic with junction areas and estimated wire loads,
 except that fold_core is simulated from the capacitance-only extraction of
 its layout in every bench that holds it (sine, wake-up, power-down,
@@ -58,9 +56,9 @@ doc/crossed_corners.rst and were made on earlier netlists.
 | sine_fit_gain, gain error of that best-fit sine against the applied one, magnitude (%) | at most 5 | 2.15 | 3.37 | 0.73 | met |
 | sine_fit_offset (LSB) | at most 1 | 0.14 | 0.11 | 0.16 | met |
 | sine_fit_phase (deg) | at most 30 | 1.0 | 2.7 | 1.4 | met |
-| transfer_end_error (LSB), sim | at most 0.5 | 0.292 | 0.440 | 0.220 | met |
-| transfer_missing_codes, _wrong_codes, _overrange_errors, sim | 0 | 0 | 0 | 0 | met |
-| transfer_middle_codes, sim | 0 | 0 | 1 | 0 | open at ss_cold (failure note 1.18) |
+| transfer_end_error (LSB) | at most 0.5 | 0.292 | 0.440 | 0.220 | met |
+| transfer_missing_codes, _wrong_codes, _overrange_errors | 0 | 0 | 0 | 0 | met |
+| transfer_middle_codes | 0 | 0 | 1 | 0 | open at ss_cold (failure note 1.18) |
 | zero_crossing_before_trim (LSB), worst of 8 seeds, printed | | 1.182 | 1.342 | 1.054 | printed |
 | zero_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open: whole samples do not fit in CI (section 5); two whole samples at ff_hot on other seeds gave 0.252 and 0.163 (table below) |
 | end_crossing_after_trim (LSB), 8 seeds | at most 0.3 | | | | open, as above; 0.121 and 0.030 in the two samples |
@@ -91,8 +89,8 @@ doc/crossed_corners.rst and were made on earlier netlists.
 | dac_half_step_min / _max, 8 seeds (mV) | 0.6 to 0.9 | 0.71 / 0.79 | 0.69 / 0.78 | 0.73 / 0.80 | met |
 | endshift, PL and PH, 8 seeds (mV) | 22.09 to 24.41 | 23.04 to 23.84 | 22.24 to 23.13 | 23.77 to 24.33 | met |
 | dac_wake (mV) | at most 1.25 | 0.27 | 0.87 | 0.29 | met |
-| member_settle (mV), sim | at most 0.625 | 0.082 | 0.282 | 0.056 | met |
-| first_park_settle (mV), sim | at most 0.625 | 0.167 | 0.197 | 0.281 | met |
+| member_settle (mV) | at most 0.625 | 0.082 | 0.282 | 0.056 | met |
+| first_park_settle (mV) | at most 0.625 | 0.167 | 0.197 | 0.281 | met |
 | ladder_kick (mV) | at most 1.25 | 0.88 | 0.87 | 0.85 | met |
 | fold_core configuration (DRC, LVS, extraction, folder_tail_current) | | | | | SIGNOFF PASS, area 9,528 um2 |
 | inl, sndr, model_agreement, dnl, sfdr | model | | | | open, model not built |
@@ -196,27 +194,28 @@ whole-converter ngspice run takes about 2.2 GB, so eight at once fill most
 of a 24 GB machine.
 
 The table gives, for each whole-converter bench at each corner of the CI
-run of commit 4fe13e7, the clocks it simulates, the accepted timepoints and
-Newton iterations a clock, and the analysis time that ngspice reports, with
-eight simulations sharing the 8-core machine. Expanding the netlist adds
-8 to 15 s to every run.
+run of commit a9fcf11, the clocks it simulates, the accepted timepoints and
+Newton iterations a clock, and the analysis time that ngspice reports.
+Expanding the netlist adds 8 to 15 s to every run.
 
 | bench | clocks | tt: timepoints / iterations a clock, minutes | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sine | 135 | 142 / 768, 35.6 | 143 / 811, 38.7 | 142 / 748, 34.8 |
-| wake-up, two releases | 92 | 135 / 656, 19.4 | 135 / 681, 20.3 | 134 / 654, 19.6 |
-| power-down | 66, mostly powered down | 72 / 229, 5.4 | 72 / 228, 5.9 | 71 / 224, 5.4 |
-| transfer | 129 | 136 / 689, 31.7 | 136 / 717, 33.2 | 136 / 679, 31.4 |
-| trim_nominal, search run (3 us hold, then the search and 30 clocks) | about 170 | 114 / 576, 34.2 | 113 / 576, 34.0 | 112 / 551, 34.4 |
-| trim_nominal, each ramp | none (CLK stopped) | 638 timepoints, 1.0 | 636, 1.1 | 635, 0.9 |
-| trim, first ramp of the 24 mismatch samples | none | 0.7 to 1.1 | | |
+| sine | 135 | 142 / 771, 15.2 | 143 / 815, 15.8 | 142 / 749, 14.6 |
+| wake-up, two releases | 92 | 135 / 658, 8.1 | 135 / 684, 8.5 | 134 / 657, 8.1 |
+| power-down | 66, mostly powered down | 72 / 236, 2.4 | 72 / 235, 2.4 | 71 / 227, 2.4 |
+| transfer | 129 | 136 / 693, 12.4 | 136 / 724, 12.6 | 136 / 683, 11.8 |
+| trim_nominal, search run (3 us hold, then the search and 30 clocks) | about 170 | 114 / 579, 14.4 | 113 / 581, 14.5 | 112 / 554, 13.4 |
+| trim_nominal, each ramp | none (CLK stopped) | 638 and 653 timepoints, 0.4 | 636 and 641, 0.4 | 635 and 635, 0.3 |
+| trim, first ramp of the 24 mismatch samples | none | 0.34 to 0.44 | | |
+| start-up, 40 us after power-up | none (CLK stopped) | 927 timepoints, 3,584 iterations, 0.6 | 944, 3,459, 0.5 | 913, 3,185, 0.5 |
 
-The whole `bash .ci/run` in a fresh clone with an empty HOME took 77.1
-minutes of wall time on 8 cores (commit 4fe13e7, the spec check 70.6
-minutes and the faults 5.8). In that run the transfer bench started last,
-about 40 minutes in, and set the wall time, so the configuration now lists
-the sine, transfer, trim_nominal and wake-up benches first. A whole trim sample is three runs of about 37
-CPU minutes together, so the 24 samples of the trim row would need about 15
-CPU hours, and CI runs the first ramp of each and one whole sample without
-mismatch at every corner (`make trim-samples` runs the eight samples of a
-corner whole).
+The whole `bash .ci/run` in a fresh clone with an empty HOME took 30.9
+minutes of wall time on 8 cores (commit a9fcf11, the spec check 28.5
+minutes and the faults 2.2). The CI run of commit 4fe13e7 took 77.1
+minutes for the same timepoints and iterations, with analysis times 2.2 to
+2.6 times as long, so timepoints and iterations are the figures to compare
+between runs. A whole trim sample is three runs of about 15 CPU minutes
+together in this run (37 in the run of 4fe13e7), so the 24 samples of the
+trim row need 6 to 15 CPU hours, and CI runs the first ramp of each and one
+whole sample without mismatch at every corner (`make trim-samples` runs the
+eight samples of a corner whole).
