@@ -13,6 +13,7 @@ import trim
 import wakeup_post
 from edefa import measure
 
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 VDD = 1.8
 PERIOD = 10e-9
 
@@ -381,9 +382,6 @@ def test_trim_refuses_group_parked_twice():
 
 
 # start-up
-
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-
 
 def test_startup_known_line():
     time = np.linspace(0, 40e-6, 8001)
